@@ -1,0 +1,9 @@
+lappend auto_path [file join [pwd] tcl]
+package require measure
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set data [measure::read_wrdata [file join $folder s11.txt]]
+set magnitudes [lmap s [dict get $data s_1_1] {measure::db20 $s}]
+lassign [measure::band_worst [dict get $data frequency] $magnitudes 2.40e9 2.48e9 max] worst frequency
+puts "s11_max_db = [format %.3f $worst]"
+puts "s11_worst_ghz = [format %.4f [expr {$frequency / 1e9}]]"

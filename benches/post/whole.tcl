@@ -1,0 +1,21 @@
+lappend auto_path [file join [pwd] tcl]
+package require measure
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set data [measure::read_wrdata [file join $folder whole.txt]]
+set time [dict get $data time]
+
+# idle: the ring of the kick has decayed by 11.02 us
+set ripple [measure::peak_to_peak $time [dict get $data vgate] 11.02e-6 11.07e-6]
+set current_ripple [measure::peak_to_peak $time [dict get $data id] 10.5e-6 10.99e-6]
+
+set gain_hg [measure::voltage_gain_db [measure::tone $time [dict get $data vgate] 2.44e9 11.09e-6 11.11e-6] \
+    [measure::tone $time [dict get $data vsource] 2.44e9 11.09e-6 11.11e-6]]
+set gain_lg [measure::voltage_gain_db [measure::tone $time [dict get $data vgate] 2.44e9 11.13e-6 11.15e-6] \
+    [measure::tone $time [dict get $data vsource] 2.44e9 11.13e-6 11.15e-6]]
+
+puts "idle_ripple_mv = [format %.5f [expr {$ripple * 1e3}]]"
+puts "id_ripple_ua = [format %.4f [expr {$current_ripple * 1e6}]]"
+puts "gain_hg_db = [format %.3f $gain_hg]"
+puts "gain_lg_db = [format %.3f $gain_lg]"
+puts "step_db = [format %.3f [expr {$gain_hg - $gain_lg}]]"

@@ -1,0 +1,53 @@
+amethyst-gate whole circuit from a supply ramp: idle after a kick, then gain in both modes
+
+.include ../ip/amethyst_gate.sp
+.include fixture.sp
+.param vdd=1.2 vdd_mix=1.2
+
+* -40 dBm from 11.07 us, a 6.32 mV emf
+venv envelope 0 pwl(0 0 11.07u 0 11.071u 6.325m)
+bport port 0 v=v(envelope)*sin(2*pi*2.44e9*time)
+rport port rfin 50
+xdut rfin out lg vddc vssc amethyst_gate
+xmix out vmix vssc mixer_gm
+
+vsup supply 0 pwl(0 0 10u {vdd})
+xwire supply vddc supply_wire
+xreturn vssc 0 ground_return
+vmix vmix 0 pwl(0 0 10u {vdd_mix})
+
+* mode pin to low gain at 11.11 us through its source resistance
+vlg drive 0 pwl(0 0 11.11u 0 11.1101u {vdd})
+rlg drive lg 1k
+
+* 50 ps doublet into the drain through the coupling capacitor, with no net
+* charge, so that it rings every mode without shifting the mixer gate bias
+ikick 0 out pwl(0 0 11u 0 11.00001u 1m 11.00002u 1m 11.00003u -1m 11.00004u -1m 11.00005u 0)
+
+* breakpoints every 10 ps from just before the kick
+vtick tick 0 pwl(0 0 10p 1u 20p 0) r=0 td=10.995u
+rtick tick 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vssc) v(port) l.xdut.xls.lcoil#branch
+
+tran 10p 11.15u 10.5u 10n
+meas tran id_m1 find l.xdut.xls.lcoil#branch at=10.99u
+let id_ma = id_m1 * 1000
+echo "id_m1_ma = $&id_ma"
+if id_m1 < 1e-3
+  echo Error: M1 drain current is below 1 mA
+end
+if id_m1 > 10e-3
+  echo Error: M1 drain current is above 10 mA
+end
+
+let vgate = v(out) - v(vssc)
+let vsource = v(port)
+let id = l.xdut.xls.lcoil#branch
+wrdata whole.txt vgate vsource id
+.endc
+.end

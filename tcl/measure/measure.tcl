@@ -1,0 +1,442 @@
+package require Tcl 8.6
+
+namespace eval ::measure {
+    namespace export read_wrdata band_worst rollett_k k_min fundamental \
+        gain_change_db settle_error_pct peak_to_peak mean nf_db db20 \
+        window incident_dbm voltage_gain_db tone
+}
+
+# shared checks
+
+proc ::measure::Fail {procedure message} {
+    return -code error -level 2 "measure::$procedure: $message"
+}
+
+proc ::measure::IsNumber {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc ::measure::CheckNumbers {procedure args} {
+    foreach {label value} $args {
+        if {![string is double -strict $value]} {
+            Fail $procedure "$label \"$value\" is not a number"
+        }
+    }
+}
+
+proc ::measure::CheckSeries {procedure times values} {
+    if {[llength $times] != [llength $values]} {
+        Fail $procedure "[llength $times] times against [llength $values] values"
+    }
+    if {[llength $times] == 0} {
+        Fail $procedure "no data points"
+    }
+}
+
+proc ::measure::Interpolate {t0 v0 t1 v1 t} {
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# wrdata reader
+
+# ngspice writes every name as " %-15s", so a name may hold blanks (an
+# expression such as "v(out) - v(in)") and a name longer than 15 characters
+# runs on to the next blank.
+proc ::measure::HeaderNames {line} {
+    set names {}
+    set rest [string trimright $line]
+    while {$rest ne ""} {
+        if {[string index $rest 0] eq " "} {
+            set rest [string range $rest 1 end]
+        }
+        set name [string range $rest 0 14]
+        set rest [string range $rest 15 end]
+        if {[regexp {^(\S+)(.*)$} $rest -> tail rest]} {
+            append name $tail
+        }
+        lappend names [string trim $name]
+    }
+    return $names
+}
+
+proc ::measure::read_wrdata {path} {
+    if {[catch {open $path r} channel]} {
+        Fail read_wrdata "cannot open $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+
+    # header
+    if {[string trim $text] eq ""} {
+        Fail read_wrdata "$path line 1: empty file"
+    }
+    set header [lindex $lines 0]
+    set names [HeaderNames $header]
+    set width [llength $names]
+    if {[IsNumber [lindex $names 0]]} {
+        Fail read_wrdata "$path line 1: no column names (wr_vecnames not set)"
+    }
+    if {"" in $names} {
+        Fail read_wrdata "$path line 1: header is not in the wrdata layout"
+    }
+
+    # a complex vector is written as two adjacent columns under one name,
+    # real part first, while the scale is always a single real column
+    set columns {}
+    set index 1
+    while {$index < $width} {
+        set name [lindex $names $index]
+        if {$index + 1 < $width && [lindex $names $index+1] eq $name} {
+            lappend columns $name complex
+            incr index 2
+        } else {
+            lappend columns $name real
+            incr index
+        }
+    }
+    set columns [linsert $columns 0 [lindex $names 0] real]
+    set seen {}
+    foreach {name kind} $columns {
+        if {$name in $seen} {
+            Fail read_wrdata "$path line 1: column \"$name\" appears twice (wr_singlescale not set?)"
+        }
+        lappend seen $name
+    }
+
+    # rows
+    set data [dict create]
+    foreach name $seen {
+        dict set data $name {}
+    }
+    set rows 0
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            Fail read_wrdata "$path line $number: [llength $fields] fields where the header names $width"
+        }
+        foreach field $fields {
+            if {![IsNumber $field]} {
+                Fail read_wrdata "$path line $number: \"$field\" is not a number"
+            }
+        }
+        set position 0
+        foreach {name kind} $columns {
+            if {$kind eq "complex"} {
+                dict lappend data $name [lrange $fields $position $position+1]
+                incr position 2
+            } else {
+                dict lappend data $name [lindex $fields $position]
+                incr position
+            }
+        }
+        incr rows
+    }
+    if {$rows == 0} {
+        Fail read_wrdata "$path line 2: no data after the header"
+    }
+    return $data
+}
+
+# band limits
+
+proc ::measure::band_worst {freqs values fmin fmax sense} {
+    if {$sense ni {max min}} {
+        Fail band_worst "sense \"$sense\" is neither max nor min"
+    }
+    if {[llength $freqs] != [llength $values]} {
+        Fail band_worst "[llength $freqs] frequencies against [llength $values] values"
+    }
+    CheckNumbers band_worst fmin $fmin fmax $fmax
+    set worst {}
+    foreach freq $freqs value $values {
+        if {$freq < $fmin || $freq > $fmax} {
+            continue
+        }
+        if {$worst eq ""
+                || ($sense eq "max" && $value > [lindex $worst 0])
+                || ($sense eq "min" && $value < [lindex $worst 0])} {
+            set worst [list $value $freq]
+        }
+    }
+    if {$worst eq ""} {
+        Fail band_worst "no point between $fmin and $fmax"
+    }
+    return $worst
+}
+
+# stability
+
+proc ::measure::ComplexPair {procedure label pair} {
+    if {[llength $pair] != 2
+            || ![string is double -strict [lindex $pair 0]]
+            || ![string is double -strict [lindex $pair 1]]} {
+        Fail $procedure "$label \"$pair\" is not a {re im} pair"
+    }
+    return $pair
+}
+
+proc ::measure::rollett_k {s11 s21 s12 s22} {
+    lassign [ComplexPair rollett_k s11 $s11] a11 b11
+    lassign [ComplexPair rollett_k s21 $s21] a21 b21
+    lassign [ComplexPair rollett_k s12 $s12] a12 b12
+    lassign [ComplexPair rollett_k s22 $s22] a22 b22
+
+    set transferRe [expr {$a12 * $a21 - $b12 * $b21}]
+    set transferIm [expr {$a12 * $b21 + $b12 * $a21}]
+    set deltaRe [expr {$a11 * $a22 - $b11 * $b22 - $transferRe}]
+    set deltaIm [expr {$a11 * $b22 + $b11 * $a22 - $transferIm}]
+    set transfer [expr {hypot($transferRe, $transferIm)}]
+    if {$transfer == 0} {
+        Fail rollett_k "S12 S21 is zero"
+    }
+    return [expr {(1.0 - ($a11 * $a11 + $b11 * $b11) - ($a22 * $a22 + $b22 * $b22)
+                   + $deltaRe * $deltaRe + $deltaIm * $deltaIm) / (2.0 * $transfer)}]
+}
+
+proc ::measure::k_min {freqs s11list s21list s12list s22list fmin fmax} {
+    set count [llength $freqs]
+    foreach {label list} [list s11 $s11list s21 $s21list s12 $s12list s22 $s22list] {
+        if {[llength $list] != $count} {
+            Fail k_min "$count frequencies against [llength $list] $label values"
+        }
+    }
+    CheckNumbers k_min fmin $fmin fmax $fmax
+    set least {}
+    foreach freq $freqs s11 $s11list s21 $s21list s12 $s12list s22 $s22list {
+        if {$freq < $fmin || $freq > $fmax} {
+            continue
+        }
+        if {[catch {rollett_k $s11 $s21 $s12 $s22} k]} {
+            Fail k_min "at $freq: $k"
+        }
+        if {$least eq "" || $k < [lindex $least 0]} {
+            set least [list $k $freq]
+        }
+    }
+    if {$least eq ""} {
+        Fail k_min "no point between $fmin and $fmax"
+    }
+    return $least
+}
+
+# waveforms
+
+proc ::measure::fundamental {times values f0 tstart} {
+    CheckSeries fundamental $times $values
+    CheckNumbers fundamental f0 $f0 tstart $tstart
+    if {$f0 <= 0} {
+        Fail fundamental "f0 $f0 is not positive"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$tstart < $first} {
+        Fail fundamental "tstart $tstart is before the first point at $first"
+    }
+
+    # the 1e-9 allowance keeps a window that ends on the last point from
+    # losing a period to rounding
+    set periods [expr {int(floor(($last - $tstart) * $f0 + 1e-9))}]
+    if {$periods < 1} {
+        Fail fundamental "less than one period of $f0 Hz between $tstart and $last"
+    }
+    set tstop [expr {$tstart + $periods / double($f0)}]
+    set inside 0
+    foreach t $times {
+        if {$t >= $tstart && $t <= $tstop} {
+            incr inside
+        }
+    }
+    set perPeriod [expr {max(64, int(ceil($inside / double($periods))))}]
+    set count [expr {$periods * $perPeriod}]
+    set step [expr {($tstop - $tstart) / $count}]
+
+    # single-bin dft
+    set pi [expr {acos(-1.0)}]
+    for {set k 0} {$k < $perPeriod} {incr k} {
+        lappend cosines [expr {cos(2.0 * $pi * $k / $perPeriod)}]
+        lappend sines [expr {sin(2.0 * $pi * $k / $perPeriod)}]
+    }
+    set segment 0
+    set end [expr {[llength $times] - 1}]
+    set sumRe 0.0
+    set sumIm 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$tstart + $k * $step}]
+        while {$segment < $end - 1 && [lindex $times $segment+1] <= $t} {
+            incr segment
+        }
+        set t0 [lindex $times $segment]
+        set t1 [lindex $times $segment+1]
+        if {$t1 < $t0} {
+            Fail fundamental "times fall from $t0 to $t1"
+        }
+        set v [Interpolate $t0 [lindex $values $segment] $t1 [lindex $values $segment+1] $t]
+        set phase [expr {$k % $perPeriod}]
+        set sumRe [expr {$sumRe + $v * [lindex $cosines $phase]}]
+        set sumIm [expr {$sumIm - $v * [lindex $sines $phase]}]
+    }
+    return [expr {2.0 * hypot($sumRe, $sumIm) / $count}]
+}
+
+proc ::measure::gain_change_db {a_small a_large p_small_dbm p_large_dbm} {
+    CheckNumbers gain_change_db a_small $a_small a_large $a_large \
+        p_small_dbm $p_small_dbm p_large_dbm $p_large_dbm
+    if {$a_small <= 0 || $a_large <= 0} {
+        Fail gain_change_db "amplitudes $a_small and $a_large must be positive"
+    }
+    return [expr {20.0 * log10(double($a_large) / $a_small) - ($p_large_dbm - $p_small_dbm)}]
+}
+
+proc ::measure::settle_error_pct {times values tfrom} {
+    CheckSeries settle_error_pct $times $values
+    CheckNumbers settle_error_pct tfrom $tfrom
+    set last [lindex $times end]
+    if {$tfrom > $last} {
+        Fail settle_error_pct "tfrom $tfrom is past the last point at $last"
+    }
+    set final [lindex $values end]
+    if {$final == 0} {
+        Fail settle_error_pct "final value is zero"
+    }
+    set worst 0.0
+    foreach t $times v $values {
+        if {$t >= $tfrom} {
+            set worst [expr {max($worst, abs($v - $final) / abs($final) * 100.0)}]
+        }
+    }
+    return $worst
+}
+
+proc ::measure::peak_to_peak {times values t0 t1} {
+    CheckSeries peak_to_peak $times $values
+    CheckNumbers peak_to_peak t0 $t0 t1 $t1
+    set window {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend window $v
+        }
+    }
+    if {[llength $window] == 0} {
+        Fail peak_to_peak "no point between $t0 and $t1"
+    }
+    return [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+}
+
+proc ::measure::mean {times values t0 t1} {
+    CheckSeries mean $times $values
+    CheckNumbers mean t0 $t0 t1 $t1
+    if {$t1 <= $t0} {
+        Fail mean "window $t0 to $t1 has no length"
+    }
+
+    # trapezoid inside the window
+    set low [expr {max($t0, [lindex $times 0])}]
+    set high [expr {min($t1, [lindex $times end])}]
+    if {$high <= $low} {
+        Fail mean "no data between $t0 and $t1"
+    }
+    set area 0.0
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] \
+            va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        if {$tb < $ta} {
+            Fail mean "times fall from $ta to $tb"
+        }
+        set from [expr {max($ta, $low)}]
+        set to [expr {min($tb, $high)}]
+        if {$to <= $from} {
+            continue
+        }
+        set vfrom [Interpolate $ta $va $tb $vb $from]
+        set vto [Interpolate $ta $va $tb $vb $to]
+        set area [expr {$area + 0.5 * ($vfrom + $vto) * ($to - $from)}]
+    }
+    return [expr {$area / ($high - $low)}]
+}
+
+# noise
+
+proc ::measure::nf_db {inoise_v2_per_hz rsource} {
+    CheckNumbers nf_db inoise_v2_per_hz $inoise_v2_per_hz rsource $rsource
+    if {$inoise_v2_per_hz <= 0 || $rsource <= 0} {
+        Fail nf_db "noise $inoise_v2_per_hz and rsource $rsource must be positive"
+    }
+    set boltzmann 1.380649e-23
+    return [expr {10.0 * log10($inoise_v2_per_hz / (4.0 * $boltzmann * 290.0 * $rsource))}]
+}
+
+# magnitude of a complex {re im} pair in dB
+
+proc ::measure::db20 {pair} {
+    if {[llength $pair] != 2} {
+        Fail db20 "\"$pair\" is not a {re im} pair"
+    }
+    lassign $pair re im
+    CheckNumbers db20 re $re im $im
+    set magnitude [expr {hypot($re, $im)}]
+    if {$magnitude == 0} {
+        Fail db20 "magnitude is zero"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# part of a waveform from t0 to t1, both ends included
+
+proc ::measure::window {times values t0 t1} {
+    CheckSeries window $times $values
+    CheckNumbers window t0 $t0 t1 $t1
+    if {$t1 <= $t0} {
+        Fail window "window $t0 to $t1 has no length"
+    }
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        Fail window "fewer than two points from $t0 to $t1"
+    }
+    return [list $kept_times $kept_values]
+}
+
+# fundamental of the part of a waveform from t0 to t1
+
+proc ::measure::tone {times values f0 t0 t1} {
+    lassign [window $times $values $t0 $t1] kept_times kept_values
+    return [fundamental $kept_times $kept_values $f0 [lindex $kept_times 0]]
+}
+
+# power of the wave incident on a port from the source emf amplitude,
+# which is twice the incident voltage behind a matched source
+
+proc ::measure::incident_dbm {emf_amplitude {impedance 50}} {
+    CheckNumbers incident_dbm emf_amplitude $emf_amplitude impedance $impedance
+    if {$emf_amplitude <= 0 || $impedance <= 0} {
+        Fail incident_dbm "emf $emf_amplitude and impedance $impedance must be positive"
+    }
+    set incident [expr {$emf_amplitude / 2.0}]
+    return [expr {10.0 * log10($incident * $incident / (2.0 * $impedance) / 1e-3)}]
+}
+
+# voltage gain referred to the incident voltage, half the source emf
+
+proc ::measure::voltage_gain_db {output_amplitude emf_amplitude} {
+    CheckNumbers voltage_gain_db output_amplitude $output_amplitude emf_amplitude $emf_amplitude
+    if {$output_amplitude <= 0 || $emf_amplitude <= 0} {
+        Fail voltage_gain_db "amplitudes $output_amplitude and $emf_amplitude must be positive"
+    }
+    return [expr {20.0 * log10($output_amplitude / ($emf_amplitude / 2.0))}]
+}
+
+package provide measure 1.0

@@ -1,0 +1,476 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+lappend auto_path [file join [file dirname $here] tcl]
+package require measure 1.0
+
+proc within {tolerance expected actual} {
+    set expected [concat {*}$expected]
+    set actual [concat {*}$actual]
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a]} {
+            return 0
+        }
+        if {abs($a - $e) > $tolerance * abs($e) + 1e-15} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near {within 1e-6}
+customMatch close {within 1e-3}
+customMatch rough {within 1e-2}
+
+proc column {file name} {
+    dict get [measure::read_wrdata [file join $::cases $file]] $name
+}
+
+# sampled waveform
+# a jitter below 0.5 makes the grid uneven and keeps the times rising
+proc waveform {duration step jitter expression} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set k 0} {1} {incr k} {
+        set t [expr {($k + $jitter * sin($k)) * $step}]
+        if {$t >= $duration} {
+            break
+        }
+        lappend times $t
+        lappend values [expr $expression]
+    }
+    set t $duration
+    lappend times $t
+    lappend values [expr $expression]
+    return [list $times $values]
+}
+
+set twoTone {0.5 + 0.3 * sin(2 * $pi * 1e6 * $t + 0.4) + 0.1 * sin(2 * $pi * 2e6 * $t)}
+
+# read_wrdata
+
+test read-tran {transient columns} -body {
+    set data [measure::read_wrdata [file join $cases rc_tran.txt]]
+    list [dict keys $data] [llength [dict get $data time]] [llength [dict get $data v(out)]]
+} -result {{time v(in) v(out)} 83 83}
+
+test read-tran-values {first and last transient rows} -body {
+    set data [measure::read_wrdata [file join $cases rc_tran.txt]]
+    list [lindex [dict get $data time] 0] [lindex [dict get $data v(in)] 0] \
+        [lindex [dict get $data time] end] [lindex [dict get $data v(out)] end]
+} -match near -result {1.007e-08 0.517587247 3.05e-08 0.417025976}
+
+test read-complex {complex vectors come back as pairs} -body {
+    set data [measure::read_wrdata [file join $cases series_c_sp.txt]]
+    list [dict keys $data] [llength [dict get $data frequency]] \
+        [llength [lindex [dict get $data s_2_1] 0]]
+} -result {{frequency s_1_1 s_2_1 s_1_2 s_2_2} 5 2}
+
+test read-complex-order {real part first} -body {
+    set data [measure::read_wrdata [file join $cases series_c_sp.txt]]
+    list [lindex [dict get $data frequency] 1] [lindex [dict get $data s_1_1] 1] \
+        [lindex [dict get $data s_2_1] 1]
+} -match near -result {1e9 {0.5 -0.5} {0.5 0.5}}
+
+test read-long-name {name that fills its field} -body {
+    dict keys [measure::read_wrdata [file join $cases pad_noise.txt]]
+} -result {frequency inoise_spectrum onoise_spectrum}
+
+test read-blank-name {expression name with blanks} -body {
+    set data [measure::read_wrdata [file join $cases expression.txt]]
+    list [dict keys $data] [lindex [dict get $data {v(out) - v(in)}] 2]
+} -result {{time mag(v(out)) {v(out) - v(in)} ph(v(out))} -5.99730108e-04}
+
+test read-missing {missing file} -body {
+    measure::read_wrdata [file join $cases absent.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: cannot open *absent.txt*}
+
+test read-empty {empty file} -body {
+    measure::read_wrdata [file join $cases empty.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *empty.txt line 1: empty file}
+
+test read-header-only {header without data} -body {
+    measure::read_wrdata [file join $cases header_only.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *header_only.txt line 2: no data*}
+
+test read-short-row {row with a field missing} -body {
+    measure::read_wrdata [file join $cases short_row.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *short_row.txt line 4: 2 fields where the header names 3}
+
+test read-garbled {field that is not a number} -body {
+    measure::read_wrdata [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *garbled.txt line 3: "3.80493712e-O1" is not a number}
+
+test read-infinite {infinite value} -body {
+    measure::read_wrdata [file join $cases non_finite.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *non_finite.txt line 2: "-inf" is not a number}
+
+test read-no-names {file without a header} -body {
+    measure::read_wrdata [file join $cases no_names.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *no_names.txt line 1: no column names*}
+
+test read-two-scales {file without a single scale} -body {
+    measure::read_wrdata [file join $cases two_scales.txt]
+} -returnCodes error -match glob -result {measure::read_wrdata: *two_scales.txt line 1: column "frequency" appears twice*}
+
+# band_worst
+
+set bandFreqs {2.30e9 2.40e9 2.44e9 2.48e9 2.60e9}
+
+test band-max-first {largest at the low edge} -body {
+    measure::band_worst $bandFreqs {-5 -12 -15 -14 -3} 2.40e9 2.48e9 max
+} -result {-12 2.40e9}
+
+test band-max-last {largest at the high edge} -body {
+    measure::band_worst $bandFreqs {-5 -14 -15 -12 -3} 2.40e9 2.48e9 max
+} -result {-12 2.48e9}
+
+test band-min-first {smallest first} -body {
+    measure::band_worst $bandFreqs {30 19.5 20.5 21.0 10} 2.40e9 2.48e9 min
+} -result {19.5 2.40e9}
+
+test band-min-last {smallest last} -body {
+    measure::band_worst $bandFreqs {10 21.0 20.5 19.5 30} 2.40e9 2.48e9 min
+} -result {19.5 2.48e9}
+
+test band-empty {no point in the band} -body {
+    measure::band_worst $bandFreqs {1 2 3 4 5} 2.41e9 2.43e9 max
+} -returnCodes error -match glob -result {measure::band_worst: no point between *}
+
+test band-lengths {unequal lists} -body {
+    measure::band_worst $bandFreqs {1 2 3 4} 2.40e9 2.48e9 max
+} -returnCodes error -match glob -result {measure::band_worst: 5 frequencies against 4 values}
+
+test band-sense {bad sense} -body {
+    measure::band_worst $bandFreqs {1 2 3 4 5} 2.40e9 2.48e9 worst
+} -returnCodes error -match glob -result {measure::band_worst: sense "worst"*}
+
+# rollett_k and k_min
+
+set matchedPad {{0 0} {0.5 0} {0.5 0} {0 0}}
+set unstable {{0.5 0.6} {2.0 1.0} {0.3 0.2} {0.4 -0.3}}
+set stable {{0.2 -0.1} {3.0 -0.5} {0.05 0.02} {0.3 0.1}}
+
+test k-matched {matched 6 dB pad} -body {
+    measure::rollett_k {*}$matchedPad
+} -match near -result 2.125
+
+test k-unstable {unstable two-port} -body {
+    measure::rollett_k {*}$unstable
+} -match near -result 0.317839007
+
+test k-stable {stable two-port with gain} -body {
+    measure::rollett_k {*}$stable
+} -match near -result 2.625800398
+
+test k-no-feedback {zero S12} -body {
+    measure::rollett_k {0.5 0} {2 0} {0 0} {0.5 0}
+} -returnCodes error -result {measure::rollett_k: S12 S21 is zero}
+
+test k-bad-pair {not a pair} -body {
+    measure::rollett_k {0.5 0} 2 {0.1 0} {0.5 0}
+} -returnCodes error -result {measure::rollett_k: s21 "2" is not a {re im} pair}
+
+proc twoPorts {args} {
+    set lists {{} {} {} {}}
+    foreach port $args {
+        foreach index {0 1 2 3} {
+            lset lists $index [linsert [lindex $lists $index] end [lindex $port $index]]
+        }
+    }
+    return $lists
+}
+
+test kmin-first {least K first} -body {
+    measure::k_min {1e9 2e9 3e9} {*}[twoPorts $unstable $matchedPad $stable] 0.5e9 10e9
+} -match near -result {0.317839007 1e9}
+
+test kmin-last {least K last} -body {
+    measure::k_min {1e9 2e9 3e9} {*}[twoPorts $stable $matchedPad $unstable] 0.5e9 10e9
+} -match near -result {0.317839007 3e9}
+
+test kmin-band {point outside the band ignored} -body {
+    measure::k_min {1e9 2e9 3e9} {*}[twoPorts $unstable $matchedPad $stable] 1.5e9 3e9
+} -match near -result {2.125 2e9}
+
+test kmin-lossless {series capacitor from ngspice} -body {
+    set data [measure::read_wrdata [file join $cases series_c_sp.txt]]
+    lindex [measure::k_min {*}[lmap name {frequency s_1_1 s_2_1 s_1_2 s_2_2} {dict get $data $name}] 0.5e9 2.5e9] 0
+} -match near -result 1.0
+
+test kmin-empty {no point in the band} -body {
+    measure::k_min {1e9 2e9} {*}[twoPorts $stable $unstable] 4e9 5e9
+} -returnCodes error -match glob -result {measure::k_min: no point between *}
+
+test kmin-lengths {unequal lists} -body {
+    measure::k_min {1e9 2e9 3e9} {*}[twoPorts $stable $unstable] 0 1e10
+} -returnCodes error -result {measure::k_min: 3 frequencies against 2 s11 values}
+
+# fundamental
+
+test fundamental-tone {sine with a harmonic and an offset} -body {
+    lassign [waveform 3.7e-6 5e-9 0.4 $twoTone] times values
+    measure::fundamental $times $values 1e6 0.35e-6
+} -match close -result 0.3
+
+test fundamental-harmonic {second harmonic} -body {
+    lassign [waveform 3.7e-6 5e-9 0.4 $twoTone] times values
+    measure::fundamental $times $values 2e6 0.35e-6
+} -match close -result 0.1
+
+test fundamental-alias {31st harmonic kept off the fundamental} -body {
+    lassign [waveform 3.7e-6 1e-9 0.4 {0.3 * sin(2 * $pi * 1e6 * $t) + 0.2 * sin(2 * $pi * 31e6 * $t)}] times values
+    measure::fundamental $times $values 1e6 0
+} -match close -result 0.3
+
+test fundamental-tstart {start-up before tstart ignored} -body {
+    lassign [waveform 3.5e-6 5e-9 0.4 {($t < 1e-6 ? 0.6 : 0.3) * sin(2 * $pi * 1e6 * $t)}] times values
+    measure::fundamental $times $values 1e6 1e-6
+} -match close -result 0.3
+
+test fundamental-ngspice {source amplitude from ngspice} -body {
+    set times [column rc_tran.txt time]
+    measure::fundamental $times [column rc_tran.txt v(in)] 100e6 [lindex $times 0]
+} -match rough -result 0.4
+
+test fundamental-ratio {rc lowpass gain from ngspice} -body {
+    set times [column rc_tran.txt time]
+    set input [measure::fundamental $times [column rc_tran.txt v(in)] 100e6 [lindex $times 0]]
+    set output [measure::fundamental $times [column rc_tran.txt v(out)] 100e6 [lindex $times 0]]
+    expr {$output / $input}
+} -match close -result [expr {1 / sqrt(1 + pow(2 * acos(-1) * 100e6 * 1e3 * 1e-12, 2))}]
+
+test fundamental-short {less than one period} -body {
+    lassign [waveform 3.7e-6 5e-9 0.4 $twoTone] times values
+    measure::fundamental $times $values 1e6 2.8e-6
+} -returnCodes error -match glob -result {measure::fundamental: less than one period*}
+
+test fundamental-lengths {unequal lists} -body {
+    measure::fundamental {0 1 2} {0 1} 1 0
+} -returnCodes error -result {measure::fundamental: 3 times against 2 values}
+
+# gain_change_db
+
+test gain-compression {gain falls at the large tone} -body {
+    measure::gain_change_db 0.01 0.3 -52 -22
+} -match near -result -0.457574906
+
+test gain-expansion {gain rises at the large tone} -body {
+    measure::gain_change_db 0.01 0.35 -52 -22
+} -match near -result 0.881360887
+
+test gain-zero {zero amplitude} -body {
+    measure::gain_change_db 0.01 0 -52 -22
+} -returnCodes error -match glob -result {measure::gain_change_db: *must be positive}
+
+test gain-negative {negative amplitude} -body {
+    measure::gain_change_db -0.01 0.3 -52 -22
+} -returnCodes error -match glob -result {measure::gain_change_db: *must be positive}
+
+# settle_error_pct
+
+test settle-exponential {three time constants} -body {
+    lassign [waveform 20e-6 0.05e-6 0 {5e-3 * (1 - exp(-$t / 1e-6))}] times values
+    measure::settle_error_pct $times $values 2.999e-6
+} -match near -result 4.978706837
+
+test settle-first {worst deviation first} -body {
+    measure::settle_error_pct {0 1 2 3 4} {1.05 1.0 1.0 1.02 1.0} 0
+} -match near -result 5.0
+
+test settle-last {worst deviation last} -body {
+    measure::settle_error_pct {0 1 2 3 4} {1.02 1.0 1.0 1.05 1.0} 0
+} -match near -result 5.0
+
+test settle-window {deviation before tfrom ignored} -body {
+    measure::settle_error_pct {0 1 2 3} {1.5 1.02 1.0 1.0} 1
+} -match near -result 2.0
+
+test settle-negative {negative final value} -body {
+    measure::settle_error_pct {0 1 2} {-1.1 -1.0 -1.0} 0
+} -match near -result 10.0
+
+test settle-late {tfrom past the end} -body {
+    measure::settle_error_pct {0 1 2} {1 1 1} 2.5
+} -returnCodes error -match glob -result {measure::settle_error_pct: tfrom 2.5 is past*}
+
+test settle-zero {final value zero} -body {
+    measure::settle_error_pct {0 1 2} {1 0.5 0} 0
+} -returnCodes error -result {measure::settle_error_pct: final value is zero}
+
+# peak_to_peak
+
+test pp-sine {sine with an offset} -body {
+    lassign [waveform 2e-6 1e-9 0.4 {0.5 + 0.25 * sin(2 * $pi * 1e6 * $t)}] times values
+    measure::peak_to_peak $times $values 0 2e-6
+} -match close -result 0.5
+
+test pp-max-first {largest value first} -body {
+    measure::peak_to_peak {0 1 2 3 4 5} {9 5 3 1 2 -9} 1 4
+} -result 4
+
+test pp-max-last {largest value last} -body {
+    measure::peak_to_peak {0 1 2 3 4 5} {9 1 3 2 5 -9} 1 4
+} -result 4
+
+test pp-min-first {smallest value first} -body {
+    measure::peak_to_peak {0 1 2 3 4 5} {-9 -2 1 0 2 9} 1 4
+} -result 4
+
+test pp-min-last {smallest value last} -body {
+    measure::peak_to_peak {0 1 2 3 4 5} {-9 2 1 0 -2 9} 1 4
+} -result 4
+
+test pp-empty {window between points} -body {
+    measure::peak_to_peak {0 1 2} {1 2 3} 1.2 1.8
+} -returnCodes error -match glob -result {measure::peak_to_peak: no point between 1.2 and 1.8}
+
+# mean
+
+test mean-weighted {uneven steps are weighted by time} -body {
+    measure::mean {0 0.1 0.2 1.0} {1 1 0 0} 0 1
+} -match near -result 0.15
+
+test mean-ramp {window edges between points} -body {
+    measure::mean {0 0.3 1.1 1.2 2} {1 1.6 3.2 3.4 5} 0.25 1.75
+} -match near -result 3.0
+
+test mean-sine {whole periods of a sine} -body {
+    lassign [waveform 3e-6 5e-9 0.4 {1.2 + 0.3 * sin(2 * $pi * 1e6 * $t)}] times values
+    measure::mean $times $values 0 2e-6
+} -match close -result 1.2
+
+test mean-zero-length {zero-length window} -body {
+    measure::mean {0 1 2} {1 2 3} 1 1
+} -returnCodes error -match glob -result {measure::mean: window 1 to 1 has no length}
+
+test mean-empty {window outside the data} -body {
+    measure::mean {0 1 2} {1 2 3} 3 4
+} -returnCodes error -result {measure::mean: no data between 3 and 4}
+
+# nf_db
+
+test nf-matched {noisy matched load doubles the noise} -body {
+    measure::nf_db [expr {2 * 4 * 1.380649e-23 * 290 * 50}] 50
+} -match near -result 3.010299957
+
+test nf-noiseless {source noise alone} -body {
+    measure::nf_db [expr {4 * 1.380649e-23 * 290 * 75}] 75
+} -match near -result 0.0
+
+test nf-ngspice {matched pad from ngspice at 290 K} -body {
+    measure::nf_db [lindex [column pad_noise.txt inoise_spectrum] 0] 50
+} -match near -result 3.010299957
+
+test nf-zero {zero noise} -body {
+    measure::nf_db 0 50
+} -returnCodes error -match glob -result {measure::nf_db: *must be positive}
+
+test nf-resistance {negative source resistance} -body {
+    measure::nf_db 1e-18 -50
+} -returnCodes error -match glob -result {measure::nf_db: *must be positive}
+
+# db20
+
+test db20-known {0.1 is -20 dB whatever the phase} -body {
+    list [measure::db20 {0.1 0}] [measure::db20 {0 -0.1}] [measure::db20 {0.06 0.08}]
+} -match near -result {-20 -20 -20}
+
+test db20-gain {a magnitude of 2 is +6.02 dB, not -6.02} -body {
+    measure::db20 {-1.2 1.6}
+} -match near -result 6.020599913
+
+test db20-series {s11 of the series capacitor case at 1 GHz} -body {
+    measure::db20 [lindex [column series_c_sp.txt s_1_1] 1]
+} -match close -result -3.0103
+
+test db20-garbled {one number is no pair} -body {
+    measure::db20 0.5
+} -returnCodes error -match glob -result {measure::db20: *not a {re im} pair}
+
+test db20-text {a field that is no number} -body {
+    measure::db20 {0.5 x}
+} -returnCodes error -match glob -result {measure::db20: *not a number}
+
+test db20-zero {zero has no level} -body {
+    measure::db20 {0 0}
+} -returnCodes error -match glob -result {measure::db20: *zero}
+
+# window
+
+test window-cut {keeps the points inside, ends included} -body {
+    measure::window {0 1 2 3 4 5} {10 11 12 13 14 15} 1 3
+} -result {{1 2 3} {11 12 13}}
+
+test window-order {t0 after t1 is refused} -body {
+    measure::window {0 1 2 3} {0 1 2 3} 3 1
+} -returnCodes error -match glob -result {measure::window: *no length}
+
+test window-empty {a window between two points holds nothing} -body {
+    measure::window {0 1 2 3} {0 1 2 3} 1.2 1.8
+} -returnCodes error -match glob -result {measure::window: *fewer than two points*}
+
+test window-garbled {unequal lists} -body {
+    measure::window {0 1 2} {0 1} 0 2
+} -returnCodes error -match glob -result {measure::window: *}
+
+# incident_dbm
+
+test incident-known {1 V incident on 50 ohm is 10 mW, from a 2 V emf} -body {
+    measure::incident_dbm 2.0
+} -match near -result 10.0
+
+test incident-small {-22 dBm needs a 50.2 mV emf, not 25.1 mV} -body {
+    list [measure::incident_dbm 50.24e-3] [measure::incident_dbm 25.12e-3]
+} -match close -result {-22.0 -28.02}
+
+test incident-impedance {the same emf on 100 ohm carries 3 dB less} -body {
+    expr {[measure::incident_dbm 2.0 50] - [measure::incident_dbm 2.0 100]}
+} -match near -result 3.0103
+
+test incident-zero {no emf} -body {
+    measure::incident_dbm 0
+} -returnCodes error -match glob -result {measure::incident_dbm: *must be positive}
+
+# voltage_gain_db
+
+test gain-known {10 V out for a 2 V emf is 20 dB on 1 V incident} -body {
+    measure::voltage_gain_db 10 2
+} -match near -result 20.0
+
+test gain-sign {less out than incident is a loss} -body {
+    measure::voltage_gain_db 0.5 2
+} -match near -result -6.0206
+
+test gain-garbled {a word for an amplitude} -body {
+    measure::voltage_gain_db high 2
+} -returnCodes error -match glob -result {measure::voltage_gain_db: *not a number}
+
+test gain-negative {a negative amplitude} -body {
+    measure::voltage_gain_db 1 -2
+} -returnCodes error -match glob -result {measure::voltage_gain_db: *must be positive}
+
+# tone
+
+test tone-window {each window reads its own tone} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-9 / 400.0}]
+        set amplitude [expr {$t < 5e-9 ? 0.1 : 0.3}]
+        lappend times $t
+        lappend values [expr {$amplitude * sin(2 * 3.141592653589793 * 2e9 * $t)}]
+    }
+    list [measure::tone $times $values 2e9 1e-9 4e-9] [measure::tone $times $values 2e9 6e-9 9e-9]
+} -match close -result {0.1 0.3}
+
+test tone-short {a window under one period} -body {
+    measure::tone {0 1e-10 2e-10 3e-10} {0 1 0 -1} 1e9 0 2e-10
+} -returnCodes error -match glob -result {measure::fundamental: *}
+
+cleanupTests
