@@ -1,0 +1,47 @@
+CELLS := lna_core lna_bias mixer_gm
+BENCHES := gain noise s11 compression power startup whole rollett
+CONFIG := signoff/amethyst_gate.toml
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+# xschem wants a .xschem folder in HOME, so it gets one of its own
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
+	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlists benches test tcltest signoff sweep clean
+
+all: netlists benches
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+benches: netlists
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
+	  grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
+	done
+
+test: netlists tcltest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+sweep: netlists
+	tclsh sweep/fingers.tcl doc/finger_sweep.rst
+
+clean:
+	rm -rf build
