@@ -104,7 +104,7 @@ set rows {}
 foreach count $counts {
     core_variant $count [file join $folder core_$count.spice]
     set replica 0.3125e-3
-    foreach pass {1 2} {
+    foreach pass {1 2 3} {
     set log [run_deck amplifier_$count "finger sweep, $count fingers
 $header[bias_stand_in $replica].include core_$count.spice
 vport rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -130,7 +130,7 @@ wrdata s11_$count.txt s_1_1
 .endc
 .end"]
     set current [figure $log {i\(l\.xdut\.xls\.lcoil\)}]
-    if {$pass == 1} {
+    if {$pass < 3} {
         set replica [expr {$replica * 5.0e-3 / $current}]
     }
     }
@@ -191,19 +191,24 @@ meas ac cg_f find cg at=2.44g
         [expr {$cg * 1e15}] [specification_rg $count] [kit_rg $count]]
 }
 
-# Cf from the slope of cg against n, (Cox L + Cov) W from its intercept
+# Cf from the slope of cg against n, (Cox L + Cov) W from its intercept, from
+# eight fingers up, since the gate resistance of fewer hides part of cg
 set sn 0.0
 set sc 0.0
 set snn 0.0
 set snc 0.0
+set points 0
 foreach row $rows {
     lassign $row count - - - - cg
+    if {$count < 8} {
+        continue
+    }
+    incr points
     set sn [expr {$sn + $count}]
     set sc [expr {$sc + $cg}]
     set snn [expr {$snn + $count * $count}]
     set snc [expr {$snc + $count * $cg}]
 }
-set points [llength $rows]
 set slope [expr {($points * $snc - $sn * $sc) / ($points * $snn - $sn * $sn)}]
 set intercept [expr {($sc - $slope * $sn) / $points}]
 
@@ -216,11 +221,12 @@ Schematic, typical corner (tt, 1.2 V, 27 C), total width 96 um at L = 0.13 um,
 M1 as n single-finger rfmode=1 instances, coils and bias as in the amplifier.
 Cg is taken from the admittance of the n fingers alone at the amplifier's own
 bias at 2.44 GHz. A bench current source stands in for lna_bias and is scaled
-in a second pass so that M1 carries 5.0 mA at every count, because the
-narrow-width effect moves M1 against its fixed 3 um replica. Rg (formula) is Rsh W / (3 n^2 L) with Rsh = 7 ohm per square,
-Rg (kit) is the rf model's own gate resistance for n instances in parallel.
+in two more passes so that M1 carries 5.0 mA at every count, because the
+narrow-width effect moves M1 against its fixed 3 um replica. Rg (formula) is
+Rsh W / (3 n^2 L) with Rsh = 7 ohm per square, and Rg (kit) is the rf model's
+own gate resistance for n instances in parallel.
 
-Fitted to Cg = (Cox L + Cov) W + Cf n: (Cox L + Cov) W = [format %.1f $intercept] fF, Cf = [format %.3f $slope] fF per finger.
+Fitted to Cg = (Cox L + Cov) W + Cf n from n = 8 up: (Cox L + Cov) W = [format %.1f $intercept] fF, Cf = [format %.3f $slope] fF per finger.
 
 =====  =========  ========  =======  ===========  =======  ===============  ===========
 n      finger um  M1 mA     NF dB    S11 max dB   Cg fF    Rg formula ohm   Rg kit ohm

@@ -69,12 +69,24 @@ C {devices/lab_pin.sym} 200 230 0 0 {name=l34 lab=drn}
 T {tunes 2.5 nH to 2.44 GHz} 220 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l35 lab=drn}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l36 lab=out}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l36 lab=outc}
 T {1 pF, 0.4 dB into the mixer gate} 420 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C7[1:4] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l38 lab=vss}
 T {20 pF against the supply wire} 620 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l59 lab=outc}
+C {devices/lab_pin.sym} 400 350 0 0 {name=l60 lab=out}
+T {50 ohm, damps the reactive output port} 420 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C14[1:2] model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l62 lab=vdamp}
+T {20 pF more, damped} 820 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R8 w=20e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 370 0 0 {name=l63 lab=vdamp}
+C {devices/lab_pin.sym} 1000 430 0 0 {name=l64 lab=vss}
+T {9 ohm damps the 1.1 GHz supply resonance} 1020 400 0 0 0.2 0.2 {}
 T {gain step} -40 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C8 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l39 lab=drn}
