@@ -1,0 +1,145 @@
+Design notes
+============
+
+Each note records a failure met while the design was brought up, with its
+cause and fix, or a once-off run that the review table asks for. Figures come
+from the schematic (xschem netlists of lna_core, lna_bias and mixer_gm) unless
+a note says otherwise.
+
+Replica current ratio
+---------------------
+
+M1 carried 4 % less than 16 times the replica current in the first
+schematic at tt. The series loss of Ls (1.38 ohm at 0.9 nH and Q = 10) also
+carries the dc current, so M1's source sits 7 mV above ground and its gate
+drive is that much lower than the replica's. A 22 ohm rppd under the replica
+copies that drop at 1/16 of the current. The gain bench now prints a ratio of
+1.011 to 1.020 over the four corners (signoff run, schematic).
+
+Gain step too close to its upper limit
+--------------------------------------
+
+With Rs at 45 ohm the step read 15.1 dB at tt, within 1 dB of the
+specification's 16 dB. Rs was raised to 63 ohm (rppd 5 x 0.95 um), which puts
+the step at 13.0 dB at tt and 11.2 dB at ss_hot.
+
+Rollett factor below 1
+----------------------
+
+The first schematic gave K = 0.60 at 5.6 GHz and 0.82 near 1 GHz at tt
+(rollett bench). Near 1 GHz the 1 nH supply wire resonated with the 20 pF of
+decoupling, and at 5 to 6 GHz both ports were almost lossless (S11 -1.8 dB,
+S22 -0.15 dB). A further 20 pF in series with a 9 ohm rppd damps the supply
+resonance, and a 50 ohm rppd between the coupling capacitor and out loads the
+output port. K is now above 7.5 from 0.5 to 10 GHz at every corner. The cost
+is 0.1 dB of gain and 0.07 dB of noise figure at tt, and the noise figure at
+ss_hot rose from 3.40 to 3.51 dB, which is 0.11 dB over the plan's corner
+budget and 0.49 dB inside the specification's limit.
+
+Kick that moved the mixer gate bias
+-----------------------------------
+
+The first whole bench read an idle ripple of 15.4 mV at tt. Its 40 fC kick
+into out shifted the mixer gate by about 38 mV, which relaxed through the
+22.5 kohm gate resistor of mixer_gm within the idle window, so the reading was
+the recovery of a dc shift rather than a ring. The kick is now a doublet of
++1 mA and -1 mA with no net charge, and the ripple reads 0.005 to 0.008 mV
+over the corners.
+
+Step control in the transient benches
+-------------------------------------
+
+A zero-amplitude ngspice PULSE with a 20 ps period set no breakpoints, and a
+global 10 ps maximum step over the 10 us ramp would take over a million steps.
+The whole and compression benches therefore let the ramp run at steps of up
+to 10 ns and place a repeating PWL of 1 uV (r=0, td just before the first
+window) that sets a breakpoint every 10 ps (whole) or 20 ps (compression)
+from then on. Each such bench takes under 2 minutes at one corner.
+
+ngspice details met in the benches
+----------------------------------
+
+- ``meas ac ... find ... at=`` fails on a one-point sweep, so the gain bench
+  sweeps three points around 2.44 GHz.
+- After ``reset`` the plot of the first ac run is no longer current, so the
+  high-gain figure is kept in a control variable before the low-gain run.
+- ``sp`` needs two ports, so the s11 bench terminates its second port in a
+  50 ohm resistor apart from the amplifier.
+- xschem exits with code 10 and writes a netlist when a symbol pin's direction
+  differs from the schematic's iopin, so every symbol pin is inout and the
+  Makefile fails on any non-zero exit.
+
+Bias cell and its planted faults
+--------------------------------
+
+The beta multiplier runs its unit devices in moderate inversion, so drawing
+its rppd at twice its length gives 0.42 of the replica current (0.130 mA
+against 0.310 mA at tt), not the quarter of a square-law estimate. M1 then
+carries 2.15 mA at tt and 1.27 mA at ss_cold, and the gain stays above 15 dB
+(15.06 dB at ss_cold), so this fault is caught by s11_hg, which reads
+-7.27 dB at ss_cold.
+
+With the first start-up branch no single slip of the sense gate (onto degen,
+pbias, vss, ibias or its own drain) changed the start, because the pull-up
+alone started the cell. A 0.34 pF capacitor from vdd to the start node now
+lifts it with the supply ramp. At ss_cold it brings ibias to half its final
+value at 7.05 us of the ramp instead of 9.56 us, and with the sense gate on
+degen the injector stays on after the ramp, which signoff's faults check
+sees as a settling error of 15.9 % at tt.
+
+Mixer load
+----------
+
+With 425 ohm loads the mixer pair left saturation at 250 mV peak at its gate
+(margin -0.16 V at tt). The loads are 190 ohm, which keeps a margin of at
+least 52 mV during that swing over the four corners.
+
+Dead bias (DR4)
+---------------
+
+A copy of the project with the start-up injector (M8) removed was run once at
+ss_cold. The ac benches still found the live operating point (gain bench:
+M1 at 2.99 mA, 18.65 dB), also with a nodeset of the bias nodes to zero. The
+compression bench, which starts from the supply ramp, kept the cell dead
+(M1 at 84 pA) and its bias check raised the ngspice error that voids the run.
+With the bias check taken out of that copy, the dead amplifier read a gain
+change of 0.025 dB at a gain of -38.4 dB and so passed compression_hg, and its
+whole bench read a step of 11.15 dB at a high-gain gain of -38.2 dB, which
+passes the function row. This is the hazard that the bias check guards
+against.
+
+Modulated bias (DR7)
+--------------------
+
+A copy whose bias output carries an added 31 uA at 1 MHz (10 % of the replica
+current) was run once through the whole bench at tt. The idle ripple at the
+mixer gate rose from 0.007 to 0.040 mV, far inside the 1 mV of the stability
+row, while the M1 current ripple printed beside it rose from 5.5 to 636 uA
+peak to peak. A slow bias-loop disturbance is therefore read from the current
+ripple, not from idle_ripple_mv.
+
+Supply wire in vss (DR8)
+------------------------
+
+A copy with the 1 nH, 0.5 ohm supply wire moved from vdd into the ground
+return was run once at tt on the schematic before the damping of the supply
+resonance. It read 22.13 dB of gain (21.70 dB with the wire in vdd), a step of
+13.33 dB and an S11 of -11.99 dB (-14.67 dB). The plan expected about 4 dB less
+gain. The drain current returns through the on-core decoupling, so only the
+input current flows through the wire, which detunes the match without the
+degeneration term of a larger Ls.
+
+Ground return range (SR2)
+-------------------------
+
+Every bench returns vss to ground through 0.2 nH and 0.05 ohm. Runs at tt on
+the schematic, before the damping of the supply resonance, with 0 and 0.4 nH
+instead:
+
+=============  ==========  ===========  ========
+return         gain dB     S11 max dB   NF dB
+=============  ==========  ===========  ========
+0 nH           21.51       -16.22       2.508
+0.2 nH         21.70       -14.67       2.507
+0.4 nH         21.82       -13.47       2.516
+=============  ==========  ===========  ========
