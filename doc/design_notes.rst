@@ -32,7 +32,7 @@ decoupling, and at 5 to 6 GHz both ports were almost lossless (S11 -1.8 dB,
 S22 -0.15 dB). A further 20 pF in series with a 9 ohm rppd damps the supply
 resonance, and a 50 ohm rppd between the coupling capacitor and out loads the
 output port. K is now above 7.5 from 0.5 to 10 GHz at every corner. The cost
-is 0.1 dB of gain and 0.07 dB of noise figure at tt, and the noise figure at
+is 0.02 dB of gain and 0.07 dB of noise figure at tt, and the noise figure at
 ss_hot rose from 3.40 to 3.51 dB, which is 0.11 dB over the plan's corner
 budget and 0.49 dB inside the specification's limit.
 
@@ -40,10 +40,10 @@ Kick that moved the mixer gate bias
 -----------------------------------
 
 The first whole bench read an idle ripple of 15.4 mV at tt. Its 40 fC kick
-into out shifted the mixer gate by about 38 mV, which relaxed through the
+into out shifted the mixer gate by about 35 mV, which relaxed through the
 22.5 kohm gate resistor of mixer_gm within the idle window, so the reading was
 the recovery of a dc shift rather than a ring. The kick is now a doublet of
-+1 mA and -1 mA with no net charge, and the ripple reads 0.005 to 0.008 mV
++1 mA and -1 mA with no net charge, and the ripple reads 0.006 to 0.008 mV
 over the corners.
 
 Step control in the transient benches
@@ -74,15 +74,16 @@ Bias cell and its planted faults
 
 The beta multiplier runs its unit devices in moderate inversion, so drawing
 its rppd at twice its length gives 0.42 of the replica current (0.130 mA
-against 0.310 mA at tt), not the quarter of a square-law estimate. M1 then
-carries 2.15 mA at tt and 1.27 mA at ss_cold, and the gain stays above 15 dB
-(15.06 dB at ss_cold), so this fault is caught by s11_hg, which reads
+against 0.310 mA at tt), not the quarter of a square-law estimate. On a patched copy,
+run before the output damping was added, M1 carried 2.15 mA at tt and
+1.27 mA at ss_cold, and the gain stayed above 15 dB (15.06 dB at ss_cold), so this fault is caught by s11_hg, which reads
 -7.27 dB at ss_cold.
 
 With the first start-up branch no single slip of the sense gate (onto degen,
 pbias, vss, ibias or its own drain) changed the start, because the pull-up
 alone started the cell. A 0.34 pF capacitor from vdd to the start node now
-lifts it with the supply ramp. At ss_cold it brings ibias to half its final
+lifts it with the supply ramp. In the bias cell's own ramp decks at ss_cold it
+brings ibias to half its final
 value at 7.05 us of the ramp instead of 9.56 us, and with the sense gate on
 degen the injector stays on after the ramp, which signoff's faults check
 sees as a settling error of 15.9 % at tt.

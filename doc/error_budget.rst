@@ -3,8 +3,8 @@ Error budget
 
 The budgets below are the plan's first-cut targets, held at the typical
 corner unless a corner is named, with the value measured on the schematic
-beside each. Measured values come from signoff run, schematic, 2026-12-23
-(``make test``), except where a row names another run.
+beside each. Measured values come from ``signoff run signoff/amethyst_gate.toml`` on the
+schematic, 2026-12-23, except where a row names another run.
 
 Budgets
 -------
@@ -85,13 +85,13 @@ n     NF dB       S11 max dB   Cg fF      Rg formula ohm    Rg kit ohm
 ====  ==========  ===========  =========  ================  ============
 
 The count chosen is n = 32. From 16 to 32 fingers the noise figure is flat
-within 0.011 dB. Below 16 the gate resistance costs noise (0.08 dB at 8, and
-3.9 dB at 2), and above 32 the poly-end fringe, 0.82 fF per finger from the
+within 0.011 dB. Below 16 the gate resistance costs noise (2.65 dB at 8 fingers
+and 3.88 dB at 2, against 2.57 dB at 16), and above 32 the poly-end fringe, 0.82 fF per finger from the
 fit of Cg = (Cox L + Cov) W + Cf n, and the added diffusion perimeter raise Cg
 and move the match (S11 of -13.5 dB at 64). At 32 the replica M3 = M1 / 16 is
 exactly two fingers of the same 3 um width, so it can be drawn common-centroid
 with M1 and shares its finger edge effects, while 16 fingers would leave a
-one-finger replica. The price is 0.008 dB of noise figure against 24 fingers
+one-finger replica. The price is 0.011 dB of noise figure against 24 fingers
 and 0.8 dB of S11 against 16, where the input match, tuned at 32, sees 13 fF
 less capacitance.
 

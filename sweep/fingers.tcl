@@ -94,6 +94,22 @@ set header {* corner tt
 .include ../netlist/mixer_gm.spice
 }
 
+# amplifier, mixer load and supplies as in the benches, high gain
+set fixture {xdut rfin out lg vddc vssc amethyst_gate
+xmix out vmix vssc mixer_gm
+vsup supply 0 {vdd}
+xwire supply vddc supply_wire
+xreturn vssc 0 ground_return
+vmix vmix 0 {vdd_mix}
+vlg drive 0 0
+rlg drive lg 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set sqrnoise
+}
+
 # a bench current stands in for lna_bias, scaled so that M1 carries 5.0 mA at
 # every count, because the narrow-width effect would otherwise move the bias
 proc bias_stand_in {current} {
@@ -110,20 +126,7 @@ $header[bias_stand_in $replica].include core_$count.spice
 vport rfin 0 dc 0 ac 1 portnum 1 z0 50
 vdummy dummy 0 dc 0 ac 0 portnum 2 z0 50
 rdummy dummy 0 50
-xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
-vsup supply 0 {vdd}
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 {vdd_mix}
-vlg drive 0 0
-rlg drive lg 1k
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set sqrnoise
-op
+${fixture}op
 print i(l.xdut.xls.lcoil) v(xdut.xcore.g1) v(xdut.xcore.x) v(xdut.src)
 sp lin 17 2.40g 2.48g
 wrdata s11_$count.txt s_1_1
@@ -146,20 +149,7 @@ wrdata s11_$count.txt s_1_1
 $header[bias_stand_in $replica].include core_$count.spice
 vport port 0 dc 0 ac 1
 rport port rfin 50 temp=16.85
-xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
-vsup supply 0 {vdd}
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 {vdd_mix}
-vlg drive 0 0
-rlg drive lg 1k
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set sqrnoise
-noise v(out,vssc) vport lin 1 2.44g 2.44g
+${fixture}noise v(out,vssc) vport lin 1 2.44g 2.44g
 setplot noise1
 wrdata noise_$count.txt inoise_spectrum
 .endc
