@@ -144,3 +144,9 @@ return         gain dB     S11 max dB   NF dB
 0.2 nH         21.70       -14.67       2.507
 0.4 nH         21.82       -13.47       2.516
 =============  ==========  ===========  ========
+
+The slow cold corner has the least S11 margin. With the output damping in
+place, s11 at ss_cold read -11.26 dB with no return inductance and -9.84 dB
+with 0.4 nH, against -10.40 dB at the nominal 0.2 nH. A vss return of 0 to
+0.4 nH therefore keeps every row on the schematic, with 0.84 dB of S11 margin
+left at 0.4 nH.

@@ -30,7 +30,7 @@ The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the serie
 | out | output | coupled output to the mixer gate |
 | lg | input | gain mode, high selects the low-gain mode |
 | vdd | supply | 1.08 to 1.32 V, through up to 1 nH of supply wire |
-| vss | supply | ground, returned to the board through 0.2 nH in every bench |
+| vss | supply | ground; every bench returns it through 0.2 nH, and 0 to 0.4 nH keeps S11 within its limit at ss_cold (schematic) |
 
 ## Results
 
