@@ -150,3 +150,11 @@ place, s11 at ss_cold read -11.26 dB with no return inductance and -9.84 dB
 with 0.4 nH, against -10.40 dB at the nominal 0.2 nH. A vss return of 0 to
 0.4 nH therefore keeps every row on the schematic, with 0.84 dB of S11 margin
 left at 0.4 nH.
+
+CI time
+-------
+
+``bash .ci/run`` on a clean clone, with an empty HOME, took 2 min 14 s on
+8 cores on 2026-12-23 (16 min 48 s of processor time). The spec check took
+127 s of it and the faults check 6 s. The slowest single runs are the whole
+and compression benches, each just under 2 minutes at one corner.
