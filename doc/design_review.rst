@@ -47,7 +47,7 @@ result, or says plainly that it has not been done yet.
        bias current, is the worst gain corner.
      - Budgets re-derived with the loss. ss_cold added to the gain mismatch
        row.
-     - gain_hg_mismatch runs at tt, ss_hot and ss_cold (least 18.20 dB,
+     - gain_hg_mismatch runs at tt, ss_hot and ss_cold (least 18.29 dB,
        ss_cold). Printing each noise and gain term beside its budget is not
        done yet and is listed as pending.
    * - DR4
@@ -68,7 +68,7 @@ result, or says plainly that it has not been done yet.
      - Both circuit faults are in lna_bias, which stays schematic. The layout
        fault stays in the layout script.
      - signoff's faults check: the double-length rppd is caught by s11_hg
-       (-7.26 dB at ss_cold) and the miswired start-up sense gate by startup
+       (-7.27 dB at ss_cold) and the miswired start-up sense gate by startup
        (15.9 % at tt). The layout fault and the model run wait for their
        parts.
    * - DR6
