@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {input} -40 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1[1:4] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=rf}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=g1}
-T {dc block 4 pF, 0.06 ohm loss} 20 -320 0 0 0.2 0.2 {}
+T {dc block, four 1 pF units} 20 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C2 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l3 lab=g1}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l4 lab=src}
@@ -46,32 +46,32 @@ C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=R2 w=0.5e-6 l=6.7e-6 model=rhigh body
 C {devices/lab_pin.sym} 800 -330 0 0 {name=l23 lab=ibias}
 C {devices/lab_pin.sym} 800 -270 0 0 {name=l24 lab=g1}
 T {rb 20 kohm, noise factor under 0.01} 820 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=C3[1:2] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l25 lab=ibias}
 C {devices/lab_pin.sym} 800 -120 0 0 {name=l26 lab=vss}
-T {2 pF, filters mirror noise} 820 -150 0 0 0.2 0.2 {}
+T {2 pF in two units, filters mirror noise} 820 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 -300 0 0 {name=R3 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l28 lab=vcg}
 T {50 kohm with 5 pF, 0.25 us} 1020 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C4[1:5] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l29 lab=vcg}
 C {devices/lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
-T {cascode gate ac ground} 1020 -150 0 0 0.2 0.2 {}
+T {cascode gate ac ground, five units} 1020 -150 0 0 0.2 0.2 {}
 T {load and output} -40 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l32 lab=drn}
 T {1 kohm across ld, tank q near 5} 20 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C5 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C5[1:2] model=cap_cmim w=22.35e-6 l=22.35e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l34 lab=drn}
-T {tunes 2.5 nH to 2.44 GHz} 220 200 0 0 0.2 0.2 {}
+T {tunes 2.5 nH to 2.44 GHz, two units} 220 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l35 lab=drn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l36 lab=outc}
 T {1 pF, 0.4 dB into the mixer gate} 420 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C7[1:4] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C7[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l38 lab=vss}
 T {20 pF against the supply wire} 620 200 0 0 0.2 0.2 {}
@@ -79,19 +79,19 @@ C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 400 290 0 0 {name=l59 lab=outc}
 C {devices/lab_pin.sym} 400 350 0 0 {name=l60 lab=out}
 T {50 ohm, damps the reactive output port} 420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C14[1:2] model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C14[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l62 lab=vdamp}
 T {20 pF more, damped} 820 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R8 w=20e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R8 w=23e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 370 0 0 {name=l63 lab=vdamp}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l64 lab=vss}
-T {9 ohm damps the 1.1 GHz supply resonance} 1020 400 0 0 0.2 0.2 {}
+T {9 ohm damps the 1.1 GHz supply resonance, 0.5 um rppd.e floor} 1020 400 0 0 0.2 0.2 {}
 T {gain step} -40 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C8 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C8[1:8] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l39 lab=drn}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l40 lab=ls1}
-T {8 pF, 8 ohm at band centre} 20 400 0 0 0.2 0.2 {}
+T {8 pF in 1 pF units} 20 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R5 w=5e-6 l=0.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l41 lab=ls1}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l42 lab=ls2}
