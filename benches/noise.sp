@@ -4,9 +4,10 @@ amethyst-gate noise figure in high gain from .noise
 .include fixture.sp
 .param vdd=1.2 vdd_mix=1.2
 
-* source resistor held at 290 K whatever the corner
+* noiseless source, whose 290 K noise the figure adds back, because a
+* resistor with temp= is given 300.15 K plus that value in ngspice 45
 vport port 0 dc 0 ac 1
-rport port rfin 50 temp=16.85
+rport port rfin 50 noisy=0
 xdut rfin out lg vddc vssc amethyst_gate
 xmix out vmix vssc mixer_gm
 
@@ -19,8 +20,6 @@ rlg drive lg 1k
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 set sqrnoise
 
 op
@@ -34,8 +33,9 @@ if id_m1 > 10e-3
   echo Error: M1 drain current is above 10 mA
 end
 
-noise v(out,vssc) vport lin 1 2.44g 2.44g
+* one point with its device terms
+noise v(out,vssc) vport lin 1 2.44g 2.44g 1
 setplot noise1
-wrdata noise.txt inoise_spectrum
+print all > noise_terms.txt
 .endc
 .end

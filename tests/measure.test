@@ -6,7 +6,21 @@ set cases [file join $here cases]
 lappend auto_path [file join [file dirname $here] tcl]
 package require measure 1.0
 
+# a dict result as its keys, then its values
+proc labelled {args} {
+    set result [{*}$args]
+    return [list [dict keys $result] [dict values $result]]
+}
+
 proc within {tolerance expected actual} {
+    if {[llength $expected] == 2 && [llength [lindex $expected 0]] > 0
+            && ![string is double -strict [lindex $expected 0 0]]} {
+        if {[lindex $expected 0] ne [lindex $actual 0]} {
+            return 0
+        }
+        set expected [lindex $expected 1]
+        set actual [lindex $actual 1]
+    }
     set expected [concat {*}$expected]
     set actual [concat {*}$actual]
     if {[llength $expected] != [llength $actual]} {
@@ -355,25 +369,116 @@ test mean-empty {window outside the data} -body {
 
 # nf_db
 
-test nf-matched {noisy matched load doubles the noise} -body {
-    measure::nf_db [expr {2 * 4 * 1.380649e-23 * 290 * 50}] 50
+test nf-matched {amplifier noise equal to the source noise is 3 dB} -body {
+    measure::nf_db [expr {4 * 1.380649e-23 * 290 * 50}] 50
 } -match near -result 3.010299957
 
-test nf-noiseless {source noise alone} -body {
-    measure::nf_db [expr {4 * 1.380649e-23 * 290 * 75}] 75
+test nf-three {three times the source noise is 6 dB, not 3 or 12} -body {
+    measure::nf_db [expr {3 * 4 * 1.380649e-23 * 290 * 75}] 75
+} -match near -result 6.020599913
+
+test nf-noiseless {noiseless amplifier} -body {
+    measure::nf_db 0 50
 } -match near -result 0.0
 
-test nf-ngspice {matched pad from ngspice at 290 K} -body {
-    measure::nf_db [lindex [column pad_noise.txt inoise_spectrum] 0] 50
-} -match near -result 3.010299957
+test nf-ngspice {noiseless source into a matched load at 290 K, from ngspice} -body {
+    set pairs [measure::read_print [file join $cases pad_noiseless.txt]]
+    measure::nf_db [dict get $pairs inoise_spectrum] 50
+} -match close -result 3.010299957
 
-test nf-zero {zero noise} -body {
-    measure::nf_db 0 50
-} -returnCodes error -match glob -result {measure::nf_db: *must be positive}
+test nf-negative {negative noise} -body {
+    measure::nf_db -1e-19 50
+} -returnCodes error -match glob -result {measure::nf_db: *must not be negative*}
 
 test nf-resistance {negative source resistance} -body {
     measure::nf_db 1e-18 -50
 } -returnCodes error -match glob -result {measure::nf_db: *must be positive}
+
+test nf-garbled {density that is no number} -body {
+    measure::nf_db 1e-18x 50
+} -returnCodes error -match glob -result {measure::nf_db: *is not a number}
+
+# read_print
+
+test print-read {names and values in file order} -body {
+    set pairs [measure::read_print [file join $cases pad_noiseless.txt]]
+    list [llength $pairs] [lindex $pairs 0] [lindex $pairs 3] [lindex $pairs end]
+} -result {18 frequency 8.007761e-19 2.001940e-19}
+
+test print-blank-name {name with blanks} -setup {
+    set path [makeFile "onoise_n.x1.nr1_body thermal noise = 8.5e-19\nonoise_n.x1.nr1 = 9.2e-19\n" blank_print.txt]
+} -body {
+    measure::read_print $path
+} -cleanup {
+    removeFile blank_print.txt
+} -result {{onoise_n.x1.nr1_body thermal noise} 8.5e-19 onoise_n.x1.nr1 9.2e-19}
+
+test print-missing {missing file} -body {
+    measure::read_print [file join $cases absent_print.txt]
+} -returnCodes error -match glob -result {measure::read_print: cannot open *}
+
+test print-empty {empty file} -body {
+    measure::read_print [file join $cases empty.txt]
+} -returnCodes error -match glob -result {measure::read_print: *no values}
+
+test print-garbled {line that is no name = number} -body {
+    measure::read_print [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {measure::read_print: *is not a name = number line}
+
+test print-value {value that is no number} -setup {
+    set path [makeFile "onoise_r1 = 1.0e-19\nonoise_r2 = nan\n" nan_print.txt]
+} -body {
+    measure::read_print $path
+} -cleanup {
+    removeFile nan_print.txt
+} -returnCodes error -match glob -result {measure::read_print: *line 2*}
+
+# noise_totals, noise_groups, noise_factor_terms
+
+test totals-parts {sources inside a device are dropped} -body {
+    set pairs [measure::read_print [file join $cases pad_noiseless.txt]]
+    measure::noise_totals $pairs
+} -result {onoise_r2 1.201164e-19 onoise_r3 8.007761e-20}
+
+test totals-prefix {a device whose name extends another's without "_" stays} -body {
+    measure::noise_totals {onoise_r.x1.r1 1e-19 onoise_r.x1.r10 2e-19 onoise_r.x1.r1_thermal 1e-19}
+} -result {onoise_r.x1.r1 1e-19 onoise_r.x1.r10 2e-19}
+
+test totals-twice {device listed twice} -body {
+    measure::noise_totals {onoise_r1 1e-19 onoise_r1 2e-19}
+} -returnCodes error -match glob -result {measure::noise_totals: device onoise_r1 appears twice}
+
+test totals-none {no device noise} -body {
+    measure::noise_totals {frequency 1e9 inoise_spectrum 1e-18 onoise_spectrum 1e-19}
+} -returnCodes error -match glob -result {measure::noise_totals: no device noise*}
+
+test groups-first {first matching group wins, the rest is other} -body {
+    labelled measure::noise_groups {onoise_r.xlg.rloss 3e-19 onoise_n.xcore.xm1[2].n 5e-19 \
+        onoise_n.xcore.xm1[1].n 4e-19 onoise_n.xmix.xm1.n 1e-20 onoise_r.xwire.r 2e-21} \
+        {m1 {\.xcore\.xm1\[} lg {\.xlg\.} core {\.xcore\.}}
+} -match near -result {{m1 lg core other} {9e-19 3e-19 0.0 1.2e-20}}
+
+test groups-other-name {"other" is not a group name} -body {
+    measure::noise_groups {onoise_r1 1e-19} {other {r1}}
+} -returnCodes error -match glob -result {measure::noise_groups: *kept for unmatched*}
+
+test terms-pad {30 and 20 ohm halves of a matched load give 0.6 and 0.4} -body {
+    set pairs [measure::read_print [file join $cases pad_noiseless.txt]]
+    set sums [measure::noise_groups [measure::noise_totals $pairs] {upper {^onoise_r2$} lower {^onoise_r3$}}]
+    labelled measure::noise_factor_terms $sums [dict get $pairs onoise_spectrum] [dict get $pairs inoise_spectrum] 50
+} -match close -result {{upper lower other} {0.6 0.4 0.0}}
+
+test terms-order {terms follow the groups whatever their order} -body {
+    labelled measure::noise_factor_terms {lower 8.007761e-20 upper 1.201164e-19} 2.001940e-19 8.007761e-19 50
+} -match close -result {{lower upper} {0.4 0.6}}
+
+test terms-short {groups that miss part of the output noise} -body {
+    measure::noise_factor_terms {upper 1.201164e-19} 2.001940e-19 8.007761e-19 50
+} -returnCodes error -match glob -result {measure::noise_factor_terms: groups add up to *}
+
+test terms-zero {zero output noise} -body {
+    measure::noise_factor_terms {upper 0.0} 0 8e-19 50
+} -returnCodes error -match glob -result {measure::noise_factor_terms: *must be positive}
 
 # db20
 

@@ -2,6 +2,27 @@ lappend auto_path [file join [pwd] tcl]
 package require measure
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set data [measure::read_wrdata [file join $folder noise.txt]]
-set density [lindex [dict get $data inoise_spectrum] 0]
-puts "nf_hg_db = [format %.4f [measure::nf_db $density 50]]"
+set pairs [measure::read_print [file join $folder noise_terms.txt]]
+set inoise [dict get $pairs inoise_spectrum]
+set onoise [dict get $pairs onoise_spectrum]
+puts "nf_hg_db = [format %.4f [measure::nf_db $inoise 50]]"
+
+# noise factor by group, source = 1
+# the extracted core renames its devices, so there they fall into other
+set groups {
+    m1 {\.xcore\.xm1\[}
+    cascode {\.xcore\.xm2\.}
+    lg {\.xlg\.}
+    ls {\.xls\.}
+    load {\.xld\.|\.xcore\.xr4\.}
+    bias {\.xbias\.|\.xcore\.xm3|\.xcore\.xr[123]\.}
+    gain_switch {\.xcore\.xm4\.|\.xcore\.xr[56]\.}
+    output {\.xcore\.xr7\.}
+    mixer {\.xmix\.}
+    supply {\.xwire\.|\.xreturn\.|\.xcore\.xr8\.}
+    mode_drive {^onoise_rlg$}
+}
+set sums [measure::noise_groups [measure::noise_totals $pairs] $groups]
+dict for {group term} [measure::noise_factor_terms $sums $onoise $inoise 50] {
+    puts "nf_term_$group = [format %.4f $term]"
+}

@@ -3,7 +3,8 @@ package require Tcl 8.6
 namespace eval ::measure {
     namespace export read_wrdata band_worst rollett_k k_min fundamental \
         gain_change_db settle_error_pct peak_to_peak mean nf_db db20 \
-        window incident_dbm voltage_gain_db tone
+        window incident_dbm voltage_gain_db tone read_print noise_totals \
+        noise_groups noise_factor_terms
 }
 
 # shared checks
@@ -364,13 +365,127 @@ proc ::measure::mean {times values t0 t1} {
 
 # noise
 
-proc ::measure::nf_db {inoise_v2_per_hz rsource} {
-    CheckNumbers nf_db inoise_v2_per_hz $inoise_v2_per_hz rsource $rsource
-    if {$inoise_v2_per_hz <= 0 || $rsource <= 0} {
-        Fail nf_db "noise $inoise_v2_per_hz and rsource $rsource must be positive"
+proc ::measure::nf_db {amplifier_v2_per_hz rsource} {
+    CheckNumbers nf_db amplifier_v2_per_hz $amplifier_v2_per_hz rsource $rsource
+    if {$amplifier_v2_per_hz < 0 || $rsource <= 0} {
+        Fail nf_db "noise $amplifier_v2_per_hz must not be negative and rsource $rsource must be positive"
     }
-    set boltzmann 1.380649e-23
-    return [expr {10.0 * log10($inoise_v2_per_hz / (4.0 * $boltzmann * 290.0 * $rsource))}]
+    return [expr {10.0 * log10(1.0 + $amplifier_v2_per_hz / [SourceNoise $rsource])}]
+}
+
+# noise density of the source resistor at 290 K
+proc ::measure::SourceNoise {rsource} {
+    return [expr {4.0 * 1.380649e-23 * 290.0 * $rsource}]
+}
+
+# ngspice "print all > file" of a one-point plot, as a list of name value
+# pairs in file order; names may hold blanks and may repeat
+proc ::measure::read_print {path} {
+    if {[catch {open $path r} channel]} {
+        Fail read_print "cannot open $path: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set pairs {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S.*?) = (\S+)$} [string trimright $line] -> name value]
+                || ![IsNumber $value]} {
+            Fail read_print "$path line $number: \"$line\" is not a name = number line"
+        }
+        lappend pairs $name $value
+    }
+    if {[llength $pairs] == 0} {
+        Fail read_print "$path: no values"
+    }
+    return $pairs
+}
+
+# per-device totals of an output noise list: a name that extends another
+# name of the list by "_..." is one source inside that device and is dropped
+proc ::measure::noise_totals {pairs} {
+    set names [dict create]
+    foreach {name value} $pairs {
+        dict set names $name 1
+    }
+    set totals [dict create]
+    foreach {name value} $pairs {
+        if {![string match onoise_* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set part 0
+        set start 7
+        while {[set index [string first _ $name $start]] >= 0} {
+            if {[dict exists $names [string range $name 0 $index-1]]} {
+                set part 1
+                break
+            }
+            set start [expr {$index + 1}]
+        }
+        if {$part} {
+            continue
+        }
+        if {[dict exists $totals $name]} {
+            Fail noise_totals "device $name appears twice"
+        }
+        CheckNumbers noise_totals $name $value
+        dict set totals $name $value
+    }
+    if {[dict size $totals] == 0} {
+        Fail noise_totals "no device noise in the list"
+    }
+    return $totals
+}
+
+# sums of device noise by group, each device in the first group whose
+# regular expression matches its name, the rest in "other"
+proc ::measure::noise_groups {totals patterns} {
+    set sums [dict create]
+    foreach {group pattern} $patterns {
+        if {$group eq "other"} {
+            Fail noise_groups "\"other\" is kept for unmatched devices"
+        }
+        dict set sums $group 0.0
+    }
+    dict set sums other 0.0
+    dict for {name value} $totals {
+        CheckNumbers noise_groups $name $value
+        set owner other
+        foreach {group pattern} $patterns {
+            if {[regexp -- $pattern $name]} {
+                set owner $group
+                break
+            }
+        }
+        dict set sums $owner [expr {[dict get $sums $owner] + $value}]
+    }
+    return $sums
+}
+
+# noise factor terms of output noise groups, each referred to the input
+# through the total output over input noise, over the source noise
+proc ::measure::noise_factor_terms {sums onoise inoise rsource} {
+    CheckNumbers noise_factor_terms onoise $onoise inoise $inoise rsource $rsource
+    if {$onoise <= 0 || $inoise <= 0 || $rsource <= 0} {
+        Fail noise_factor_terms "onoise $onoise, inoise $inoise and rsource $rsource must be positive"
+    }
+    set total 0.0
+    dict for {group value} $sums {
+        set total [expr {$total + $value}]
+    }
+    if {abs($total - $onoise) > 0.01 * $onoise} {
+        Fail noise_factor_terms "groups add up to $total against an output noise of $onoise"
+    }
+    set scale [expr {$inoise / $onoise / [SourceNoise $rsource]}]
+    set terms [dict create]
+    dict for {group value} $sums {
+        dict set terms $group [expr {$value * $scale}]
+    }
+    return $terms
 }
 
 # magnitude of a complex {re im} pair in dB
