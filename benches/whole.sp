@@ -11,7 +11,10 @@ rport port rfin 50
 xdut rfin out lg vddc vssc amethyst_gate
 xmix out vmix vssc mixer_gm
 
-vsup supply 0 pwl(0 0 10u {vdd})
+* supply steps of +20 mV, -40 mV and +20 mV 1 ns apart ring the supply loop,
+* and their zero net area leaves no slow recovery at the mixer gate
+vsup supply 0 pwl(0 0 10u {vdd} 10.965u {vdd} 10.9651u {vdd+0.02} 10.966u {vdd+0.02}
++ 10.9661u {vdd-0.02} 10.967u {vdd-0.02} 10.9671u {vdd})
 xwire supply vddc supply_wire
 xreturn vssc 0 ground_return
 vmix vmix 0 pwl(0 0 10u {vdd_mix})
@@ -20,12 +23,13 @@ vmix vmix 0 pwl(0 0 10u {vdd_mix})
 vlg drive 0 pwl(0 0 11.11u 0 11.1101u {vdd})
 rlg drive lg 1k
 
-* 50 ps doublet into the drain through the coupling capacitor, with no net
-* charge, so that it rings every mode without shifting the mixer gate bias
+* 50 ps doublets into rfin and into the drain through the coupling capacitor,
+* with no net charge, so that they ring every mode without shifting a bias
+ikick_in 0 rfin pwl(0 0 10.985u 0 10.98501u 1m 10.98502u 1m 10.98503u -1m 10.98504u -1m 10.98505u 0)
 ikick 0 out pwl(0 0 11u 0 11.00001u 1m 11.00002u 1m 11.00003u -1m 11.00004u -1m 11.00005u 0)
 
-* breakpoints every 10 ps from just before the kick
-vtick tick 0 pwl(0 0 10p 1u 20p 0) r=0 td=10.995u
+* breakpoints every 10 ps from just before the supply pulse
+vtick tick 0 pwl(0 0 10p 1u 20p 0) r=0 td=10.96u
 rtick tick 0 1k
 
 .control
@@ -35,7 +39,7 @@ set wr_vecnames
 save v(out) v(vssc) v(port) l.xdut.xls.lcoil#branch
 
 tran 10p 11.15u 10.5u 10n
-meas tran id_m1 find l.xdut.xls.lcoil#branch at=10.99u
+meas tran id_m1 find l.xdut.xls.lcoil#branch at=10.95u
 let id_ma = id_m1 * 1000
 echo "id_m1_ma = $&id_ma"
 if id_m1 < 1e-3

@@ -480,6 +480,79 @@ test terms-zero {zero output noise} -body {
     measure::noise_factor_terms {upper 0.0} 0 8e-19 50
 } -returnCodes error -match glob -result {measure::noise_factor_terms: *must be positive}
 
+# detrended_peak_to_peak, ring_decay
+
+# a ring of 2.4 GHz that decays with tau after each kick, on a slow ramp
+proc ring {kicks taus} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set v [expr {1.0 + 2e5 * $t}]
+        foreach kick $kicks tau $taus {
+            if {$t >= $kick} {
+                set v [expr {$v + 0.01 * exp(-($t - $kick) / $tau) * sin(2 * $pi * 2.4e9 * ($t - $kick))}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test detrend-ramp {a straight ramp has no ripple about its line} -body {
+    lassign [ring {} {}] times values
+    measure::detrended_peak_to_peak $times $values 1e-9 5e-9
+} -match near -result 0.0
+
+test detrend-cosine {whole periods of a cosine on a ramp give twice the amplitude} -body {
+    set pi [expr {acos(-1.0)}]
+    lassign [waveform 10e-9 5e-12 0.0 {3.0 * $t / 10e-9 + 0.02 * cos(2 * $pi * 1e9 * $t)}] times values
+    measure::detrended_peak_to_peak $times $values 0 10e-9
+} -match close -result 0.04
+
+test ring-known {decay time of a 1 ns ring} -body {
+    lassign [ring {2e-9} {1e-9}] times values
+    lindex [measure::ring_decay $times $values {2e-9} 0.5e-9 2.5e-9 5e-9] 0
+} -match rough -result 1e-9
+
+test ring-worst {slower of two rings, kicks in either order} -body {
+    lassign [ring {2e-9 22e-9} {0.5e-9 2e-9}] times values
+    list [measure::ring_decay $times $values {2e-9 22e-9} 0.5e-9 2.5e-9 5e-9] \
+        [measure::ring_decay $times $values {22e-9 2e-9} 0.5e-9 2.5e-9 5e-9]
+} -match rough -result {{2e-9 22e-9} {2e-9 22e-9}}
+
+test ring-worst-first {slower ring first} -body {
+    lassign [ring {2e-9 22e-9} {2e-9 0.5e-9}] times values
+    measure::ring_decay $times $values {22e-9 2e-9} 0.5e-9 2.5e-9 5e-9
+} -match rough -result {2e-9 2e-9}
+
+test ring-sustained {a ring that hardly decays reads a very long time} -body {
+    lassign [ring {2e-9} {1.0}] times values
+    expr {[lindex [measure::ring_decay $times $values {2e-9} 0.5e-9 2.5e-9 5e-9] 0] > 1e-7}
+} -result 1
+
+test ring-growing {a ring that grows} -body {
+    lassign [ring {2e-9} {-5e-9}] times values
+    measure::ring_decay $times $values {2e-9} 0.5e-9 2.5e-9 5e-9
+} -returnCodes error -match glob -result {measure::ring_decay: ring of the kick at 2e-9 does not decay*}
+
+test ring-outside {window past the data} -body {
+    lassign [ring {2e-9} {1e-9}] times values
+    measure::ring_decay $times $values {38e-9} 0.5e-9 2.5e-9 5e-9
+} -returnCodes error -match glob -result {measure::window: fewer than two points*}
+
+test ring-no-kick {no kick times} -body {
+    lassign [ring {2e-9} {1e-9}] times values
+    measure::ring_decay $times $values {} 0.5e-9 2.5e-9 5e-9
+} -returnCodes error -match glob -result {measure::ring_decay: no kick times}
+
+test ring-garbled {kick time that is no number} -body {
+    lassign [ring {2e-9} {1e-9}] times values
+    measure::ring_decay $times $values {2ns} 0.5e-9 2.5e-9 5e-9
+} -returnCodes error -match glob -result {measure::ring_decay: kick "2ns" is not a number}
+
 # db20
 
 test db20-known {0.1 is -20 dB whatever the phase} -body {

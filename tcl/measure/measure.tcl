@@ -4,7 +4,8 @@ namespace eval ::measure {
     namespace export read_wrdata band_worst rollett_k k_min fundamental \
         gain_change_db settle_error_pct peak_to_peak mean nf_db db20 \
         window incident_dbm voltage_gain_db tone read_print noise_totals \
-        noise_groups noise_factor_terms
+        noise_groups noise_factor_terms detrended_peak_to_peak \
+        ring_decay
 }
 
 # shared checks
@@ -330,6 +331,67 @@ proc ::measure::peak_to_peak {times values t0 t1} {
         Fail peak_to_peak "no point between $t0 and $t1"
     }
     return [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+}
+
+# peak to peak about the least-squares line through the window, so that a
+# slow bias drift does not read as ringing
+proc ::measure::detrended_peak_to_peak {times values t0 t1} {
+    lassign [window $times $values $t0 $t1] kept_times kept_values
+    set count [llength $kept_times]
+    set origin [lindex $kept_times 0]
+    set sumT 0.0
+    set sumV 0.0
+    foreach t $kept_times v $kept_values {
+        set sumT [expr {$sumT + ($t - $origin)}]
+        set sumV [expr {$sumV + $v}]
+    }
+    set meanT [expr {$sumT / $count}]
+    set meanV [expr {$sumV / $count}]
+    set sumTT 0.0
+    set sumTV 0.0
+    foreach t $kept_times v $kept_values {
+        set dt [expr {$t - $origin - $meanT}]
+        set sumTT [expr {$sumTT + $dt * $dt}]
+        set sumTV [expr {$sumTV + $dt * ($v - $meanV)}]
+    }
+    set slope [expr {$sumTT > 0 ? $sumTV / $sumTT : 0.0}]
+    set residuals {}
+    foreach t $kept_times v $kept_values {
+        lappend residuals [expr {$v - $meanV - $slope * ($t - $origin - $meanT)}]
+    }
+    return [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]
+}
+
+# decay time constant of a ring from two windows of equal width, the later
+# one a separation after the earlier, with the slowest of several kicks
+proc ::measure::ring_decay {times values kicks delay width separation} {
+    CheckSeries ring_decay $times $values
+    CheckNumbers ring_decay delay $delay width $width separation $separation
+    if {$separation <= 0 || $width <= 0} {
+        Fail ring_decay "width $width and separation $separation must be positive"
+    }
+    if {[llength $kicks] == 0} {
+        Fail ring_decay "no kick times"
+    }
+    set worst {}
+    foreach kick $kicks {
+        CheckNumbers ring_decay kick $kick
+        set early_start [expr {$kick + $delay}]
+        set late_start [expr {$early_start + $separation}]
+        set early [detrended_peak_to_peak $times $values $early_start [expr {$early_start + $width}]]
+        set late [detrended_peak_to_peak $times $values $late_start [expr {$late_start + $width}]]
+        if {$early <= 0 || $late <= 0} {
+            Fail ring_decay "kick at $kick leaves no ring to measure ($early then $late)"
+        }
+        if {$late >= $early} {
+            Fail ring_decay "ring of the kick at $kick does not decay ($early then $late)"
+        }
+        set tau [expr {$separation / log($early / $late)}]
+        if {$worst eq "" || $tau > [lindex $worst 0]} {
+            set worst [list $tau $kick]
+        }
+    }
+    return $worst
 }
 
 proc ::measure::mean {times values t0 t1} {
