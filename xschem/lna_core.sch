@@ -106,22 +106,6 @@ C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=R6 w=0.5e-6 l=6.7e-6 model=rhigh body=
 C {devices/lab_pin.sym} 600 370 0 0 {name=l47 lab=ls2}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l48 lab=vss}
 T {holds the switch drain at ground} 620 400 0 0 0.2 0.2 {}
-T {wire loads} 800 40 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l49 lab=g1}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l51 lab=x}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l53 lab=drn}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 170 0 0 {name=l55 lab=src}
-C {devices/lab_pin.sym} 1100 230 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 170 0 0 {name=l57 lab=out}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l58 lab=vss}
 C {devices/iopin.sym} -300 -440 0 0 {name=p1 lab=rf}
 C {devices/iopin.sym} -300 -420 0 0 {name=p2 lab=src}
 C {devices/iopin.sym} -300 -400 0 0 {name=p3 lab=drn}
