@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches test tcltest signoff sweep clean
+.PHONY: all netlists benches test tcltest signoff sweep layout clean
 
 all: netlists benches
 
@@ -39,6 +39,16 @@ signoff: netlists
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# a leftover .mag would be read back, so the folder starts empty
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/lna_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	python3 layout/resistor_marks.py build/layout/lna_core.gds
 
 sweep: netlists
 	tclsh sweep/fingers.tcl doc/finger_sweep.rst
