@@ -336,7 +336,8 @@ foreach {column row name top bottom} $units {
     set plate($column,$row) [list $top $bottom $x $y [expr {$x + $side + 1.2}] [expr {$y + $side + 1.2}]]
 }
 
-# bridges between neighbouring units on the same net
+# bridges between neighbouring units on the same net, top and bottom
+# plate bridges side by side so that they add no plate overlap
 foreach key [array names plate] {
     lassign [split $key ,] column row
     lassign $plate($key) top bottom x1 y1 x2 y2
@@ -345,10 +346,10 @@ foreach key [array names plate] {
         lassign $plate($right) other_top other_bottom nx1 ny1
         set mid [expr {$y1 + 13.5}]
         if {$top eq $other_top} {
-            rect metal6 [expr {$x2 - 1.0}] [expr {$mid - 5}] [expr {$nx1 + 1.0}] [expr {$mid + 5}]
+            rect metal6 [expr {$x2 - 1.0}] [expr {$mid + 1}] [expr {$nx1 + 1.0}] [expr {$mid + 9}]
         }
         if {$bottom eq $other_bottom} {
-            rect metal5 [expr {$x2 - 0.5}] [expr {$mid - 5}] [expr {$nx1 + 0.5}] [expr {$mid + 5}]
+            rect metal5 [expr {$x2 - 0.5}] [expr {$mid - 9}] [expr {$nx1 + 0.5}] [expr {$mid - 1}]
         }
     }
     set up $column,[expr {$row + 1}]
@@ -356,10 +357,10 @@ foreach key [array names plate] {
         lassign $plate($up) other_top other_bottom nx1 ny1
         set mid [expr {$x1 + 13.5}]
         if {$top eq $other_top} {
-            rect metal6 [expr {$mid - 5}] [expr {$y2 - 1.0}] [expr {$mid + 5}] [expr {$ny1 + 1.0}]
+            rect metal6 [expr {$mid + 1}] [expr {$y2 - 1.0}] [expr {$mid + 9}] [expr {$ny1 + 1.0}]
         }
         if {$bottom eq $other_bottom} {
-            rect metal5 [expr {$mid - 5}] [expr {$y2 - 0.5}] [expr {$mid + 5}] [expr {$ny1 + 0.5}]
+            rect metal5 [expr {$mid - 9}] [expr {$y2 - 0.5}] [expr {$mid - 1}] [expr {$ny1 + 0.5}]
         }
     }
 }
