@@ -1,4 +1,4 @@
-# run from build/layout, see the layout target of the Makefile
+# run from build/layout by make layout
 # coordinates in um, origin at the lower left corner of the core
 
 set core_width 300
@@ -209,6 +209,8 @@ fet M3C $m3c_x $cascode_y 6 1
 set vcg_y1 [expr {$cascode_y + 3.14}]
 rect metal1 103.5 $vcg_y1 124.2 [expr {$cascode_y + 3.50}]
 rect metal1 103.5 $vcg_y1 104.5 25.6
+# a gate contact left on its own is under the Metal1 minimum area (M1.d), so
+# the lower contacts are joined as well
 rect metal1 [expr {$m3c_x - 0.13}] [expr {$cascode_y - 3.50}] 124.2 [expr {$cascode_y - 3.14}]
 stack 104.0 25.1 1 6
 
@@ -365,7 +367,7 @@ foreach key [array names plate] {
     }
 }
 
-# vcg and ibias up to their capacitors
+# vcg up to its capacitors
 rect metal6 103.15 24.25 104.85 33.0
 
 # C5 bottom plates to drn beside the output coupling capacitor
