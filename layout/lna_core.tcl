@@ -258,7 +258,7 @@ via 2 142.0 9.75 142.4 10.05
 
 # g1 to Cex and Cdc, src to the bottom plate of Cex
 stack 87.2 15.75 2 6
-rect metal6 84.0 14.9 88.05 16.6
+rect metal6 80.0 14.9 88.05 16.6
 rect metal4 55.0 15.4 87.55 16.1
 via 4 55.7 15.45 56.3 16.05
 rect metal2 65.0 6.0 98.4 8.8
@@ -329,7 +329,7 @@ for {set row 5} {$row <= 6} {incr row} {
     }
 }
 
-array set size {C2 23 C5_1 22.35 C5_2 22.35}
+array set size {C2 21.9 C5_1 21.24 C5_2 21.24}
 foreach {column row name top bottom} $units {
     set side [expr {[info exists size($name)] ? $size($name) : 25.8}]
     set x [expr {30 * $column + 1.5}]
@@ -371,7 +371,7 @@ foreach key [array names plate] {
 rect metal6 103.15 24.25 104.85 33.0
 
 # C5 bottom plates to drn beside the output coupling capacitor
-rect metal5 175.0 70.0 180.6 80.0
+rect metal5 173.3 70.0 180.6 80.0
 via 5 179.8 74.69 180.42 75.31
 rect metal6 179.4 74.0 182.5 76.0
 

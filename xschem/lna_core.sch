@@ -9,7 +9,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1[1:4] model=cap_cmim w=25.8e-6 l=2
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=rf}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=g1}
 T {dc block, four 1 pF units} 20 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C2 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C2 model=cap_cmim w=21.9e-6 l=21.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l3 lab=g1}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l4 lab=src}
 T {cex 0.8 pF, ctot near 1 pF} 20 -170 0 0 0.2 0.2 {}
@@ -63,7 +63,7 @@ C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss sp
 C {devices/lab_pin.sym} 0 170 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l32 lab=drn}
 T {1 kohm across ld, tank q near 5} 20 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C5[1:2] model=cap_cmim w=22.35e-6 l=22.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C5[1:2] model=cap_cmim w=21.24e-6 l=21.24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l34 lab=drn}
 T {tunes 2.5 nH to 2.44 GHz, two units} 220 200 0 0 0.2 0.2 {}
