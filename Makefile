@@ -9,9 +9,9 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches test tcltest signoff sweep layout clean
+.PHONY: all netlists benches test tcltest signoff sweep layout crossings clean
 
-all: netlists benches
+all: netlists layout benches
 
 netlists: $(NETLISTS)
 
@@ -20,7 +20,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-benches: netlists
+benches: netlists layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
 	  grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
@@ -33,7 +33,7 @@ test: netlists tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -55,3 +55,6 @@ sweep: netlists
 
 clean:
 	rm -rf build
+
+crossings: netlists layout
+	tclsh sweep/crossings.tcl doc/crossings.rst

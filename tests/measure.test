@@ -480,6 +480,33 @@ test terms-zero {zero output noise} -body {
     measure::noise_factor_terms {upper 0.0} 0 8e-19 50
 } -returnCodes error -match glob -result {measure::noise_factor_terms: *must be positive}
 
+# read_value
+
+test value-known {figure by row and corner} -body {
+    list [measure::read_value [file join $cases values.csv] nf_hg ss_cold] \
+        [measure::read_value [file join $cases values.csv] s11_hg tt]
+} -result {2.2755 -14.443}
+
+test value-absent {row not at that corner} -body {
+    measure::read_value [file join $cases values.csv] s11_hg ss_cold
+} -returnCodes error -match glob -result {measure::read_value: *no s11_hg at ss_cold}
+
+test value-missing {missing file} -body {
+    measure::read_value [file join $cases absent.csv] nf_hg tt
+} -returnCodes error -match glob -result {measure::read_value: cannot open *}
+
+test value-header {file that is not values.csv} -body {
+    measure::read_value [file join $cases rc_tran.txt] nf_hg tt
+} -returnCodes error -match glob -result {measure::read_value: *is not the values.csv header}
+
+test value-garbled {value that is no number} -body {
+    measure::read_value [file join $cases values_garbled.csv] nf_hg tt
+} -returnCodes error -match glob -result {measure::read_value: *"2.21x9" is not a number}
+
+test value-short {row with a field missing} -body {
+    measure::read_value [file join $cases values_garbled.csv] s11_hg tt
+} -returnCodes error -match glob -result {measure::read_value: *4 fields where the header names 5}
+
 # detrended_peak_to_peak, ring_decay
 
 # a ring of 2.4 GHz that decays with tau after each kick, on a slow ramp

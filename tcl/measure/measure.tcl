@@ -5,7 +5,7 @@ namespace eval ::measure {
         gain_change_db settle_error_pct peak_to_peak mean nf_db db20 \
         window incident_dbm voltage_gain_db tone read_print noise_totals \
         noise_groups noise_factor_terms detrended_peak_to_peak \
-        ring_decay
+        ring_decay read_value
 }
 
 # shared checks
@@ -146,6 +146,41 @@ proc ::measure::read_wrdata {path} {
         Fail read_wrdata "$path line 2: no data after the header"
     }
     return $data
+}
+
+# one figure from the values.csv that signoff leaves, by row and corner
+
+proc ::measure::read_value {path row where} {
+    if {[catch {open $path r} channel]} {
+        Fail read_value "cannot open $path: $channel"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        Fail read_value "$path line 1: \"[lindex $lines 0]\" is not the values.csv header"
+    }
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            Fail read_value "$path line $number: [llength $fields] fields where the header names 5"
+        }
+        if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where} {
+            if {$found ne ""} {
+                Fail read_value "$path: $row at $where appears twice"
+            }
+            set found [lindex $fields 2]
+            if {![IsNumber $found]} {
+                Fail read_value "$path line $number: \"$found\" is not a number"
+            }
+        }
+    }
+    if {$found eq ""} {
+        Fail read_value "$path: no $row at $where"
+    }
+    return $found
 }
 
 # band limits
