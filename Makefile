@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches test tcltest signoff sweep layout crossings clean
+.PHONY: all netlists benches test tcltest signoff sweep layout crossings extraction clean
 
 all: netlists layout benches
 
@@ -58,3 +58,6 @@ clean:
 
 crossings: netlists layout
 	tclsh sweep/crossings.tcl doc/crossings.rst
+
+extraction: netlists layout
+	tclsh sweep/extraction.tcl doc/extraction.rst
