@@ -4,27 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {input} -40 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1[1:4] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=rf}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=g1}
-T {dc block, four 1 pF units} 20 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=C2 model=cap_cmim w=21.9e-6 l=21.9e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -180 0 0 {name=l3 lab=g1}
-C {devices/lab_pin.sym} 0 -120 0 0 {name=l4 lab=src}
-T {cex 0.8 pF, ctot near 1 pF} 20 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -150 0 0 {name=M1[1:32] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
-C {devices/lab_pin.sym} 220 -180 0 0 {name=l5 lab=x}
-C {devices/lab_pin.sym} 180 -150 0 0 {name=l6 lab=g1}
-C {devices/lab_pin.sym} 220 -120 0 0 {name=l7 lab=src}
-C {devices/lab_pin.sym} 220 -150 0 0 {name=l8 lab=vss}
-T {32 single fingers, rg near 2.5 ohm} 260 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=M2 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l9 lab=drn}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l10 lab=vcg}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l11 lab=x}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l12 lab=vss}
-T {cascode, same width as m1} 260 -290 0 0 0.2 0.2 {}
 T {replica bias} 500 -460 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=M3C l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -330 0 0 {name=l13 lab=ibias}
@@ -58,54 +37,82 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C4[1:5] model=cap_cmim w=25.8e-6 
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l29 lab=vcg}
 C {devices/lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
 T {cascode gate ac ground, five units} 1020 -150 0 0 0.2 0.2 {}
-T {load and output} -40 40 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l32 lab=drn}
-T {1 kohm across ld, tank q near 5} 20 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C5[1:2] model=cap_cmim w=21.24e-6 l=21.24e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l34 lab=drn}
-T {tunes 2.5 nH to 2.44 GHz, two units} 220 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l35 lab=drn}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l36 lab=outc}
-T {1 pF, 0.4 dB into the mixer gate} 420 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C7[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l38 lab=vss}
-T {20 pF against the supply wire} 620 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 290 0 0 {name=l59 lab=outc}
-C {devices/lab_pin.sym} 400 350 0 0 {name=l60 lab=out}
-T {50 ohm, damps the reactive output port} 420 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C14[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l62 lab=vdamp}
-T {20 pF more, damped} 820 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=R8 w=23e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=l63 lab=vdamp}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=l64 lab=vss}
-T {9 ohm damps the 1.1 GHz supply resonance, 0.5 um rppd.e floor} 1020 400 0 0 0.2 0.2 {}
-T {gain step} -40 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C8[1:8] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l39 lab=drn}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l40 lab=ls1}
-T {8 pF in 1 pF units} 20 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R5 w=5e-6 l=0.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l41 lab=ls1}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l42 lab=ls2}
-T {63 ohm, sets the 13 dB step} 220 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M4 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l43 lab=ls2}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l44 lab=lg}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l46 lab=vss}
-T {9 ohm on at ss_hot} 460 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=R6 w=0.5e-6 l=6.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l47 lab=ls2}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l48 lab=vss}
-T {holds the switch drain at ground} 620 400 0 0 0.2 0.2 {}
+T {signal path} -40 20 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C1[1:4] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 100 0 0 {name=w1 lab=rf}
+T {dc block, four 1 pF units} 20 110 0 0 0.2 0.2 {}
+N 0 160 0 260 {lab=g1}
+N 0 260 100 260 {lab=g1}
+N 100 260 180 260 {lab=g1}
+C {devices/lab_pin.sym} 0 260 0 0 {name=w2 lab=g1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 260 0 0 {name=M1[1:32] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {devices/lab_pin.sym} 220 260 0 1 {name=w3 lab=vss}
+T {32 single fingers, rg near 2.5 ohm} 260 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 320 0 0 {name=C2 model=cap_cmim w=21.9e-6 l=21.9e-6 m=1 spiceprefix=X}
+T {cex near 0.75 pF, ctot near 1 pF} -100 330 0 0 0.2 0.2 {}
+N 100 260 100 290 {lab=g1}
+N 220 290 220 350 {lab=src}
+N 100 350 220 350 {lab=src}
+N 220 350 220 400 {lab=src}
+C {devices/lab_pin.sym} 220 400 0 1 {name=w4 lab=src}
+N 220 230 220 200 {lab=x}
+N 220 200 220 170 {lab=x}
+C {devices/lab_pin.sym} 220 200 0 1 {name=w5 lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=M2 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 140 0 0 {name=w6 lab=vcg}
+C {devices/lab_pin.sym} 220 140 0 1 {name=w7 lab=vss}
+T {cascode, same width as m1} 100 90 0 0 0.2 0.2 {}
+N 220 110 220 60 {lab=drn}
+C {devices/lab_pin.sym} 220 60 0 0 {name=w8 lab=drn}
+N 220 60 320 60 {lab=drn}
+N 320 60 420 60 {lab=drn}
+N 420 60 520 60 {lab=drn}
+N 520 60 620 60 {lab=drn}
+C {sg13g2_pr/rppd.sym} 320 30 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 320 0 0 0 {name=w9 lab=vdd}
+T {1 kohm across ld} 260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=21.24e-6 l=21.24e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 0 0 0 {name=w10 lab=vdd}
+T {tunes ld with the wiring} 380 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {1 pF into the mixer gate} 400 100 0 0 0.2 0.2 {}
+N 520 120 520 135 {lab=outc}
+N 520 135 520 150 {lab=outc}
+C {devices/lab_pin.sym} 520 135 0 0 {name=w11 lab=outc}
+C {sg13g2_pr/rppd.sym} 520 180 0 0 {name=R7 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 520 210 0 0 {name=w12 lab=out}
+T {50 ohm, damps the output port} 360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 90 0 0 {name=C8[1:8] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {8 pF in 1 pF units} 640 100 0 0 0.2 0.2 {}
+N 620 120 620 135 {lab=ls1}
+N 620 135 620 150 {lab=ls1}
+C {devices/lab_pin.sym} 620 135 0 1 {name=w13 lab=ls1}
+C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=0.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {63 ohm sets the 13 dB step} 640 190 0 0 0.2 0.2 {}
+N 620 210 620 230 {lab=ls2}
+N 620 230 720 230 {lab=ls2}
+C {devices/lab_pin.sym} 620 210 0 1 {name=w14 lab=ls2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M4 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 260 0 0 {name=w15 lab=lg}
+C {devices/lab_pin.sym} 620 260 0 1 {name=w16 lab=vss}
+C {devices/lab_pin.sym} 620 290 0 1 {name=w17 lab=vss}
+T {9 ohm on at ss_hot} 540 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=6.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=vss}
+T {holds the switch drain at ground} 740 260 0 0 0.2 0.2 {}
+T {supply decoupling} 880 20 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 920 130 0 0 {name=C7[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 100 0 0 {name=w19 lab=vdd}
+C {devices/lab_pin.sym} 920 160 0 0 {name=w20 lab=vss}
+T {20 pF against the supply wire} 940 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 260 0 0 {name=C14[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 230 0 0 {name=w21 lab=vdd}
+C {devices/lab_pin.sym} 920 290 0 0 {name=w22 lab=vdamp}
+T {20 pF more, damped} 940 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 380 0 0 {name=R8 w=23e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 920 350 0 0 {name=w23 lab=vdamp}
+C {devices/lab_pin.sym} 920 410 0 0 {name=w24 lab=vss}
+T {9 ohm damps the 1.1 GHz supply loop, 0.5 um is the rppd floor} 940 380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -440 0 0 {name=p1 lab=rf}
 C {devices/iopin.sym} -300 -420 0 0 {name=p2 lab=src}
 C {devices/iopin.sym} -300 -400 0 0 {name=p3 lab=drn}
