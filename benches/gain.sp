@@ -1,60 +1,4 @@
 amethyst-gate voltage gain to the mixer gate in both modes
 
-.include ../ip/amethyst_gate.sp
-.include fixture.sp
-.param vdd=1.2 vdd_mix=1.2 mode=0
-
-* ac 2 behind 50 ohm is 1 V incident at the port
-vport port 0 dc 0 ac 2
-rport port rfin 50
-xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
-
-vsup supply 0 {vdd}
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 {vdd_mix}
-vlg drive 0 {mode*vdd}
-rlg drive lg 1k
-
-.control
-set num_threads=1
-
-* high gain
-op
-let id_m1 = i(l.xdut.xls.lcoil)
-let id_ma = id_m1 * 1000
-echo "id_m1_ma = $&id_ma"
-if id_m1 < 1e-3
-  echo Error: M1 drain current is below 1 mA
-end
-if id_m1 > 10e-3
-  echo Error: M1 drain current is above 10 mA
-end
-let mixer_gate = v(out) - v(vssc)
-print mixer_gate
-
-* m1 against 16 times the replica, which the six output units of the bias feed
-let id_rep = @n.xdut.xbias.xm5a.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5b.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5c.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5d.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5e.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5f.nsg13_lv_pmos[ids]
-let replica_ratio = id_m1 / (16 * abs(id_rep))
-print replica_ratio
-ac lin 3 2.43g 2.45g
-let gain = db(v(out) - v(vssc))
-meas ac gain_hg_db find gain at=2.44g
-set gain_hg = $&gain_hg_db
-
-* low gain
-alterparam mode=1
-reset
-op
-let id_m1_lg = i(l.xdut.xls.lcoil)
-if id_m1_lg < 1e-3
-  echo Error: M1 drain current is below 1 mA in low gain
-end
-ac lin 3 2.43g 2.45g
-let gain = db(v(out) - v(vssc))
-meas ac gain_lg_db find gain at=2.44g
-let step = $gain_hg - gain_lg_db
-echo "step_db = $&step"
-.endc
+.include gain.inc
 .end
