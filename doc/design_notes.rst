@@ -158,3 +158,102 @@ CI time
 8 cores on 2026-12-23 (16 min 48 s of processor time). The spec check took
 127 s of it and the faults check 6 s. The slowest single runs are the whole
 and compression benches, each just under 2 minutes at one corner.
+
+Noise figure at 290 K (DR14)
+----------------------------
+
+The noise bench first held its 50 ohm source resistor at 290 K with
+``temp=16.85``. A lone 50 ohm resistor in ngspice 45 at ``.temp 27`` reads a
+noise temperature of 317.0 K with ``temp=16.85``, 327.15 K with ``temp=27`` and
+300.15 K with no instance temperature, so the instance value is added to
+300.15 K rather than taken as the temperature. Every noise figure read 0.2 to
+0.25 dB high. The source resistor is now noiseless (``noisy=0``) and the
+figure is 10 log10 of 1 plus the amplifier's input-referred noise over
+4 k 290 K 50 ohm. On the schematic with its wire loads (signoff sim, before
+the core was drawn) the noise figure fell from 2.57 to 2.34 dB at tt and from
+3.51 to 3.32 dB at ss_hot.
+
+Ring-down after a kick (DR15)
+-----------------------------
+
+The whole bench now rings the amplifier three times before its idle window,
+with a supply disturbance through the wire model, a 50 ps current doublet
+into rfin and the doublet into out, and ``ring_decay_ns`` is the slowest
+decay time constant at the mixer gate. Each is taken from the peak-to-peak
+about a fitted line in two 2.5 ns windows 5 ns apart, starting 0.5 ns after
+the kick.
+
+A first supply pulse of +20 mV for 10 ns raised the idle ripple from 0.007 to
+0.955 mV at tt, within 5 % of the stability row's limit. The pulse coupled
+through Cc into the mixer gate, whose bias recovers with a time constant of
+about 20 ns, so the idle window saw that recovery. The supply now steps by
++20 mV, -40 mV and +20 mV at 1 ns intervals, whose zero net area leaves no
+recovery, and the idle ripple reads 0.003 mV at tt.
+
+Two once-off copies were run through the whole and rollett benches at
+ff_cold, on the schematic before the core was drawn:
+
+================================  ==============  =========  ==================
+copy                              ring_decay_ns   k_min      at
+================================  ==============  =========  ==================
+as designed                       0.80            7.49       2.98 GHz
+supply damping rppd at 10 kohm    2.13            0.33       1.12 GHz
+output rppd shorted               0.81            0.68       5.94 GHz
+================================  ==============  =========  ==================
+
+The undamped supply loop moves the figure past the row's bound of 1.5 ns. The
+copy with the output rppd shorted does not move it. Its Rollett factor below
+1 at 5.94 GHz means that some passive source and load would make it
+oscillate, but with the 50 ohm port and the mixer gate of the bench the
+5.9 GHz mode is damped. At the rfin node of that copy each ring also falls
+by more than a factor of 10 every 2.5 ns (read from a further run that saves
+v(rfin)). This copy is a listed
+miss in signoff/pending, and the rollett bench remains the only run that sees
+it.
+
+Drawable passives (DR10)
+------------------------
+
+The damping rppd of the supply decoupling was 20 um by 0.4 um, under the kit's
+0.50 um salicide block length (Rppd.e). At 0.5 um the same 8.7 ohm needs
+23 um of width (8.70 ohm, against 9.09 ohm at 22 um, from a lone-resistor
+run). Every MIM above Magic's 30 um generator limit is split into 1 pF units
+of 25.8 um, or two units of equal area for the tank capacitor, and the
+schematic repeats each unit as a vector instance. The rollett bench read
+K = 7.49 at ff_cold after the change, against 7.51 before.
+
+Extraction detuned the drain tank
+---------------------------------
+
+The first extracted core read a gain step of 8.76 dB at ss_hot and 8.93 dB at
+ss_cold, below the specification's 10 dB, and 20.16 dB of gain at tt against
+21.68 dB on the schematic. The drain tank peaked at 2.34 GHz. The wire loads
+of the schematic had assumed 20 fF on drn and 15 fF on g1, while extraction
+gives 114 fF on drn and 100 fF on g1, with the MIM units' edges counted as
+wiring. The tank units were reduced from 22.35 to 21.24 um and Cex from 23 to
+21.9 um, which gives a step of 11.0 to 12.7 dB and 19.0 to 21.8 dB of gain
+over the four corners on the extracted core.
+
+Drawing the core
+----------------
+
+- The fet generator's ``w`` is the width of one finger, so M2 is drawn as
+  ``w 6 nf 16`` and M4 as ``w 5 nf 20``.
+- Magic places its via cuts only 5 nm inside the painted via area, 0.1 um for
+  TopVia1, so the script paints 0.05 um of metal round Via1 to Via4 and
+  TopVia2, and 0.35 um of TopMetal1 round TopVia1.
+- Single gate contacts of the multi-finger devices failed M1.d (0.09 um2 of
+  Metal1), so each row of gate contacts is joined by a Metal1 bar.
+- A TopMetal1 wire beside a MIM plate failed MIM.e and TM1.b, and one that
+  overlapped a plate by only 0.55 um failed TM1.a. Wires now reach a plate
+  by covering it fully, which also had to follow the smaller Cex.
+- TopMetal1 and Metal5 bridges between MIM units were first drawn over each
+  other, which added plate overlap capacitance (914 fF of wiring against
+  886 fF once they were placed side by side).
+- Magic's GDS has no EXTBlock on the rppd and rhigh and no nSD on the rhigh.
+  layout/resistor_marks.py adds both over the body poly and its salicide
+  block, grown by 0.18 um.
+- The core bench first listed lna_bias and mixer_gm as cells of the analog
+  configuration. signoff then judged core_gain as met only on the schematic,
+  because those cells have no layout, so the bench deck now includes their
+  netlists itself and lna_core is the only cell.
