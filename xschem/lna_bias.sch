@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 770 -30 0 1 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l23 lab=degen}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l24 lab=vss}
-T {three 2 um units, same w / l as m1} 200 60 0 0 0.2 0.2 {}
+T {three 2 um units, lower threshold than m1} 200 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R1 w=2e-6 l=17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l29 lab=degen}
 C {devices/lab_pin.sym} 250 330 0 1 {name=l30 lab=vss}
