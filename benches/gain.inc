@@ -41,6 +41,14 @@ let gain = db(v(out) - v(vssc))
 meas ac gain_hg_db find gain at=2.44g
 set gain_hg = $&gain_hg_db
 
+* gain terms: input network, drain, coupling into the mixer gate
+let gate_term = db(v(xdut.xcore.g1) - v(xdut.src))
+let drain_term = db(v(xdut.drn) - v(vssc))
+let coupling_term = db(v(out) - v(vssc)) - drain_term
+meas ac gate_term_db find gate_term at=2.44g
+meas ac drain_term_db find drain_term at=2.44g
+meas ac coupling_term_db find coupling_term at=2.44g
+
 * low gain
 alterparam mode=1
 reset
