@@ -43,5 +43,13 @@ signoff: netlists
 sweep: netlists
 	tclsh sweep/fingers.tcl doc/finger_sweep.rst
 
+.PHONY: kitrules kitrules-test
+
+kitrules: build/layout/lna_core.gds
+	python3 layout/kit_rules.py build/layout/lna_core.gds --cell lna_core
+
+kitrules-test:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
 clean:
 	rm -rf build
