@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches test tcltest signoff sweep layout crossings extraction clean
+.PHONY: all netlists benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test clean
 
 all: netlists layout benches
 
@@ -26,7 +26,7 @@ benches: netlists layout
 	  grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
 	done
 
-test: netlists tcltest signoff
+test: netlists tcltest kitrules-test kitrules signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -53,9 +53,7 @@ layout:
 sweep: netlists
 	tclsh sweep/fingers.tcl doc/finger_sweep.rst
 
-.PHONY: kitrules kitrules-test
-
-kitrules: build/layout/lna_core.gds
+kitrules: layout
 	python3 layout/kit_rules.py build/layout/lna_core.gds --cell lna_core
 
 kitrules-test:
