@@ -72,21 +72,62 @@ ngspice details met in the benches
 Bias cell and its planted faults
 --------------------------------
 
-The beta multiplier runs its unit devices in moderate inversion, so drawing
-its rppd at twice its length gives 0.42 of the replica current (0.130 mA
-against 0.310 mA at tt), not the quarter of a square-law estimate. On a patched copy,
-run before the output damping was added, M1 carried 2.15 mA at tt and
-1.27 mA at ss_cold, and the gain stayed above 15 dB (15.06 dB at ss_cold), so this fault is caught by s11_hg, which reads
--7.27 dB at ss_cold.
+The first beta multiplier ran its 1 um units in moderate inversion, so
+drawing its rppd at twice its length gave 0.42 of the replica current, not the
+quarter of a square-law estimate. On that design the patched copy read
+15.06 dB of gain at ss_cold and was caught by s11_hg at -7.27 dB.
+
+With the present cell (see the next note) the double-length rppd leaves 0.46
+of the current, M1 at 2.07 mA at ss_cold. On the extracted core that copy
+reads -9.47 dB of S11 at ss_cold and -9.45 dB at ss_hot, 17.4 dB of gain and
+3.69 dB of noise figure at worst, so it now passes every limit of the
+specification. The retuned Cex and the higher bias left that much match
+margin. The fault is therefore aimed at the project's own bias_current row,
+which holds M1 at 4.3 mA at least (0.75 of its 5.72 mA at tt), the current
+below which the input match loses its margin at the slow corners.
 
 With the first start-up branch no single slip of the sense gate (onto degen,
 pbias, vss, ibias or its own drain) changed the start, because the pull-up
-alone started the cell. A 0.34 pF capacitor from vdd to the start node now
-lifts it with the supply ramp. In the bias cell's own ramp decks at ss_cold it
-brings ibias to half its final
-value at 7.05 us of the ramp instead of 9.56 us, and with the sense gate on
-degen the injector stays on after the ramp, which signoff's faults check
-sees as a settling error of 15.9 % at tt.
+alone started the cell. A 0.34 pF capacitor from vdd to the start node lifts
+it with the supply ramp, and with the sense gate on degen the injector stays
+on after the ramp. signoff's faults check sees that as a settling error of
+3.42 % at tt and 4.18 % at ff_cold with the present cell.
+
+Bias over temperature and process (DR16)
+----------------------------------------
+
+The first cell held M1 at 5.0 mA at tt but only 2.99 mA at ss_cold (0.60),
+and S11 on the schematic read -10.38 dB there. Over the ten corners and
+crossings its current followed temperature (0.77 at -40 C, 1.23 at 85 C),
+the resistor corner (0.89 at wcs), supply (0.93 at 1.08 V) and process (0.96
+at ss). Three designs were run, each through the s11 bench at the four
+corners and the six crossings, on the schematic with the wire loads of the
+time:
+
+1. Units at M1's gate length (3 um by 0.13 um, k = 4). M1 carried 3.69 mA at
+   ss_cold (0.63) and S11 read -11.36 dB there, and the short units made the
+   current rise 28 % from 1.08 to 1.32 V at ss and -40 C.
+2. An rsil in series with a shorter rppd, for a positive resistor
+   temperature coefficient. M1 carried 0.72 of its typical current at
+   ss_cold and S11 read -11.8 dB, but the 14 % process spread of rsil gave
+   back most of the gain, and with rppd only a quarter of the resistance the
+   double-length fault would hardly have moved the current.
+3. A threshold-difference cell, which was kept. A 6 um by 0.5 um diode is
+   paired with three 24 um by 2 um units of the same W/L. The halo raises
+   the short device's threshold, so the 120 to 135 mV across R1 (2 um by
+   17 um, 2.2 kohm, 60 uA a branch) is a threshold step with a weak
+   temperature coefficient rather than a term proportional to temperature.
+
+M1 now carries 5.72 mA at tt and 4.52 mA at ss_cold (0.79), and its gm at
+ss_cold is 0.90 of its typical value. Supply power at tt rose from 6.50 to
+7.43 mW. The smallest saturation margin at ss_cold is 125 mV (the output
+mirror), and the start-up branch carries at most 28 nA once the cell runs.
+With the first Cex, S11 at ss_hot on the schematic stayed at -11.56 dB, and
+a run with an ideal current source in place of the cell reached only
+-11.74 dB near 6.5 mA there, so that corner was limited by the input network,
+not the bias. After Cex was retuned for the drawn core, S11 on the schematic
+reads -12.9 dB at ss_hot and at most -12.3 dB over every corner and crossing
+(crossings record and signoff sim with ``--schematic``).
 
 Mixer load
 ----------

@@ -110,8 +110,8 @@ set wr_vecnames
 set sqrnoise
 }
 
-# a bench current stands in for lna_bias, scaled so that M1 carries 5.0 mA at
-# every count, because the narrow-width effect would otherwise move the bias
+# a bench current stands in for lna_bias, scaled so that M1 carries its 5.72 mA
+# of tt at every count, because the narrow-width effect would otherwise move the bias
 proc bias_stand_in {current} {
     return ".subckt lna_bias ibias vdd vss\niref vdd ibias $current\n.ends lna_bias\n"
 }
@@ -119,7 +119,7 @@ proc bias_stand_in {current} {
 set rows {}
 foreach count $counts {
     core_variant $count [file join $folder core_$count.spice]
-    set replica 0.3125e-3
+    set replica 0.3575e-3
     foreach pass {1 2 3} {
     set log [run_deck amplifier_$count "finger sweep, $count fingers
 $header[bias_stand_in $replica].include core_$count.spice
@@ -134,7 +134,7 @@ wrdata s11_$count.txt s_1_1
 .end"]
     set current [figure $log {i\(l\.xdut\.xls\.lcoil\)}]
     if {$pass < 3} {
-        set replica [expr {$replica * 5.0e-3 / $current}]
+        set replica [expr {$replica * 5.72e-3 / $current}]
     }
     }
     set gate [figure $log {v\(xdut\.xcore\.g1\)}]
@@ -148,7 +148,7 @@ wrdata s11_$count.txt s_1_1
     set log [run_deck noise_$count "finger sweep noise, $count fingers
 $header[bias_stand_in $replica].include core_$count.spice
 vport port 0 dc 0 ac 1
-rport port rfin 50 temp=16.85
+rport port rfin 50 noisy=0
 ${fixture}noise v(out,vssc) vport lin 1 2.44g 2.44g
 setplot noise1
 wrdata noise_$count.txt inoise_spectrum
@@ -211,8 +211,10 @@ Schematic, typical corner (tt, 1.2 V, 27 C), total width 96 um at L = 0.13 um,
 M1 as n single-finger rfmode=1 instances, coils and bias as in the amplifier.
 Cg is taken from the admittance of the n fingers alone at the amplifier's own
 bias at 2.44 GHz. A bench current source stands in for lna_bias and is scaled
-in two more passes so that M1 carries 5.0 mA at every count, because the
-narrow-width effect moves M1 against its fixed 3 um replica. Rg (formula) is
+in two more passes so that M1 carries 5.72 mA at every count, its current at
+tt, because the narrow-width effect moves M1 against its fixed 3 um replica.
+The schematic carries no wire loads, and the noise figure is taken with a
+noiseless source resistor, its 290 K noise added in the figure. Rg (formula) is
 Rsh W / (3 n^2 L) with Rsh = 7 ohm per square, and Rg (kit) is the rf model's
 own gate resistance for n instances in parallel.
 
