@@ -120,7 +120,7 @@ The plan's drain term is 59 mS per volt incident into about 200 ohm. The
 tank capacitor is sized for the drawn core's wiring, so the schematic without
 wire loads resonates above the band, and at ss_cold the wcs MIM corner moves
 the extracted tank a little below it. The two cores therefore differ at the
-drain by 1.4 dB there, and by 1.1 dB the other way at tt.
+drain by 1.4 dB there, and by 1.3 dB the other way at tt.
 
 Input device and finger count
 -----------------------------
