@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and
 saw only the requirements and the plan. Each finding below is a failing case
 that they worked through by hand. A second reading of the plan added SR1 and
-SR2. The last column names the test or run that covers the finding, with its
+SR2, and a second round, held on the first circuit before the core was drawn,
+added DR10 to DR17. The last column names the test or run that covers the finding, with its
 result, or says plainly that it has not been done yet.
 
 .. list-table::
@@ -26,9 +27,13 @@ result, or says plainly that it has not been done yet.
        in the schematic, no m=). The error budget carries the kit's gate
        resistance beside the formula's.
      - ``make sweep`` prints both gate resistances against the count (2.51
-       ohm from the kit and 1.68 ohm from the formula at n = 32). The
-       schematic-against-extraction comparison of noise and S11 waits for the
-       layout and is listed as pending.
+       ohm from the kit and 1.68 ohm from the formula at n = 32). One
+       ng = 32 instance, measured at tt, read 3.91 dB and -15.16 dB in the
+       review and 3.44 dB and -14.21 dB with the noiseless-source bench,
+       against 2.18 dB and -15.49 dB for 32 fingers (schematic). ``make
+       extraction`` compares the schematic with the extracted core: noise
+       figure +0.04 dB at tt and +0.08 dB at ss_cold, S11 +1.01 dB and
+       +0.43 dB, within 0.2 dB and 2 dB.
    * - DR2
      - moderate
      - A diode replica without a cascode sits about 0.2 V higher in drain
@@ -47,9 +52,11 @@ result, or says plainly that it has not been done yet.
        bias current, is the worst gain corner.
      - Budgets re-derived with the loss. ss_cold added to the gain mismatch
        row.
-     - gain_hg_mismatch runs at tt, ss_hot and ss_cold (least 18.29 dB,
-       ss_cold). Printing each noise and gain term beside its budget is not
-       done yet and is listed as pending.
+     - gain_hg_mismatch runs at tt, ss_hot and ss_cold (least 19.55 dB,
+       ss_hot, extracted core). The noise bench prints each group's noise
+       factor term and the gain bench its gate, drain and coupling terms,
+       set beside their budgets in the error budget at tt, ss_hot and
+       ss_cold.
    * - DR4
      - moderate
      - A bench whose operating point lands in the beta multiplier's zero
@@ -67,10 +74,11 @@ result, or says plainly that it has not been done yet.
        circuit fault.
      - Both circuit faults are in lna_bias, which stays schematic. The layout
        fault stays in the layout script.
-     - signoff's faults check: the double-length rppd is caught by s11_hg
-       (-7.27 dB at ss_cold) and the miswired start-up sense gate by startup
-       (15.9 % at tt). The layout fault and the model run wait for their
-       parts.
+     - signoff's faults check: the double-length rppd is caught by the
+       project's bias_current row (M1 at 2.07 mA at ss_cold, DR12), the
+       miswired start-up sense gate by startup, and the replica source on
+       the src rail by lvs of the drawn core. The model run waits for the
+       model.
    * - DR6
      - moderate
      - An ngspice port drives its node through 50 ohm at DC too, so port 2 at
@@ -101,11 +109,11 @@ result, or says plainly that it has not been done yet.
      - moderate
      - The start-up budget left out the mirror's capacitance, the residual
        start-up current and the lag of the cascode-gate filter.
-     - Mirror lengths of 1 um, a start-up branch that idles at 47 nA at
+     - Mirror lengths of 1 um, a start-up branch that idles at 28 nA at
        most, and a cascode-gate filter of 0.25 us at tt.
      - startup at ss_cold with 16 samples, printing M1's drain voltage 2 us
-       after the ramp (0.343 to 0.358 V). signoff run, schematic: settle
-       error at most 0.025 %.
+       after the ramp. signoff run, extracted core: settle error at most
+       0.025 %.
    * - SR1
      - moderate
      - The settling row has only an upper limit, and M1 settles from below,
@@ -126,3 +134,77 @@ result, or says plainly that it has not been done yet.
        in the port table of the datasheet.
      - Runs at 0 and 0.4 nH, recorded in the design notes. The datasheet is
        not written yet and is listed as pending.
+   * - DR10
+     - serious
+     - The damping rppd of the supply decoupling was 0.4 um long, under the
+       kit's 0.50 um (Rppd.e), and Magic's generator would draw it at 0.50 um
+       for LVS to refuse. MIMs above the generator's 30 um would be clipped.
+     - The damping rppd is 23 um by 0.5 um for the same 8.7 ohm, and every
+       MIM above 30 um is drawn as equal units that the schematic repeats.
+     - signoff run of the drawn core: DRC with no error and an LVS match.
+       The rollett bench after the change: K = 7.49 at ff_cold.
+   * - DR11
+     - serious
+     - A model whose gain is a product of a short-circuit current and a
+       transimpedance reproduces the transistors' gain by construction, so
+       gain_error_db reads zero whatever the model holds.
+     - The model's parameters come from runs that each see one part, and
+       the compared gain is computed by the model.
+     - Not done yet: the model and its bench are listed as pending.
+   * - DR12
+     - moderate
+     - The double-length rppd was expected to quarter the bias and fail
+       gain_hg, but the first cell gave 0.42 of the current and 15.06 dB at
+       ss_cold.
+     - The fault was aimed at s11_hg (-7.27 dB at ss_cold). With the present
+       bias and the drawn core it reads -9.47 dB and passes every locked
+       row, so it is now aimed at the project's bias_current row (at least
+       4.3 mA).
+     - signoff's faults check on the models configuration, with lna_core
+       extracted: caught (2.07 mA at ss_cold).
+   * - DR13
+     - moderate
+     - Magic writes rppd and rhigh without EXTBlock and rhigh without nSD,
+       so a GDS written from the .mag fails Rppd.d, Rhi.c and Rhi.e.
+     - ``make layout`` mends the GDS that the layout script writes
+       (layout/resistor_marks.py), and both configurations name that GDS.
+     - DRC of the drawn core: no error.
+   * - DR14
+     - moderate
+     - A source resistor with temp=16.85 is given 317 K of noise in
+       ngspice 45, so every noise figure read 0.18 to 0.27 dB high.
+     - The source resistor is noiseless and the figure adds its 290 K noise.
+     - The tcltest cases of nf_db, one from an ngspice deck with a
+       noiseless source into a matched load (3.01 dB). A lone resistor read
+       317.0 K, 327.15 K and 300.15 K (design notes).
+   * - DR15
+     - serious
+     - A kick at out hardly reaches the supply loop, so idle_ripple_mv stays
+       at microvolts with the supply damping at 10 kohm (K = 0.36) or the
+       output rppd shorted (K = 0.70).
+     - The whole bench also steps the supply through its wire and kicks
+       rfin, and the ringdown row holds the slowest decay time constant at
+       the mixer gate at 1.5 ns.
+     - ringdown at every corner, at most 0.89 ns (extracted core). Once-off
+       copies at ff_cold: the damping at 10 kohm reads 2.13 ns and fails the
+       row. The shorted output rppd reads 0.81 ns and passes, because the
+       bench's own port and load damp that mode, so it is a listed miss.
+   * - DR16
+     - moderate
+     - The beta multiplier's current fell to 0.60 of its typical value at
+       ss_cold, and S11 read -10.40 dB there with little margin for the
+       drawn core.
+     - A threshold-difference beta multiplier (a 0.5 um diode against 2 um
+       units), which holds M1 at 0.79 of its typical current at ss_cold.
+     - s11 at every corner and at the six crossings, on the schematic
+       (-12.3 dB at worst, crossings record) and on the extracted core
+       (-12.56 dB at worst over the lock's corners).
+   * - DR17
+     - moderate
+     - DR1's forecast for one ng = 32 instance (5.5 dB and -9.6 dB) was
+       not what the kit gives (3.91 dB and -15.16 dB), and the kit's gate
+       resistance follows 1 / n plus a constant above about 8 fingers.
+     - The error budget carries the measured figures and the kit's form,
+       and the extracted M1 must stay 32 single-finger rf devices.
+     - ``make extraction`` counts 32 single 3 um rfmode=1 fingers on g1 in
+       the extracted netlist and no other transistor gate there.
