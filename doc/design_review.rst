@@ -43,7 +43,7 @@ result, or says plainly that it has not been done yet.
        The replica's source also sits on a 22 ohm rppd that copies the
        7 mV drop across the series loss of Ls.
      - The gain bench prints replica_ratio at each corner. signoff run,
-       schematic: 1.013 (tt), 1.014 (ss_hot), 1.011 (ss_cold), 1.020
+       extracted core: 1.012 (tt), 1.013 (ss_hot), 1.011 (ss_cold), 1.015
        (ff_cold).
    * - DR3
      - moderate
