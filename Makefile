@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test clean
+.PHONY: all netlists benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean
 
 all: netlists layout benches
 
@@ -67,3 +67,6 @@ crossings: netlists layout
 
 extraction: netlists layout
 	tclsh sweep/extraction.tcl doc/extraction.rst
+
+picture: layout
+	klayout -zz -r layout/picture.py

@@ -278,6 +278,29 @@ over the four corners on the extracted core.
 Drawing the core
 ----------------
 
+The core is 300 um by 210 um. Its MIM units sit on a 30 um grid of ten
+columns and seven rows, with the device island, the gain switch and the rf
+units in the bottom row. The island holds one row of single 3 um fingers on a
+1.2 um pitch: a dummy, 8 of M1, a replica finger, 16 of M1, a replica finger,
+8 of M1 and a dummy, inside a ptap ring, with M2 above it and M3c above the
+first replica finger. The g1 bus runs on Metal1 at both ends of the fingers,
+strapped on Metal2 and Metal3 and joined beyond the dummies. drn rises from
+M2's drain bar to TopMetal2 and runs straight to the gain-step capacitors, and
+extraction gives 0.07 fF between drn and g1. The project's own measurement
+(``make kitrules``) reads 12.3 um for the farthest N+ point from a substrate
+tie, against LU.b's 20 um, and no wide-metal gap under its rule.
+
+The extracted netlist keeps M1 as 32 separate fingers, each of the form::
+
+    X7 src g1 x vss sg13_lv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=0.13u pre_layout=0 rfmode=1
+
+with drain and source exchanged, which the symmetric device does not mind.
+``make extraction`` counts them and finds no other transistor gate on g1.
+
+Layout traps
+~~~~~~~~~~~~
+
+
 - The fet generator's ``w`` is the width of one finger, so M2 is drawn as
   ``w 6 nf 16`` and M4 as ``w 5 nf 20``.
 - Magic places its via cuts only 5 nm inside the painted via area, 0.1 um for
