@@ -195,10 +195,12 @@ left at 0.4 nH.
 CI time
 -------
 
-``bash .ci/run`` on a clean clone, with an empty HOME, took 2 min 14 s on
-8 cores on 2026-12-23 (16 min 48 s of processor time). The spec check took
-127 s of it and the faults check 6 s. The slowest single runs are the whole
-and compression benches, each just under 2 minutes at one corner.
+``bash .ci/run`` on a clean clone, with an empty HOME, took 3 min 39 s on
+8 cores on 2026-12-24 (24 min of processor time), with lna_core drawn and
+extracted. The spec check of the models configuration took 171 s of it and
+its faults check 7 s, and the analog configuration of the core about 15 s.
+The kit-rule unit tests take 26 s. The slowest single runs are the whole and
+compression benches, each about 2 minutes at one corner.
 
 Noise figure at 290 K (DR14)
 ----------------------------

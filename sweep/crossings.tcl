@@ -83,13 +83,6 @@ foreach row $rows {
     }
 }
 puts $channel ""
-if {[llength $misses] == 0} {
-    puts $channel "Every figure meets its limit at every crossing."
-} else {
-    puts $channel "Misses:\n"
-    foreach miss $misses {
-        puts $channel "- $miss"
-    }
-}
+write_misses $channel $misses "Every figure meets its limit at every crossing."
 close $channel
 puts "[llength $rows] crossings written to $output, [llength $misses] misses"

@@ -97,13 +97,6 @@ The extracted netlist (\`\`signoff extract signoff/lna_core.toml\`\`) holds
 $fingers devices on g1 that are single 3 um by 0.13 um sg13_lv_nmos fingers
 with rfmode=1, and $others other transistors with their gate on g1.
 "
-if {[llength $misses] == 0} {
-    puts $channel "Every difference is within its bound."
-} else {
-    puts $channel "Misses:\n"
-    foreach miss $misses {
-        puts $channel "- $miss"
-    }
-}
+write_misses $channel $misses "Every difference is within its bound."
 close $channel
 puts "extraction record written to $output, [llength $misses] misses"

@@ -57,3 +57,15 @@ proc printed {out bench corner name} {
     }
     return $value
 }
+
+# the closing paragraph of a record: a line where nothing missed, else the list
+proc write_misses {channel misses clean} {
+    if {[llength $misses] == 0} {
+        puts $channel $clean
+        return
+    }
+    puts $channel "Misses:\n"
+    foreach miss $misses {
+        puts $channel "- $miss"
+    }
+}

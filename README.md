@@ -51,10 +51,10 @@ ss_hot, ss_cold, ff_cold).
 | Voltage gain to the mixer gate, high gain | at least 15 dB | 22.19 dB | 19.63 dB (ss_hot) |
 | Noise figure, high gain | at most 4.0 dB | 2.14 dB | 3.08 dB (ss_hot) |
 | S11, 2.40 to 2.48 GHz | at most -9 dB | -15.33 dB | -12.56 dB (ss_hot) |
-| Gain change at -22 dBm | within 1 dB | -0.008 dB | -0.022 dB (ss_hot) |
+| Gain change at -22 dBm | within 1 dB | -0.017 dB | -0.022 dB (ss_hot) |
 | Gain step | 10 to 16 dB | 12.68 dB | 11.00 dB (ss_hot) |
 | Supply power, amplifier and bias | at most 9.6 mW | 7.43 mW | 7.80 mW (16 mismatch samples) |
-| M1 current after the supply ramp, from 2 us | within 1 % | | 0.020 % (ss_cold), 0.025 % (16 samples) |
+| M1 current after the supply ramp, from 2 us | within 1 % | 0.0007 % | 0.020 % (ss_cold), 0.025 % (16 samples) |
 | Whole circuit, transient high gain | at least 15 dB | 22.13 dB | |
 | Whole circuit, transient gain step | 10 to 16 dB | 12.64 dB | 10.96 dB (ss_hot) |
 | Idle ripple at the mixer gate after the kicks | at most 1 mV | 0.0015 mV | 0.0057 mV (ff_cold) |
