@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each note records a failure met while the design was brought up, with its
-cause and fix, or a once-off run that the review table asks for. Figures come
-from the schematic (xschem netlists of lna_core, lna_bias and mixer_gm) unless
-a note says otherwise.
+cause and fix, or a once-off run that the review table asks for. Notes made
+before the core was drawn take every block from its schematic. Later notes
+name whether lna_core was simulated from its extracted layout or its
+schematic, and lna_bias and mixer_gm are always schematics.
 
 Replica current ratio
 ---------------------
@@ -275,7 +276,7 @@ of the schematic had assumed 20 fF on drn and 15 fF on g1, while extraction
 gives 114 fF on drn and 100 fF on g1, with the MIM units' edges counted as
 wiring. The tank units were reduced from 22.35 to 21.24 um and Cex from 23 to
 21.9 um, which gives a step of 11.0 to 12.7 dB and 19.0 to 21.8 dB of gain
-over the four corners on the extracted core.
+over the four corners on the extracted core, with the first bias cell.
 
 Drawing the core
 ----------------

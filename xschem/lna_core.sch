@@ -49,7 +49,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 260 0 0 {name=M1[1:32] l=0.13u w=3u ng=1 m
 C {devices/lab_pin.sym} 220 260 0 1 {name=w3 lab=vss}
 T {32 single fingers, rg near 2.5 ohm} 260 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 320 0 0 {name=C2 model=cap_cmim w=21.9e-6 l=21.9e-6 m=1 spiceprefix=X}
-T {cex near 0.75 pF, ctot near 1 pF} -100 330 0 0 0.2 0.2 {}
+T {cex 0.72 pF, ctot near 1 pF with g1 wiring} -100 330 0 0 0.2 0.2 {}
 N 100 260 100 290 {lab=g1}
 N 220 290 220 350 {lab=src}
 N 100 350 220 350 {lab=src}
