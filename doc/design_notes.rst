@@ -263,8 +263,9 @@ The damping rppd of the supply decoupling was 20 um by 0.4 um, under the kit's
 23 um of width (8.70 ohm, against 9.09 ohm at 22 um, from a lone-resistor
 run). Every MIM above Magic's 30 um generator limit is split into 1 pF units
 of 25.8 um, or two units of equal area for the tank capacitor, and the
-schematic repeats each unit as a vector instance. The rollett bench read
-K = 7.49 at ff_cold after the change, against 7.51 before.
+schematic repeats each unit as a vector instance. The rollett bench (signoff
+sim, schematic before the core was drawn) read K = 7.49 at ff_cold after the
+change, against 7.51 before.
 
 Extraction detuned the drain tank
 ---------------------------------
@@ -291,7 +292,8 @@ strapped on Metal2 and Metal3 and joined beyond the dummies. drn rises from
 M2's drain bar to TopMetal2 and runs straight to the gain-step capacitors, and
 extraction gives 0.07 fF between drn and g1. The project's own measurement
 (``make kitrules``) reads 12.3 um for the farthest N+ point from a substrate
-tie, against LU.b's 20 um, and no wide-metal gap under its rule.
+tie, against LU.b's 20 um, and no wide-metal gap under its rule, on the GDS
+that ``make layout`` writes.
 
 The extracted netlist keeps M1 as 32 separate fingers, each of the form::
 

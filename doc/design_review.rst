@@ -142,7 +142,8 @@ result, or says plainly that it has not been done yet.
      - The damping rppd is 23 um by 0.5 um for the same 8.7 ohm, and every
        MIM above 30 um is drawn as equal units that the schematic repeats.
      - signoff run of the drawn core: DRC with no error and an LVS match.
-       The rollett bench after the change: K = 7.49 at ff_cold.
+       The rollett bench after the change (signoff sim, schematic before
+       the core was drawn): K = 7.49 at ff_cold.
    * - DR11
      - serious
      - A model whose gain is a product of a short-circuit current and a
