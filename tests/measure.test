@@ -678,4 +678,301 @@ test tone-short {a window under one period} -body {
     measure::tone {0 1e-10 2e-10 3e-10} {0 1 0 -1} 1e9 0 2e-10
 } -returnCodes error -match glob -result {measure::fundamental: *}
 
+# series_resonance
+
+# s11 of a series R L C against z0, evenly from start to stop; the
+# resistance is an expression that may use $freq
+proc seriesSweep {resistance inductance capacitance start stop count {z0 50}} {
+    set pi [expr {acos(-1.0)}]
+    set freqs {}
+    set reals {}
+    set imaginaries {}
+    for {set k 0} {$k < $count} {incr k} {
+        set freq [expr {$start + ($stop - $start) * $k / ($count - 1.0)}]
+        set omega [expr {2 * $pi * $freq}]
+        set r [expr $resistance]
+        set x [expr {$omega * $inductance - 1 / ($omega * $capacitance)}]
+        set denominator [expr {($r + $z0) ** 2 + $x ** 2}]
+        lappend freqs $freq
+        lappend reals [expr {($r * $r - $z0 * $z0 + $x * $x) / $denominator}]
+        lappend imaginaries [expr {2 * $z0 * $x / $denominator}]
+    }
+    return [list $freqs $reals $imaginaries]
+}
+
+proc seriesAnswer {resistance inductance capacitance} {
+    set f0 [expr {1 / (2 * acos(-1.0) * sqrt($inductance * $capacitance))}]
+    set q [expr {2 * acos(-1.0) * $f0 * $inductance / $resistance}]
+    return [list {f0 q r l c} [list $f0 $q $resistance $inductance $capacitance]]
+}
+
+test series-known {37 ohm, 5.8 nH, 0.72 pF} -body {
+    labelled measure::series_resonance {*}[seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 26]
+} -match near -result [seriesAnswer 37 5.8e-9 0.72e-12]
+
+test series-z0 {75 ohm reference and a resistance that rises across the sweep} -body {
+    set resistance {20 + 20 * ($freq - 2.19e9) / 0.5e9}
+    labelled measure::series_resonance {*}[seriesSweep $resistance 5.8e-9 0.72e-12 2.19e9 2.69e9 11 75] 75
+} -match near -result [seriesAnswer [expr {20 + 20 * (1 / (2 * acos(-1.0) * sqrt(5.8e-9 * 0.72e-12)) - 2.19e9) / 0.5e9}] 5.8e-9 0.72e-12]
+
+test series-q {twice the resistance halves q} -body {
+    list [dict get [measure::series_resonance {*}[seriesSweep 20 5.8e-9 0.72e-12 2.19e9 2.69e9 11]] q] \
+        [dict get [measure::series_resonance {*}[seriesSweep 40 5.8e-9 0.72e-12 2.19e9 2.69e9 11]] q]
+} -match near -result [list [lindex [seriesAnswer 20 5.8e-9 0.72e-12] 1 1] [lindex [seriesAnswer 40 5.8e-9 0.72e-12] 1 1]]
+
+test series-few {two points} -body {
+    measure::series_resonance {*}[seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 2]
+} -returnCodes error -result {measure::series_resonance: needs at least 3 points, not 2}
+
+test series-lengths {unequal lists} -body {
+    lassign [seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] freqs reals imaginaries
+    measure::series_resonance $freqs $reals [lrange $imaginaries 0 end-1]
+} -returnCodes error -result {measure::series_resonance: 5 freqs against 4 s_im values}
+
+test series-garbled {a point that is no number} -body {
+    lassign [seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] freqs reals imaginaries
+    measure::series_resonance $freqs [lreplace $reals 2 2 0.1O] $imaginaries
+} -returnCodes error -result {measure::series_resonance: s_re "0.1O" is not a number}
+
+test series-nan {a point that is nan} -body {
+    lassign [seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] freqs reals imaginaries
+    measure::series_resonance $freqs $reals [lreplace $imaginaries 2 2 nan]
+} -returnCodes error -result {measure::series_resonance: s_im "nan" is not a number}
+
+test series-open {s11 of exactly 1} -body {
+    lassign [seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] freqs reals imaginaries
+    measure::series_resonance $freqs [lreplace $reals 1 1 1] [lreplace $imaginaries 1 1 0]
+} -returnCodes error -match glob -result {measure::series_resonance: S11 is 1 at *, so Z is infinite}
+
+test series-no-c {reactance that never crosses zero} -body {
+    measure::series_resonance {*}[seriesSweep 37 5.8e-9 -0.72e-12 2.19e9 2.69e9 11]
+} -returnCodes error -match glob -result {measure::series_resonance: fit gives no positive L and C*}
+
+test series-no-l {reactance that falls with frequency} -body {
+    measure::series_resonance {*}[seriesSweep 37 -5.8e-9 0.72e-12 2.19e9 2.69e9 11]
+} -returnCodes error -match glob -result {measure::series_resonance: fit gives no positive L and C*}
+
+test series-outside {resonance above the sweep} -body {
+    measure::series_resonance {*}[seriesSweep 37 5.8e-9 0.72e-12 1.0e9 2.0e9 11]
+} -returnCodes error -match glob -result {measure::series_resonance: f0 * is outside the sweep from 1000000000.0 to 2000000000.0}
+
+test series-negative {negative resistance} -body {
+    measure::series_resonance {*}[seriesSweep -5 5.8e-9 0.72e-12 2.19e9 2.69e9 11]
+} -returnCodes error -match glob -result {measure::series_resonance: r * at f0 * is not positive}
+
+test series-falling {frequencies in falling order} -body {
+    measure::series_resonance {*}[lmap list [seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] {lreverse $list}]
+} -returnCodes error -match glob -result {measure::series_resonance: freqs do not rise from *}
+
+test series-repeat {a frequency given twice} -body {
+    measure::series_resonance {2.3e9 2.4e9 2.4e9 2.5e9} {0.1 0.1 0.1 0.1} {-0.2 0 0 0.2}
+} -returnCodes error -match glob -result {measure::series_resonance: freqs do not rise from 2.4e9 to 2.4e9}
+
+test series-z0-zero {zero reference impedance} -body {
+    measure::series_resonance {*}[seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] 0
+} -returnCodes error -result {measure::series_resonance: z0 0 is not positive}
+
+# parallel_resonance
+
+# drive-point impedance of a parallel R L C, evenly from start to stop; the
+# conductance is an expression that may use $freq
+proc tankSweep {conductance inductance capacitance start stop count} {
+    set pi [expr {acos(-1.0)}]
+    set freqs {}
+    set reals {}
+    set imaginaries {}
+    for {set k 0} {$k < $count} {incr k} {
+        set freq [expr {$start + ($stop - $start) * $k / ($count - 1.0)}]
+        set omega [expr {2 * $pi * $freq}]
+        set g [expr $conductance]
+        set b [expr {$omega * $capacitance - 1 / ($omega * $inductance)}]
+        lappend freqs $freq
+        lappend reals [expr {$g / ($g * $g + $b * $b)}]
+        lappend imaginaries [expr {-$b / ($g * $g + $b * $b)}]
+    }
+    return [list $freqs $reals $imaginaries]
+}
+
+proc tankAnswer {resistance inductance capacitance} {
+    set f0 [expr {1 / (2 * acos(-1.0) * sqrt($inductance * $capacitance))}]
+    set q [expr {$resistance * 2 * acos(-1.0) * $f0 * $capacitance}]
+    return [list {f0 q r l c} [list $f0 $q $resistance $inductance $capacitance]]
+}
+
+set tankC [expr {1 / (pow(2 * acos(-1.0) * 2.45e9, 2) * 2.5e-9)}]
+
+test parallel-known {240 ohm, 2.5 nH, tuned to 2.45 GHz} -body {
+    labelled measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 26]
+} -match near -result [tankAnswer 240 2.5e-9 $tankC]
+
+test parallel-f0 {the tank resonates at 2.45 GHz} -body {
+    dict get [measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 26]] f0
+} -match near -result 2.45e9
+
+test parallel-loss {a conductance that rises across the sweep} -body {
+    set conductance {1 / 240.0 + 2e-3 * ($freq - 2.2e9) / 0.5e9}
+    labelled measure::parallel_resonance {*}[tankSweep $conductance 2.5e-9 $tankC 2.2e9 2.7e9 11]
+} -match near -result [tankAnswer [expr {1 / (1 / 240.0 + 2e-3 * 0.25e9 / 0.5e9)}] 2.5e-9 $tankC]
+
+test parallel-q {twice the resistance doubles q} -body {
+    list [dict get [measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 11]] q] \
+        [dict get [measure::parallel_resonance {*}[tankSweep 1/480.0 2.5e-9 $tankC 2.2e9 2.7e9 11]] q]
+} -match near -result [list [lindex [tankAnswer 240 2.5e-9 $tankC] 1 1] [lindex [tankAnswer 480 2.5e-9 $tankC] 1 1]]
+
+test parallel-few {two points} -body {
+    measure::parallel_resonance {2.4e9 2.5e9} {240 200} {10 -10}
+} -returnCodes error -result {measure::parallel_resonance: needs at least 3 points, not 2}
+
+test parallel-lengths {unequal lists} -body {
+    lassign [tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 5] freqs reals imaginaries
+    measure::parallel_resonance $freqs [lrange $reals 1 end] $imaginaries
+} -returnCodes error -result {measure::parallel_resonance: 5 freqs against 4 z_re values}
+
+test parallel-garbled {a frequency that is no number} -body {
+    lassign [tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 5] freqs reals imaginaries
+    measure::parallel_resonance [lreplace $freqs 0 0 2.2GHz] $reals $imaginaries
+} -returnCodes error -result {measure::parallel_resonance: freqs "2.2GHz" is not a number}
+
+test parallel-short {impedance of exactly zero} -body {
+    lassign [tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 5] freqs reals imaginaries
+    measure::parallel_resonance $freqs [lreplace $reals 3 3 0] [lreplace $imaginaries 3 3 0.0]
+} -returnCodes error -match glob -result {measure::parallel_resonance: Z is zero at *}
+
+test parallel-no-c {susceptance that falls with frequency} -body {
+    measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 -$tankC 2.2e9 2.7e9 11]
+} -returnCodes error -match glob -result {measure::parallel_resonance: fit gives no positive L and C*}
+
+test parallel-outside {resonance below the sweep} -body {
+    measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 $tankC 2.5e9 3.0e9 11]
+} -returnCodes error -match glob -result {measure::parallel_resonance: f0 * is outside the sweep*}
+
+test parallel-negative {negative resistance} -body {
+    measure::parallel_resonance {*}[tankSweep -1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 11]
+} -returnCodes error -match glob -result {measure::parallel_resonance: G * at f0 * is not positive}
+
+test parallel-falling {frequencies in falling order} -body {
+    measure::parallel_resonance {*}[lmap list [tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 5] {lreverse $list}]
+} -returnCodes error -match glob -result {measure::parallel_resonance: freqs do not rise from *}
+
+test parallel-dc {a sweep that starts at 0 Hz} -body {
+    measure::parallel_resonance {0 1e9 2e9} {240 100 50} {0 50 -50}
+} -returnCodes error -result {measure::parallel_resonance: frequency 0 is not positive}
+
+# intercept_dbm
+
+test intercept-known {0 dBm tones with im3 40 dB down give +20 dBm} -body {
+    measure::intercept_dbm 0 0.1 0.001
+} -match near -result 20.0
+
+test intercept-offset {-32 dBm tones with im3 50 dB down give -7 dBm} -body {
+    measure::intercept_dbm -32 0.25 [expr {0.25 * pow(10, -50 / 20.0)}]
+} -match near -result -7.0
+
+test intercept-swapped {im3 above the fundamental} -body {
+    measure::intercept_dbm 0 0.001 0.1
+} -returnCodes error -result {measure::intercept_dbm: im3 0.1 is not below the fundamental 0.001}
+
+test intercept-equal {im3 as large as the fundamental} -body {
+    measure::intercept_dbm 0 0.1 0.1
+} -returnCodes error -match glob -result {measure::intercept_dbm: im3 0.1 is not below*}
+
+test intercept-zero {no im3 product} -body {
+    measure::intercept_dbm 0 0.1 0
+} -returnCodes error -match glob -result {measure::intercept_dbm: *must be positive}
+
+test intercept-garbled {a power that is no number} -body {
+    measure::intercept_dbm -20dBm 0.1 0.001
+} -returnCodes error -result {measure::intercept_dbm: p_in_dbm "-20dBm" is not a number}
+
+# compression_point_dbm
+
+# gain in dB of g (x + a x^3 + b x^5) for a tone of p dBm on 50 ohm
+proc oddGain {p a b} {
+    set square [expr {0.1 * pow(10, $p / 10.0)}]
+    return [expr {20 * log10(1 + 0.75 * $a * $square + 0.625 * $b * $square * $square)}]
+}
+
+proc powerSweep {start stop step a b} {
+    set powers {}
+    set gains {}
+    for {set k 0} {$start + $k * $step <= $stop} {incr k} {
+        set p [expr {$start + $k * $step}]
+        lappend powers $p
+        lappend gains [oddGain $p $a $b]
+    }
+    return [list $powers $gains]
+}
+
+test compression-cubic {y = x - 4 x^3} -body {
+    measure::compression_point_dbm {*}[powerSweep -30 5 0.05 -4 0]
+} -match close -result [expr {10 * log10((1 - pow(10, [oddGain -30 -4 0] / 20.0) * pow(10, -1 / 20.0)) / 3.0 / 0.1)}]
+
+test compression-expansion {y = x + 2 x^3 - 3 x^5 rises 2.3 dB before it falls} -body {
+    measure::compression_point_dbm {*}[powerSweep -20 10.5 0.05 2 -3]
+} -match close -result [expr {10 * log10((1.5 + sqrt(2.25 + 7.5 * (1 - pow(10, ([oddGain -20 2 -3] - 1) / 20.0)))) / 3.75 / 0.1)}]
+
+test compression-shallow-first {first crossing before a deeper one} -body {
+    measure::compression_point_dbm {-30 -25 -20 -15 -10 -5} {12 11.5 10.5 11.8 9 8}
+} -match near -result -22.5
+
+test compression-deep-first {first crossing deeper than a later one} -body {
+    measure::compression_point_dbm {-30 -25 -20 -15 -10 -5} {12 11.6 9.6 11.8 10.8 8}
+} -match near -result -23.5
+
+test compression-reference {reference is the lowest power, not the peak} -body {
+    measure::compression_point_dbm {-30 -25 -20 -15 -10 -5} {10 10.5 11.2 10.2 9.4 8.6}
+} -match near -result -7.5
+
+test compression-never {gain falls only 0.9 dB} -body {
+    measure::compression_point_dbm {-30 -20 -10 0} {15 14.8 14.5 14.1}
+} -returnCodes error -result {measure::compression_point_dbm: gain never falls 1 dB below 15 dB}
+
+test compression-few {one point} -body {
+    measure::compression_point_dbm {-30} {15}
+} -returnCodes error -result {measure::compression_point_dbm: needs at least 2 points, not 1}
+
+test compression-lengths {unequal lists} -body {
+    measure::compression_point_dbm {-30 -20 -10} {15 13}
+} -returnCodes error -result {measure::compression_point_dbm: 3 powers against 2 gains_db values}
+
+test compression-garbled {a gain that is no number} -body {
+    measure::compression_point_dbm {-30 -20 -10} {15 14 -}
+} -returnCodes error -result {measure::compression_point_dbm: gains_db "-" is not a number}
+
+test compression-falling {powers in falling order} -body {
+    measure::compression_point_dbm {-10 -20 -30} {12 14 15}
+} -returnCodes error -result {measure::compression_point_dbm: powers do not rise from -10 to -20}
+
+# cubic_coefficient
+
+test cubic-compression {c3 of -0.8 at 0.3 V} -body {
+    measure::cubic_coefficient 0.3 [expr {1 - 0.75 * 0.8 * 0.09}]
+} -match near -result -0.8
+
+test cubic-expansion {c3 of +0.32 at 0.5 V} -body {
+    measure::cubic_coefficient 0.5 1.06
+} -match near -result 0.32
+
+test cubic-tones {c3 from the fundamentals of y = x - 0.8 x^3 at 10 mV and 0.3 V} -body {
+    set expression {$amplitude * sin(2 * $pi * 1e6 * $t) - 0.8 * pow($amplitude * sin(2 * $pi * 1e6 * $t), 3)}
+    set gains {}
+    foreach amplitude {0.01 0.3} {
+        lassign [waveform 2e-6 2e-9 0 [string map [list \$amplitude $amplitude] $expression]] times values
+        lappend gains [expr {[measure::fundamental $times $values 1e6 0] / $amplitude}]
+    }
+    measure::cubic_coefficient 0.3 [expr {[lindex $gains 1] / [lindex $gains 0]}]
+} -match rough -result -0.8
+
+test cubic-amplitude {zero amplitude} -body {
+    measure::cubic_coefficient 0 0.9
+} -returnCodes error -match glob -result {measure::cubic_coefficient: *must be positive}
+
+test cubic-ratio {ratio in dB rather than a plain number} -body {
+    measure::cubic_coefficient 0.3 -0.5
+} -returnCodes error -match glob -result {measure::cubic_coefficient: *must be positive}
+
+test cubic-garbled {an amplitude that is no number} -body {
+    measure::cubic_coefficient 0.3V 0.9
+} -returnCodes error -result {measure::cubic_coefficient: amplitude "0.3V" is not a number}
+
 cleanupTests

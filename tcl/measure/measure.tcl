@@ -5,7 +5,8 @@ namespace eval ::measure {
         gain_change_db settle_error_pct peak_to_peak mean nf_db db20 \
         window incident_dbm voltage_gain_db tone read_print noise_totals \
         noise_groups noise_factor_terms detrended_peak_to_peak \
-        ring_decay read_value
+        ring_decay read_value series_resonance parallel_resonance \
+        intercept_dbm compression_point_dbm cubic_coefficient
 }
 
 # shared checks
@@ -649,6 +650,179 @@ proc ::measure::voltage_gain_db {output_amplitude emf_amplitude} {
         Fail voltage_gain_db "amplitudes $output_amplitude and $emf_amplitude must be positive"
     }
     return [expr {20.0 * log10($output_amplitude / ($emf_amplitude / 2.0))}]
+}
+
+# sweeps
+
+# every point is checked with IsNumber rather than CheckNumbers, because
+# string is double takes nan and inf
+proc ::measure::CheckSweep {procedure minimum scaleLabel scale args} {
+    set count [llength $scale]
+    foreach {label values} $args {
+        if {[llength $values] != $count} {
+            Fail $procedure "$count $scaleLabel against [llength $values] $label values"
+        }
+    }
+    if {$count < $minimum} {
+        Fail $procedure "needs at least $minimum points, not $count"
+    }
+    foreach {label values} [list $scaleLabel $scale {*}$args] {
+        foreach value $values {
+            if {![IsNumber $value]} {
+                Fail $procedure "$label \"$value\" is not a number"
+            }
+        }
+    }
+    foreach low [lrange $scale 0 end-1] high [lrange $scale 1 end] {
+        if {$high <= $low} {
+            Fail $procedure "$scaleLabel do not rise from $low to $high"
+        }
+    }
+}
+
+# tank fit
+
+# omega times the imaginary part is fitted as slope omega^2 - offset, which
+# gives L and 1/C of a series circuit, C and 1/L of a parallel one
+proc ::measure::FitTank {procedure freqs imaginary real} {
+    if {[lindex $freqs 0] <= 0} {
+        Fail $procedure "frequency [lindex $freqs 0] is not positive"
+    }
+    set pi [expr {acos(-1.0)}]
+    set squares {}
+    set products {}
+    foreach freq $freqs part $imaginary {
+        set omega [expr {2.0 * $pi * $freq}]
+        lappend squares [expr {$omega * $omega}]
+        lappend products [expr {$omega * $part}]
+    }
+
+    # least squares
+    set count [llength $freqs]
+    set meanSquare [expr {[tcl::mathop::+ {*}$squares] / double($count)}]
+    set meanProduct [expr {[tcl::mathop::+ {*}$products] / double($count)}]
+    set sumSS 0.0
+    set sumSP 0.0
+    foreach square $squares product $products {
+        set deviation [expr {$square - $meanSquare}]
+        set sumSS [expr {$sumSS + $deviation * $deviation}]
+        set sumSP [expr {$sumSP + $deviation * ($product - $meanProduct)}]
+    }
+    set slope [expr {$sumSP / $sumSS}]
+    set offset [expr {$slope * $meanSquare - $meanProduct}]
+    if {$slope <= 0 || $offset <= 0} {
+        Fail $procedure "fit gives no positive L and C (slope $slope, offset $offset)"
+    }
+
+    # resonance
+    set f0 [expr {sqrt($offset / $slope) / (2.0 * $pi)}]
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    if {$f0 < $first || $f0 > $last} {
+        Fail $procedure "f0 $f0 is outside the sweep from $first to $last"
+    }
+    foreach low [lrange $freqs 0 end-1] high [lrange $freqs 1 end] \
+            lowReal [lrange $real 0 end-1] highReal [lrange $real 1 end] {
+        if {$f0 <= $high} {
+            break
+        }
+    }
+    return [list $f0 $slope $offset [Interpolate $low $lowReal $high $highReal $f0]]
+}
+
+# input network from an s11 sweep
+
+proc ::measure::series_resonance {freqs s_re s_im {z0 50}} {
+    CheckSweep series_resonance 3 freqs $freqs s_re $s_re s_im $s_im
+    CheckNumbers series_resonance z0 $z0
+    if {$z0 <= 0} {
+        Fail series_resonance "z0 $z0 is not positive"
+    }
+
+    # impedance
+    set resistances {}
+    set reactances {}
+    foreach freq $freqs re $s_re im $s_im {
+        set denominator [expr {(1.0 - $re) * (1.0 - $re) + $im * $im}]
+        if {$denominator == 0} {
+            Fail series_resonance "S11 is 1 at $freq, so Z is infinite"
+        }
+        lappend resistances [expr {$z0 * (1.0 - $re * $re - $im * $im) / $denominator}]
+        lappend reactances [expr {$z0 * 2.0 * $im / $denominator}]
+    }
+
+    lassign [FitTank series_resonance $freqs $reactances $resistances] f0 l inverse r
+    if {$r <= 0} {
+        Fail series_resonance "r $r at f0 $f0 is not positive"
+    }
+    set q [expr {2.0 * acos(-1.0) * $f0 * $l / $r}]
+    return [dict create f0 $f0 q $q r $r l $l c [expr {1.0 / $inverse}]]
+}
+
+# output tank from a drive-point impedance sweep
+
+proc ::measure::parallel_resonance {freqs z_re z_im} {
+    CheckSweep parallel_resonance 3 freqs $freqs z_re $z_re z_im $z_im
+
+    # admittance
+    set conductances {}
+    set susceptances {}
+    foreach freq $freqs re $z_re im $z_im {
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0} {
+            Fail parallel_resonance "Z is zero at $freq"
+        }
+        lappend conductances [expr {$re / $magnitude / $magnitude}]
+        lappend susceptances [expr {-$im / $magnitude / $magnitude}]
+    }
+
+    lassign [FitTank parallel_resonance $freqs $susceptances $conductances] f0 c inverse g
+    if {$g <= 0} {
+        Fail parallel_resonance "G $g at f0 $f0 is not positive"
+    }
+    set r [expr {1.0 / $g}]
+    set q [expr {$r * 2.0 * acos(-1.0) * $f0 * $c}]
+    return [dict create f0 $f0 q $q r $r l [expr {1.0 / $inverse}] c $c]
+}
+
+# two-tone intercept
+
+proc ::measure::intercept_dbm {p_in_dbm fundamental im3} {
+    CheckNumbers intercept_dbm p_in_dbm $p_in_dbm fundamental $fundamental im3 $im3
+    if {$fundamental <= 0 || $im3 <= 0} {
+        Fail intercept_dbm "amplitudes $fundamental and $im3 must be positive"
+    }
+    if {$im3 >= $fundamental} {
+        Fail intercept_dbm "im3 $im3 is not below the fundamental $fundamental"
+    }
+    return [expr {$p_in_dbm + 20.0 * log10(double($fundamental) / $im3) / 2.0}]
+}
+
+# 1 dB compression point against the gain at the lowest power
+
+proc ::measure::compression_point_dbm {powers gains_db} {
+    CheckSweep compression_point_dbm 2 powers $powers gains_db $gains_db
+    set reference [lindex $gains_db 0]
+    set target [expr {$reference - 1.0}]
+    foreach lowPower [lrange $powers 0 end-1] highPower [lrange $powers 1 end] \
+            lowGain [lrange $gains_db 0 end-1] highGain [lrange $gains_db 1 end] {
+        if {$highGain <= $target} {
+            return [Interpolate $lowGain $lowPower $highGain $highPower $target]
+        }
+    }
+    Fail compression_point_dbm "gain never falls 1 dB below $reference dB"
+}
+
+# cubic coefficient from a single-tone power step
+
+# ratio is the gain at the large step over that at the small step as a
+# plain number, not in dB
+proc ::measure::cubic_coefficient {amplitude ratio} {
+    CheckNumbers cubic_coefficient amplitude $amplitude ratio $ratio
+    if {$amplitude <= 0 || $ratio <= 0} {
+        Fail cubic_coefficient "amplitude $amplitude and ratio $ratio must be positive"
+    }
+    return [expr {4.0 / 3.0 * ($ratio - 1.0) / ($amplitude * $amplitude)}]
 }
 
 package provide measure 1.0
