@@ -9,9 +9,11 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean
+MODEL := build/model/amethyst_gate.osdi
 
-all: netlists layout benches
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean
+
+all: netlists layout model benches
 
 netlists: $(NETLISTS)
 
@@ -20,20 +22,26 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-benches: netlists layout
+model: $(MODEL)
+
+$(MODEL): model/amethyst_gate.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+benches: netlists layout model
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
 	  grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
 	done
 
-test: netlists tcltest kitrules-test kitrules signoff
+test: netlists model tcltest kitrules-test kitrules signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

@@ -715,6 +715,20 @@ test series-z0 {75 ohm reference and a resistance that rises across the sweep} -
     labelled measure::series_resonance {*}[seriesSweep $resistance 5.8e-9 0.72e-12 2.19e9 2.69e9 11 75] 75
 } -match near -result [seriesAnswer [expr {20 + 20 * (1 / (2 * acos(-1.0) * sqrt(5.8e-9 * 0.72e-12)) - 2.19e9) / 0.5e9}] 5.8e-9 0.72e-12]
 
+test series-at {real part read at 2.44 GHz, away from f0} -body {
+    set resistance {20 + 20 * ($freq - 2.19e9) / 0.5e9}
+    set fit [measure::series_resonance {*}[seriesSweep $resistance 5.8e-9 0.72e-12 2.19e9 2.69e9 11] 50 2.44e9]
+    list [dict get $fit r] [dict get $fit q]
+} -match near -result [list 30.0 [expr {2 * acos(-1.0) * 5.8e-9 / sqrt(5.8e-9 * 0.72e-12) / (2 * acos(-1.0)) / 30.0}]]
+
+test series-at-outside {real part asked outside the sweep} -body {
+    measure::series_resonance {*}[seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 11] 50 2.8e9
+} -returnCodes error -match glob -result {measure::series_resonance: real part asked at 2.8e9, outside the sweep from *}
+
+test series-at-garbled {real part asked at a word} -body {
+    measure::series_resonance {*}[seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 11] 50 centre
+} -returnCodes error -result {measure::series_resonance: at "centre" is not a number}
+
 test series-q {twice the resistance halves q} -body {
     list [dict get [measure::series_resonance {*}[seriesSweep 20 5.8e-9 0.72e-12 2.19e9 2.69e9 11]] q] \
         [dict get [measure::series_resonance {*}[seriesSweep 40 5.8e-9 0.72e-12 2.19e9 2.69e9 11]] q]
@@ -758,7 +772,7 @@ test series-outside {resonance above the sweep} -body {
 
 test series-negative {negative resistance} -body {
     measure::series_resonance {*}[seriesSweep -5 5.8e-9 0.72e-12 2.19e9 2.69e9 11]
-} -returnCodes error -match glob -result {measure::series_resonance: r * at f0 * is not positive}
+} -returnCodes error -match glob -result {measure::series_resonance: r * is not positive}
 
 test series-falling {frequencies in falling order} -body {
     measure::series_resonance {*}[lmap list [seriesSweep 37 5.8e-9 0.72e-12 2.19e9 2.69e9 5] {lreverse $list}]
@@ -814,6 +828,15 @@ test parallel-loss {a conductance that rises across the sweep} -body {
     labelled measure::parallel_resonance {*}[tankSweep $conductance 2.5e-9 $tankC 2.2e9 2.7e9 11]
 } -match near -result [tankAnswer [expr {1 / (1 / 240.0 + 2e-3 * 0.25e9 / 0.5e9)}] 2.5e-9 $tankC]
 
+test parallel-at {real part read at 2.3 GHz, away from f0} -body {
+    set conductance {1 / 240.0 + 2e-3 * ($freq - 2.2e9) / 0.5e9}
+    dict get [measure::parallel_resonance {*}[tankSweep $conductance 2.5e-9 $tankC 2.2e9 2.7e9 11] 2.3e9] r
+} -match near -result [expr {1 / (1 / 240.0 + 2e-3 * 0.1e9 / 0.5e9)}]
+
+test parallel-at-outside {real part asked below the sweep} -body {
+    measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 11] 2.1e9
+} -returnCodes error -match glob -result {measure::parallel_resonance: real part asked at 2.1e9, outside the sweep from *}
+
 test parallel-q {twice the resistance doubles q} -body {
     list [dict get [measure::parallel_resonance {*}[tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 11]] q] \
         [dict get [measure::parallel_resonance {*}[tankSweep 1/480.0 2.5e-9 $tankC 2.2e9 2.7e9 11]] q]
@@ -848,7 +871,7 @@ test parallel-outside {resonance below the sweep} -body {
 
 test parallel-negative {negative resistance} -body {
     measure::parallel_resonance {*}[tankSweep -1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 11]
-} -returnCodes error -match glob -result {measure::parallel_resonance: G * at f0 * is not positive}
+} -returnCodes error -match glob -result {measure::parallel_resonance: G * is not positive}
 
 test parallel-falling {frequencies in falling order} -body {
     measure::parallel_resonance {*}[lmap list [tankSweep 1/240.0 2.5e-9 $tankC 2.2e9 2.7e9 5] {lreverse $list}]

@@ -684,7 +684,7 @@ proc ::measure::CheckSweep {procedure minimum scaleLabel scale args} {
 
 # omega times the imaginary part is fitted as slope omega^2 - offset, which
 # gives L and 1/C of a series circuit, C and 1/L of a parallel one
-proc ::measure::FitTank {procedure freqs imaginary real} {
+proc ::measure::FitTank {procedure freqs imaginary real at} {
     if {[lindex $freqs 0] <= 0} {
         Fail $procedure "frequency [lindex $freqs 0] is not positive"
     }
@@ -721,18 +721,29 @@ proc ::measure::FitTank {procedure freqs imaginary real} {
     if {$f0 < $first || $f0 > $last} {
         Fail $procedure "f0 $f0 is outside the sweep from $first to $last"
     }
+    if {$at eq ""} {
+        set at $f0
+    } else {
+        CheckNumbers $procedure at $at
+        if {$at < $first || $at > $last} {
+            Fail $procedure "real part asked at $at, outside the sweep from $first to $last"
+        }
+    }
     foreach low [lrange $freqs 0 end-1] high [lrange $freqs 1 end] \
             lowReal [lrange $real 0 end-1] highReal [lrange $real 1 end] {
-        if {$f0 <= $high} {
+        if {$at <= $high} {
             break
         }
     }
-    return [list $f0 $slope $offset [Interpolate $low $lowReal $high $highReal $f0]]
+    return [list $f0 $slope $offset [Interpolate $low $lowReal $high $highReal $at]]
 }
 
 # input network from an s11 sweep
 
-proc ::measure::series_resonance {freqs s_re s_im {z0 50}} {
+# the real part is read at f0, or at the frequency "at" where the model
+# built from the fit must hold best
+
+proc ::measure::series_resonance {freqs s_re s_im {z0 50} {at ""}} {
     CheckSweep series_resonance 3 freqs $freqs s_re $s_re s_im $s_im
     CheckNumbers series_resonance z0 $z0
     if {$z0 <= 0} {
@@ -751,9 +762,9 @@ proc ::measure::series_resonance {freqs s_re s_im {z0 50}} {
         lappend reactances [expr {$z0 * 2.0 * $im / $denominator}]
     }
 
-    lassign [FitTank series_resonance $freqs $reactances $resistances] f0 l inverse r
+    lassign [FitTank series_resonance $freqs $reactances $resistances $at] f0 l inverse r
     if {$r <= 0} {
-        Fail series_resonance "r $r at f0 $f0 is not positive"
+        Fail series_resonance "r $r is not positive"
     }
     set q [expr {2.0 * acos(-1.0) * $f0 * $l / $r}]
     return [dict create f0 $f0 q $q r $r l $l c [expr {1.0 / $inverse}]]
@@ -761,7 +772,7 @@ proc ::measure::series_resonance {freqs s_re s_im {z0 50}} {
 
 # output tank from a drive-point impedance sweep
 
-proc ::measure::parallel_resonance {freqs z_re z_im} {
+proc ::measure::parallel_resonance {freqs z_re z_im {at ""}} {
     CheckSweep parallel_resonance 3 freqs $freqs z_re $z_re z_im $z_im
 
     # admittance
@@ -776,9 +787,9 @@ proc ::measure::parallel_resonance {freqs z_re z_im} {
         lappend susceptances [expr {-$im / $magnitude / $magnitude}]
     }
 
-    lassign [FitTank parallel_resonance $freqs $susceptances $conductances] f0 c inverse g
+    lassign [FitTank parallel_resonance $freqs $susceptances $conductances $at] f0 c inverse g
     if {$g <= 0} {
-        Fail parallel_resonance "G $g at f0 $f0 is not positive"
+        Fail parallel_resonance "G $g is not positive"
     }
     set r [expr {1.0 / $g}]
     set q [expr {$r * 2.0 * acos(-1.0) * $f0 * $c}]
