@@ -1,8 +1,6 @@
-# finger-count sweep of the input device at fixed total width
 # usage: tclsh sweep/fingers.tcl OUTPUT.rst
 
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
 set output [lindex $argv 0]
 set folder build/sweep

@@ -1,9 +1,7 @@
-# signoff sim runs for the records outside CI, six at a time
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
-# each job is {config bench corner out ?flag?}; returns nothing, and a run
-# that fails leaves its log for the record to name
+# six signoff sim runs at a time, each job {config bench corner out ?flag?},
+# and a run that fails leaves its log for the record to name
 proc run_jobs {jobs} {
     set waiting $jobs
     set running {}

@@ -1,8 +1,6 @@
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set data [measure::read_wrdata [file join $folder compression.txt]]
+set data [measure::read_wrdata [run_file compression.txt]]
 set time [dict get $data time]
 
 set small_out [measure::tone $time [dict get $data vgate] 2.44e9 11.52e-6 11.545e-6]

@@ -1,13 +1,11 @@
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set pairs [measure::read_print [file join $folder noise_terms.txt]]
+set pairs [measure::read_print [run_file noise_terms.txt]]
 set inoise [dict get $pairs inoise_spectrum]
 set onoise [dict get $pairs onoise_spectrum]
 puts "nf_hg_db = [format %.4f [measure::nf_db $inoise 50]]"
 
-# noise factor by group, source = 1
+# noise factor by group, the source being 1
 # the extracted core renames its devices, so there they fall into other
 set groups {
     m1 {\.xcore\.xm1\[}

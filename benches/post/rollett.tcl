@@ -1,8 +1,6 @@
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set data [measure::read_wrdata [file join $folder sparams.txt]]
+set data [measure::read_wrdata [run_file sparams.txt]]
 lassign [measure::k_min [dict get $data frequency] [dict get $data s_1_1] [dict get $data s_2_1] \
     [dict get $data s_1_2] [dict get $data s_2_2] 0.5e9 10e9] k frequency
 puts "k_min = [format %.4f $k]"

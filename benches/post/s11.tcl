@@ -1,8 +1,6 @@
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set data [measure::read_wrdata [file join $folder s11.txt]]
+set data [measure::read_wrdata [run_file s11.txt]]
 set magnitudes [lmap s [dict get $data s_1_1] {measure::db20 $s}]
 lassign [measure::band_worst [dict get $data frequency] $magnitudes 2.40e9 2.48e9 max] worst frequency
 puts "s11_max_db = [format %.3f $worst]"

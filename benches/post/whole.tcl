@@ -1,12 +1,10 @@
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set data [measure::read_wrdata [file join $folder whole.txt]]
+set data [measure::read_wrdata [run_file whole.txt]]
 set time [dict get $data time]
 set vgate [dict get $data vgate]
 
-# ring-down of each kick: supply pulse, rfin, out
+# ring-down of each kick
 set kicks {supply 10.9671e-6 rfin 10.98505e-6 out 11.00005e-6}
 dict for {name kick} $kicks {
     lassign [measure::ring_decay $time $vgate [list $kick] 0.5e-9 2.5e-9 5e-9] tau
@@ -15,7 +13,7 @@ dict for {name kick} $kicks {
 lassign [measure::ring_decay $time $vgate [dict values $kicks] 0.5e-9 2.5e-9 5e-9] tau
 puts "ring_decay_ns = [format %.4f [expr {$tau * 1e9}]]"
 
-# idle: every ring has decayed by 11.02 us
+# idle window from 11.02 us, once every ring has decayed
 set ripple [measure::peak_to_peak $time $vgate 11.02e-6 11.07e-6]
 set current_ripple [measure::peak_to_peak $time [dict get $data id] 10.5e-6 10.95e-6]
 
