@@ -1,3 +1,7 @@
+.include ../ip/amethyst_gate.sp
+
+.param vdd=1.2 vdd_mix=1.2 mode=0 own_sources=0
+
 .subckt supply_wire a b
 * bond wire and trace in vdd, damped by its own loss
 rwire a mid 0.5
@@ -9,3 +13,21 @@ lwire mid b 1n
 rreturn a mid 0.05
 lreturn mid b 0.2n
 .ends ground_return
+
+* amplifier and mixer load
+xdut rfin out lg vddc vssc amethyst_gate
+xmix out vmix vssc mixer_gm
+
+* supplies and mode pin
+xwire supply vddc supply_wire
+xreturn vssc 0 ground_return
+vmix vmix 0 dc {vdd_mix} pwl(0 0 10u {vdd_mix})
+rlg drive lg 1k
+
+* op, ac, noise and sp take the dc values, and tran starts from a 10 us ramp
+* a bench with its own vsup and vlg sets own_sources=1 after this include,
+* because the last .param wins
+.if (own_sources == 0)
+vsup supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vlg drive 0 {mode*vdd}
+.endif

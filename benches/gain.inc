@@ -1,19 +1,7 @@
-.include ../ip/amethyst_gate.sp
-.include fixture.sp
-.param vdd=1.2 vdd_mix=1.2 mode=0
-
 * ac 2 behind 50 ohm is 1 V incident at the port
 vport port 0 dc 0 ac 2
 rport port rfin 50
-xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
-
-vsup supply 0 {vdd}
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 {vdd_mix}
-vlg drive 0 {mode*vdd}
-rlg drive lg 1k
+.include fixture.sp
 
 .control
 set num_threads=1
@@ -21,14 +9,7 @@ set num_threads=1
 * high gain
 op
 let id_m1 = i(l.xdut.xls.lcoil)
-let id_ma = id_m1 * 1000
-echo "id_m1_ma = $&id_ma"
-if id_m1 < 1e-3
-  echo Error: M1 drain current is below 1 mA
-end
-if id_m1 > 10e-3
-  echo Error: M1 drain current is above 10 mA
-end
+.include bias_check.inc
 let mixer_gate = v(out) - v(vssc)
 print mixer_gate
 
@@ -41,7 +22,7 @@ let gain = db(v(out) - v(vssc))
 meas ac gain_hg_db find gain at=2.44g
 set gain_hg = $&gain_hg_db
 
-* gain terms: input network, drain, coupling into the mixer gate
+* gate, drain and coupling terms
 let gate_term = db(v(xdut.xcore.g1) - v(xdut.src))
 let drain_term = db(v(xdut.drn) - v(vssc))
 let coupling_term = db(v(out) - v(vssc)) - drain_term

@@ -1,27 +1,19 @@
 amethyst-gate whole circuit from a supply ramp: idle after a kick, then gain in both modes
 
-.include ../ip/amethyst_gate.sp
-.include fixture.sp
-.param vdd=1.2 vdd_mix=1.2
-
 * -40 dBm from 11.07 us, a 6.32 mV emf
 venv envelope 0 pwl(0 0 11.07u 0 11.071u 6.325m)
 bport port 0 v=v(envelope)*sin(2*pi*2.44e9*time)
 rport port rfin 50
-xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
+.include fixture.sp
+.param own_sources=1
 
 * supply steps of +20 mV, -40 mV and +20 mV 1 ns apart ring the supply loop,
 * and their zero net area leaves no slow recovery at the mixer gate
 vsup supply 0 pwl(0 0 10u {vdd} 10.965u {vdd} 10.9651u {vdd+0.02} 10.966u {vdd+0.02}
 + 10.9661u {vdd-0.02} 10.967u {vdd-0.02} 10.9671u {vdd})
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 pwl(0 0 10u {vdd_mix})
 
-* mode pin to low gain at 11.11 us through its source resistance
+* mode pin to low gain at 11.11 us
 vlg drive 0 pwl(0 0 11.11u 0 11.1101u {vdd})
-rlg drive lg 1k
 
 * 50 ps doublets into rfin and into the drain through the coupling capacitor,
 * with no net charge, so that they ring every mode without shifting a bias
@@ -40,14 +32,7 @@ save v(out) v(vssc) v(port) l.xdut.xls.lcoil#branch
 
 tran 10p 11.15u 10.5u 10n
 meas tran id_m1 find l.xdut.xls.lcoil#branch at=10.95u
-let id_ma = id_m1 * 1000
-echo "id_m1_ma = $&id_ma"
-if id_m1 < 1e-3
-  echo Error: M1 drain current is below 1 mA
-end
-if id_m1 > 10e-3
-  echo Error: M1 drain current is above 10 mA
-end
+.include bias_check.inc
 
 let vgate = v(out) - v(vssc)
 let vsource = v(port)

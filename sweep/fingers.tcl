@@ -86,21 +86,11 @@ set header {* corner tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 vdd_mix=1.2
-.include ../../ip/amethyst_gate.sp
-.include ../../benches/fixture.sp
 .include ../netlist/mixer_gm.spice
 }
 
-# amplifier, mixer load and supplies as in the benches, high gain
-set fixture {xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
-vsup supply 0 {vdd}
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 {vdd_mix}
-vlg drive 0 0
-rlg drive lg 1k
+# the benches' fixture, high gain
+set fixture {.include ../../benches/fixture.sp
 .control
 set num_threads=1
 set wr_singlescale
