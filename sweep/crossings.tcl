@@ -1,4 +1,3 @@
-# shortest bench of each block at the crossings of the specification's ranges
 # usage: tclsh sweep/crossings.tcl OUTPUT.rst
 
 source [file join [file dirname [info script]] signoff_runs.tcl]

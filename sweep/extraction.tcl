@@ -1,5 +1,3 @@
-# noise and s11 with the core as schematic and as extracted layout, and the
-# input device's fingers in the extracted netlist
 # usage: tclsh sweep/extraction.tcl OUTPUT.rst
 
 source [file join [file dirname [info script]] signoff_runs.tcl]
@@ -38,7 +36,7 @@ foreach corner {tt ss_cold} {
     }
 }
 
-# input device fingers: gate on g1, one 3 um finger, rf mode
+# input device fingers on g1
 if {[catch {exec signoff extract signoff/lna_core.toml lna_core} message]} {
     lappend misses "signoff extract failed: $message"
     set fingers failed

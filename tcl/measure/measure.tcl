@@ -46,7 +46,7 @@ proc ::measure::Interpolate {t0 v0 t1 v1 t} {
 
 # ngspice writes every name as " %-15s", so a name may hold blanks (an
 # expression such as "v(out) - v(in)") and a name longer than 15 characters
-# runs on to the next blank.
+# runs on to the next blank
 proc ::measure::HeaderNames {line} {
     set names {}
     set rest [string trimright $line]
@@ -476,7 +476,7 @@ proc ::measure::SourceNoise {rsource} {
 }
 
 # ngspice "print all > file" of a one-point plot, as a list of name value
-# pairs in file order; names may hold blanks and may repeat
+# pairs in file order, whose names may hold blanks and may repeat
 proc ::measure::read_print {path} {
     if {[catch {open $path r} channel]} {
         Fail read_print "cannot open $path: $channel"
