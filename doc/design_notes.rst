@@ -1,11 +1,18 @@
 Design notes
 ============
 
-Each note records a failure met while the design was brought up, with its
-cause and fix, or a once-off run that the review table asks for. Notes made
-before the core was drawn take every block from its schematic. Later notes
-name whether lna_core was simulated from its extracted layout or its
-schematic, and lna_bias and mixer_gm are always schematics.
+Amethyst-Gate is a single-ended cascode with inductive source degeneration.
+M1 is 32 single 3 um fingers at 0.13 um, biased through a 20 kohm rhigh from
+a diode-connected replica (M1 / 16 under its own cascode), which a
+threshold-difference beta multiplier feeds. The low-gain mode switches an
+rppd and MIM branch across the drain load. The notes below record the
+failures met while the design was brought up, with cause and fix, and the
+once-off runs of the design review.
+
+The design was simulated in three states, and each figure below names its
+state: the first schematic, with assumed wire loads and the first bias cell,
+the schematic before the core was drawn, and the extracted core of the
+signoff run of 2026-12-24. lna_bias and mixer_gm are always schematics.
 
 Replica current ratio
 ---------------------
@@ -14,15 +21,16 @@ M1 carried 4 % less than 16 times the replica current in the first
 schematic at tt. The series loss of Ls (1.38 ohm at 0.9 nH and Q = 10) also
 carries the dc current, so M1's source sits 7 mV above ground and its gate
 drive is that much lower than the replica's. A 22 ohm rppd under the replica
-copies that drop at 1/16 of the current. The gain bench now prints a ratio of
-1.011 to 1.020 over the four corners (signoff run, schematic).
+copies that drop at 1/16 of the current. The gain bench prints the ratio as
+replica_ratio, which reads 1.011 to 1.015 over the four corners on the
+extracted core.
 
 Gain step too close to its upper limit
 --------------------------------------
 
-With Rs at 45 ohm the step read 15.1 dB at tt, within 1 dB of the
-specification's 16 dB. Rs was raised to 63 ohm (rppd 5 x 0.95 um), which puts
-the step at 13.0 dB at tt and 11.2 dB at ss_hot.
+With Rs at 45 ohm the step read 15.1 dB at tt on the first schematic, within
+1 dB of the specification's 16 dB. Rs was raised to 63 ohm (rppd 5 x 0.95 um),
+which put the step at 13.0 dB at tt and 11.2 dB at ss_hot on that schematic.
 
 Rollett factor below 1
 ----------------------
@@ -30,12 +38,14 @@ Rollett factor below 1
 The first schematic gave K = 0.60 at 5.6 GHz and 0.82 near 1 GHz at tt
 (rollett bench). Near 1 GHz the 1 nH supply wire resonated with the 20 pF of
 decoupling, and at 5 to 6 GHz both ports were almost lossless (S11 -1.8 dB,
-S22 -0.15 dB). A further 20 pF in series with a 9 ohm rppd damps the supply
-resonance, and a 50 ohm rppd between the coupling capacitor and out loads the
-output port. K is now above 7.5 from 0.5 to 10 GHz at every corner. The cost
-is 0.02 dB of gain and 0.07 dB of noise figure at tt, and the noise figure at
-ss_hot rose from 3.40 to 3.51 dB, which is 0.11 dB over the plan's corner
-budget and 0.49 dB inside the specification's limit.
+S22 -0.15 dB). A further 20 pF in series with an 8.7 ohm rppd damps the
+supply resonance, and a 50 ohm rppd between the coupling capacitor and out
+loads the output port. K then stayed above 7.5 from 0.5 to 10 GHz at every
+corner of the first schematic, and on the extracted core it is 6.82 at worst
+(ff_cold). The cost on the first schematic was 0.02 dB of gain and 0.07 dB of
+noise figure at tt, and the noise figure at ss_hot rose from 3.40 to 3.51 dB
+with the first noise bench (see Noise figure at 290 K), 0.11 dB over the
+plan's corner budget and 0.49 dB inside the specification's limit.
 
 Kick that moved the mixer gate bias
 -----------------------------------
@@ -44,8 +54,8 @@ The first whole bench read an idle ripple of 15.4 mV at tt. Its 40 fC kick
 into out shifted the mixer gate by about 35 mV, which relaxed through the
 22.5 kohm gate resistor of mixer_gm within the idle window, so the reading was
 the recovery of a dc shift rather than a ring. The kick is now a doublet of
-+1 mA and -1 mA with no net charge, and the ripple reads 0.006 to 0.008 mV
-over the corners.
++1 mA and -1 mA with no net charge, and the ripple read 0.006 to 0.008 mV
+over the corners of the first schematic.
 
 Step control in the transient benches
 -------------------------------------
@@ -55,7 +65,7 @@ global 10 ps maximum step over the 10 us ramp would take over a million steps.
 The whole and compression benches therefore let the ramp run at steps of up
 to 10 ns and place a repeating PWL of 1 uV (r=0, td just before the first
 window) that sets a breakpoint every 10 ps (whole) or 20 ps (compression)
-from then on. Each such bench takes under 2 minutes at one corner.
+from then on.
 
 ngspice details met in the benches
 ----------------------------------
@@ -66,44 +76,26 @@ ngspice details met in the benches
   high-gain figure is kept in a control variable before the low-gain run.
 - ``sp`` needs two ports, so the s11 bench terminates its second port in a
   50 ohm resistor apart from the amplifier.
+- A voltage source with both a dc value and a PWL takes the dc value in op,
+  ac, noise and sp, and the PWL in tran, so one fixture serves the
+  small-signal benches and the benches that start from a supply ramp.
+- ``source`` inside ``.control`` reads its file as a new circuit, which
+  replaces the bench's own, so the bias check is shared as an ``.include``
+  inside ``.control`` instead. ngspice and signoff both read it in place.
 - xschem exits with code 10 and writes a netlist when a symbol pin's direction
   differs from the schematic's iopin, so every symbol pin is inout and the
   Makefile fails on any non-zero exit.
 
-Bias cell and its planted faults
---------------------------------
-
-The first beta multiplier ran its 1 um units in moderate inversion, so
-drawing its rppd at twice its length gave 0.42 of the replica current, not the
-quarter of a square-law estimate. On that design the patched copy read
-15.06 dB of gain at ss_cold and was caught by s11_hg at -7.27 dB.
-
-With the present cell (see the next note) the double-length rppd leaves 0.46
-of the current, M1 at 2.07 mA at ss_cold. On the extracted core that copy
-reads -9.47 dB of S11 at ss_cold and -9.45 dB at ss_hot, 17.4 dB of gain and
-3.69 dB of noise figure at worst, so it now passes every limit of the
-specification. The retuned Cex and the higher bias left that much match
-margin. The fault is therefore aimed at the project's own bias_current row,
-which holds M1 at 4.3 mA at least (0.75 of its 5.72 mA at tt), the current
-below which the input match loses its margin at the slow corners.
-
-With the first start-up branch no single slip of the sense gate (onto degen,
-pbias, vss, ibias or its own drain) changed the start, because the pull-up
-alone started the cell. A 0.34 pF capacitor from vdd to the start node lifts
-it with the supply ramp, and with the sense gate on degen the injector stays
-on after the ramp. signoff's faults check sees that as a settling error of
-3.42 % at tt and 4.18 % at ff_cold with the present cell.
-
 Bias over temperature and process (DR16)
 ----------------------------------------
 
-The first cell held M1 at 5.0 mA at tt but only 2.99 mA at ss_cold (0.60),
-and S11 on the schematic read -10.38 dB there. Over the ten corners and
-crossings its current followed temperature (0.77 at -40 C, 1.23 at 85 C),
-the resistor corner (0.89 at wcs), supply (0.93 at 1.08 V) and process (0.96
-at ss). Three designs were run, each through the s11 bench at the four
-corners and the six crossings, on the schematic with the wire loads of the
-time:
+The first cell held M1 at 5.0 mA at tt but only 2.99 mA at ss_cold (0.60), and
+S11 on the schematic before the core was drawn read -10.38 dB there. Over the
+ten corners and crossings its current followed temperature (0.77 at -40 C,
+1.23 at 85 C), the resistor corner (0.89 at wcs), supply (0.93 at 1.08 V) and
+process (0.96 at ss). Three designs were run, each through the s11 bench at
+the four corners and the six crossings, on the schematic with the wire loads
+of the time:
 
 1. Units at M1's gate length (3 um by 0.13 um, k = 4). M1 carried 3.69 mA at
    ss_cold (0.63) and S11 read -11.36 dB there, and the short units made the
@@ -128,7 +120,31 @@ a run with an ideal current source in place of the cell reached only
 -11.74 dB near 6.5 mA there, so that corner was limited by the input network,
 not the bias. After Cex was retuned for the drawn core, S11 on the schematic
 reads -12.9 dB at ss_hot and at most -12.3 dB over every corner and crossing
-(crossings record and signoff sim with ``--schematic``).
+(*Crossings*, and signoff sim with ``--schematic``).
+
+Bias cell and its planted faults
+--------------------------------
+
+The first beta multiplier ran its 1 um units in moderate inversion, so
+drawing its rppd at twice its length gave 0.42 of the replica current, not the
+quarter of a square-law estimate. On that design the patched copy read
+15.06 dB of gain at ss_cold and was caught by s11_hg at -7.27 dB.
+
+With the present cell the double-length rppd leaves 0.46 of the current, M1 at
+2.07 mA at ss_cold. On the extracted core that copy reads -9.47 dB of S11 at
+ss_cold and -9.45 dB at ss_hot, 17.4 dB of gain and 3.69 dB of noise figure at
+worst, so it now passes every limit of the specification. The retuned Cex and
+the higher bias left that much match margin. The fault is therefore aimed at
+the project's own bias_current row, which holds M1 at 4.3 mA at least (0.75 of
+its 5.72 mA at tt), the current below which the input match loses its margin
+at the slow corners.
+
+With the first start-up branch no single slip of the sense gate (onto degen,
+pbias, vss, ibias or its own drain) changed the start, because the pull-up
+alone started the cell. A 0.34 pF capacitor from vdd to the start node lifts
+it with the supply ramp, and with the sense gate on degen the injector stays
+on after the ramp. signoff's faults check sees that as a settling error of
+3.42 % at tt and 4.18 % at ff_cold with the present cell.
 
 Mixer load
 ----------
@@ -141,43 +157,43 @@ Dead bias (DR4)
 ---------------
 
 A copy of the project with the start-up injector (M8) removed was run once at
-ss_cold. The ac benches still found the live operating point (gain bench:
-M1 at 2.99 mA, 18.65 dB), also with a nodeset of the bias nodes to zero. The
-compression bench, which starts from the supply ramp, kept the cell dead
-(M1 at 84 pA) and its bias check raised the ngspice error that voids the run.
-With the bias check taken out of that copy, the dead amplifier read a gain
-change of 0.025 dB at a gain of -38.4 dB and so passed compression_hg, and its
-whole bench read a step of 11.15 dB at a high-gain gain of -38.2 dB, which
-passes the function row. This is the hazard that the bias check guards
-against.
+ss_cold on the first schematic. The ac benches still found the live operating
+point (gain bench: M1 at 2.99 mA, 18.65 dB), also with a nodeset of the bias
+nodes to zero. The compression bench, which starts from the supply ramp, kept
+the cell dead (M1 at 84 pA) and its bias check raised the ngspice error that
+voids the run. With the bias check taken out of that copy, the dead amplifier
+read a gain change of 0.025 dB at a gain of -38.4 dB and so passed
+compression_hg, and its whole bench read a step of 11.15 dB at a high-gain
+gain of -38.2 dB, which passes the function row. This is the hazard that the
+bias check guards against.
 
 Modulated bias (DR7)
 --------------------
 
 A copy whose bias output carries an added 31 uA at 1 MHz (10 % of the replica
-current) was run once through the whole bench at tt. The idle ripple at the
-mixer gate rose from 0.007 to 0.040 mV, far inside the 1 mV of the stability
-row, while the M1 current ripple printed beside it rose from 5.5 to 636 uA
-peak to peak. A slow bias-loop disturbance is therefore read from the current
-ripple, not from idle_ripple_mv.
+current) was run once through the whole bench at tt on the first schematic.
+The idle ripple at the mixer gate rose from 0.007 to 0.040 mV, far inside the
+1 mV of the stability row, while the M1 current ripple printed beside it rose
+from 5.5 to 636 uA peak to peak. A slow bias-loop disturbance is therefore
+read from the current ripple, not from idle_ripple_mv.
 
 Supply wire in vss (DR8)
 ------------------------
 
 A copy with the 1 nH, 0.5 ohm supply wire moved from vdd into the ground
-return was run once at tt on the schematic before the damping of the supply
-resonance. It read 22.13 dB of gain (21.70 dB with the wire in vdd), a step of
-13.33 dB and an S11 of -11.99 dB (-14.67 dB). The plan expected about 4 dB less
-gain. The drain current returns through the on-core decoupling, so only the
-input current flows through the wire, which detunes the match without the
-degeneration term of a larger Ls.
+return was run once at tt on the first schematic, before the damping of the
+supply resonance. It read 22.13 dB of gain (21.70 dB with the wire in vdd), a
+step of 13.33 dB and an S11 of -11.99 dB (-14.67 dB). The plan expected about
+4 dB less gain. The drain current returns through the on-core decoupling, so
+only the input current flows through the wire, which detunes the match without
+the degeneration term of a larger Ls.
 
 Ground return range (SR2)
 -------------------------
 
 Every bench returns vss to ground through 0.2 nH and 0.05 ohm. Runs at tt on
-the schematic, before the damping of the supply resonance, with 0 and 0.4 nH
-instead:
+the first schematic, before the damping of the supply resonance, with 0 and
+0.4 nH instead:
 
 =============  ==========  ===========  ========
 return         gain dB     S11 max dB   NF dB
@@ -188,10 +204,10 @@ return         gain dB     S11 max dB   NF dB
 =============  ==========  ===========  ========
 
 The slow cold corner has the least S11 margin. With the output damping in
-place, s11 at ss_cold read -11.26 dB with no return inductance and -9.84 dB
-with 0.4 nH, against -10.40 dB at the nominal 0.2 nH. A vss return of 0 to
-0.4 nH therefore keeps every row on the schematic, with 0.84 dB of S11 margin
-left at 0.4 nH.
+place, s11 at ss_cold on the first schematic read -11.26 dB with no return
+inductance and -9.84 dB with 0.4 nH, against -10.40 dB at the nominal 0.2 nH.
+A vss return of 0 to 0.4 nH therefore kept every row on that schematic, with
+0.84 dB of S11 margin left at 0.4 nH.
 
 CI time
 -------
@@ -208,14 +224,14 @@ Noise figure at 290 K (DR14)
 
 The noise bench first held its 50 ohm source resistor at 290 K with
 ``temp=16.85``. A lone 50 ohm resistor in ngspice 45 at ``.temp 27`` reads a
-noise temperature of 317.0 K with ``temp=16.85``, 327.15 K with ``temp=27`` and
-300.15 K with no instance temperature, so the instance value is added to
-300.15 K rather than taken as the temperature. Every noise figure read 0.2 to
-0.25 dB high. The source resistor is now noiseless (``noisy=0``) and the
+noise temperature of 317.0 K with ``temp=16.85``, 327.15 K with ``temp=27``
+and 300.15 K with no instance temperature, so the instance value is added to
+300.15 K rather than taken as the temperature. Every noise figure read 0.18 to
+0.27 dB high. The source resistor is now noiseless (``noisy=0``) and the
 figure is 10 log10 of 1 plus the amplifier's input-referred noise over
-4 k 290 K 50 ohm. On the schematic with its wire loads (signoff sim, before
-the core was drawn) the noise figure fell from 2.57 to 2.34 dB at tt and from
-3.51 to 3.32 dB at ss_hot.
+4 k 290 K 50 ohm. On the schematic before the core was drawn, with its wire
+loads, the noise figure fell from 2.57 to 2.34 dB at tt and from 3.51 to
+3.32 dB at ss_hot.
 
 Ring-down after a kick (DR15)
 -----------------------------
@@ -232,7 +248,8 @@ A first supply pulse of +20 mV for 10 ns raised the idle ripple from 0.007 to
 through Cc into the mixer gate, whose bias recovers with a time constant of
 about 20 ns, so the idle window saw that recovery. The supply now steps by
 +20 mV, -40 mV and +20 mV at 1 ns intervals, whose zero net area leaves no
-recovery, and the idle ripple reads 0.003 mV at tt.
+recovery, and the idle ripple read 0.003 mV at tt on the schematic before the
+core was drawn.
 
 Two once-off copies were run through the whole and rollett benches at
 ff_cold, on the schematic before the core was drawn:
@@ -251,9 +268,8 @@ copy with the output rppd shorted does not move it. Its Rollett factor below
 oscillate, but with the 50 ohm port and the mixer gate of the bench the
 5.9 GHz mode is damped. At the rfin node of that copy each ring also falls
 by more than a factor of 10 every 2.5 ns (read from a further run that saves
-v(rfin)). This copy is a listed
-miss in signoff/pending, and the rollett bench remains the only run that sees
-it.
+v(rfin)). This copy is a listed miss on the pending list, and the rollett
+bench remains the only run that sees it.
 
 Drawable passives (DR10)
 ------------------------
@@ -272,12 +288,12 @@ Extraction detuned the drain tank
 
 The first extracted core read a gain step of 8.76 dB at ss_hot and 8.93 dB at
 ss_cold, below the specification's 10 dB, and 20.16 dB of gain at tt against
-21.68 dB on the schematic. The drain tank peaked at 2.34 GHz. The wire loads
-of the schematic had assumed 20 fF on drn and 15 fF on g1, while extraction
-gives 114 fF on drn and 100 fF on g1, with the MIM units' edges counted as
-wiring. The tank units were reduced from 22.35 to 21.24 um and Cex from 23 to
-21.9 um, which gives a step of 11.0 to 12.7 dB and 19.0 to 21.8 dB of gain
-over the four corners on the extracted core, with the first bias cell.
+21.68 dB on the first schematic. The drain tank peaked at 2.34 GHz. The wire
+loads of the schematic had assumed 20 fF on drn and 15 fF on g1, while
+extraction gives 114 fF on drn and 100 fF on g1, with the MIM units' edges
+counted as wiring. The tank units were reduced from 22.35 to 21.24 um and Cex
+from 23 to 21.9 um, which gave a step of 11.0 to 12.7 dB and 19.0 to 21.8 dB
+of gain over the four corners on the extracted core, with the first bias cell.
 
 Drawing the core
 ----------------
@@ -304,7 +320,6 @@ with drain and source exchanged, which the symmetric device does not mind.
 
 Layout traps
 ~~~~~~~~~~~~
-
 
 - The fet generator's ``w`` is the width of one finger, so M2 is drawn as
   ``w 6 nf 16`` and M4 as ``w 5 nf 20``.

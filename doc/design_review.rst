@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and
-saw only the requirements and the plan. Each finding below is a failing case
-that they worked through by hand. A second reading of the plan added SR1 and
-SR2, and a second round, held on the first circuit before the core was drawn,
-added DR10 to DR17. The last column names the test or run that covers the finding, with its
-result, or says plainly that it has not been done yet.
+Amethyst-Gate is a single-ended cascode at 2.44 GHz with inductive source
+degeneration, a replica bias fed by a beta multiplier and a pin-selected
+low-gain mode. Its plan was reviewed before design work by readers who had
+no part in it and saw only the requirements and the plan, and each finding
+below is a failing case that they worked through by hand. A second reading of
+the plan added SR1 and SR2, and a second round, held on the first circuit
+before the core was drawn, added DR10 to DR17. The last column names the test
+or run that covers each finding, with its result, or says that it has not
+been done yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +33,11 @@ result, or says plainly that it has not been done yet.
        ohm from the kit and 1.68 ohm from the formula at n = 32). One
        ng = 32 instance, measured at tt, read 3.91 dB and -15.16 dB in the
        review and 3.44 dB and -14.21 dB with the noiseless-source bench,
-       against 2.18 dB and -15.49 dB for 32 fingers (schematic). ``make
-       extraction`` compares the schematic with the extracted core: noise
-       figure +0.04 dB at tt and +0.08 dB at ss_cold, S11 +1.01 dB and
-       +0.43 dB, within 0.2 dB and 2 dB.
+       against 2.18 dB and -15.49 dB for 32 fingers (schematic, first bias
+       cell). *Schematic against extraction* (``make extraction``) compares
+       the schematic with the extracted core: noise figure +0.04 dB at tt
+       and +0.08 dB at ss_cold, S11 +1.01 dB and +0.43 dB, within 0.2 dB and
+       2 dB.
    * - DR2
      - moderate
      - A diode replica without a cascode sits about 0.2 V higher in drain
@@ -47,7 +51,7 @@ result, or says plainly that it has not been done yet.
        (ff_cold).
    * - DR3
      - moderate
-     - The budgets left out the input loop's series loss of about 10 ohm, so
+     - The budgets left out the series loss of the input loop, so
        the noise figure reaches 3.4 dB at ss_hot, and ss_cold, with half the
        bias current, is the worst gain corner.
      - Budgets re-derived with the loss. ss_cold added to the gain mismatch
@@ -55,18 +59,19 @@ result, or says plainly that it has not been done yet.
      - gain_hg_mismatch runs at tt, ss_hot and ss_cold (least 19.55 dB,
        ss_hot, extracted core). The noise bench prints each group's noise
        factor term and the gain bench its gate, drain and coupling terms,
-       set beside their budgets in the error budget at tt, ss_hot and
-       ss_cold.
+       set beside their budgets in *Error budget*, Noise terms and Gain
+       terms.
    * - DR4
      - moderate
      - A bench whose operating point lands in the beta multiplier's zero
        state measures a dead amplifier, and compression and the gain step
        still pass because both are ratios of linear paths.
-     - Every bench prints M1's drain current after its operating point or
-       ramp and raises an ngspice error outside 1 to 10 mA. Transient benches
-       start from a supply ramp.
+     - Every bench includes one shared bias check, which prints M1's drain
+       current after the bench's operating point or ramp and raises an
+       ngspice error outside 1 to 10 mA. Transient benches start from a
+       supply ramp.
      - Run once on a copy with the start-up injector removed, recorded in
-       the design notes.
+       *Design notes*, Dead bias.
    * - DR5
      - serious
      - A planted slip in the schematic of lna_core stops reaching the
@@ -97,14 +102,15 @@ result, or says plainly that it has not been done yet.
        with trapezoidal integration, and prints the M1 current ripple beside
        idle_ripple_mv, which is printed as measured.
      - Run once on a copy whose bias output is modulated by 10 % at 1 MHz,
-       recorded in the design notes.
+       recorded in *Design notes*, Modulated bias.
    * - DR8
      - moderate
      - A supply wire in vss adds to the input loop, and 1 nH there detunes
        the match and costs gain.
      - The supply wire of 1 nH and 0.5 ohm is in vdd alone, with 20 pF of
        decoupling in the core.
-     - Run once with the wire moved into vss, recorded in the design notes.
+     - Run once with the wire moved into vss, recorded in *Design notes*,
+       Supply wire in vss.
    * - DR9
      - moderate
      - The start-up budget left out the mirror's capacitance, the residual
@@ -132,8 +138,8 @@ result, or says plainly that it has not been done yet.
      - Every bench returns vss to ground through 0.2 nH and 0.05 ohm, and Lg
        and Ls are sized with it present. The allowed return inductance goes
        in the port table of the datasheet.
-     - Runs at 0 and 0.4 nH, recorded in the design notes. The datasheet is
-       not written yet and is listed as pending.
+     - Runs at 0 and 0.4 nH, recorded in *Design notes*, Ground return
+       range. The datasheet is not written yet and is listed as pending.
    * - DR10
      - serious
      - The damping rppd of the supply decoupling was 0.4 um long, under the
@@ -177,12 +183,13 @@ result, or says plainly that it has not been done yet.
      - The source resistor is noiseless and the figure adds its 290 K noise.
      - The tcltest cases of nf_db, one from an ngspice deck with a
        noiseless source into a matched load (3.01 dB). A lone resistor read
-       317.0 K, 327.15 K and 300.15 K (design notes).
+       317.0 K, 327.15 K and 300.15 K (*Design notes*, Noise figure at
+       290 K).
    * - DR15
      - serious
      - A kick at out hardly reaches the supply loop, so idle_ripple_mv stays
-       at microvolts with the supply damping at 10 kohm (K = 0.36) or the
-       output rppd shorted (K = 0.70).
+       at microvolts with the supply damping at 10 kohm (K = 0.33 at
+       ff_cold) or the output rppd shorted (K = 0.68).
      - The whole bench also steps the supply through its wire and kicks
        rfin, and the ringdown row holds the slowest decay time constant at
        the mixer gate at 1.5 ns.
@@ -193,19 +200,20 @@ result, or says plainly that it has not been done yet.
    * - DR16
      - moderate
      - The beta multiplier's current fell to 0.60 of its typical value at
-       ss_cold, and S11 read -10.40 dB there with little margin for the
+       ss_cold, and S11 read -10.38 dB there with little margin for the
        drawn core.
      - A threshold-difference beta multiplier (a 0.5 um diode against 2 um
        units), which holds M1 at 0.79 of its typical current at ss_cold.
      - s11 at every corner and at the six crossings, on the schematic
-       (-12.3 dB at worst, crossings record) and on the extracted core
+       (-12.3 dB at worst, *Crossings*) and on the extracted core
        (-12.56 dB at worst over the lock's corners).
    * - DR17
      - moderate
      - DR1's forecast for one ng = 32 instance (5.5 dB and -9.6 dB) was
        not what the kit gives (3.91 dB and -15.16 dB), and the kit's gate
        resistance follows 1 / n plus a constant above about 8 fingers.
-     - The error budget carries the measured figures and the kit's form,
-       and the extracted M1 must stay 32 single-finger rf devices.
+     - *Error budget*, Input device and finger count, carries the measured
+       figures and the kit's form, and the extracted M1 must stay 32
+       single-finger rf devices.
      - ``make extraction`` counts 32 single 3 um rfmode=1 fingers on g1 in
        the extracted netlist and no other transistor gate there.

@@ -1,11 +1,13 @@
 Error budget
 ============
 
-The budgets below are the plan's first-cut targets, held at the typical
-corner unless a corner is named, with the value measured beside each.
-Measured values come from ``signoff run signoff/amethyst_gate.toml`` of
-2026-12-24, in which lna_core is extracted from its drawn layout and lna_bias
-and mixer_gm are schematics, except where a row names another run.
+The amplifier's gain and noise figure are set by the input device M1 and its
+bias current, the series loss of the input loop and the drain tank, and its
+supply power by M1's current. The plan gave each of these a first-cut budget,
+held at the typical corner unless a corner is named. The measured values come
+from ``signoff run signoff/amethyst_gate.toml`` of 2026-12-24, in which
+lna_core is extracted from its drawn layout and lna_bias and mixer_gm are
+schematics, except where a row names another run.
 
 Budgets
 -------
@@ -64,8 +66,9 @@ Budgets
 Two corner budgets are missed while the specification's limits hold. S11 at
 ss_hot is limited by the input network rather than the bias, because an
 ideal current source in place of lna_bias reached only -11.74 dB there on the
-schematic of the time, and the step at ss_hot follows the drain tank's loss at
-85 C. The noise figure now meets its corner budget with 0.3 dB to spare.
+schematic before the core was drawn, with the first Cex. The step at ss_hot
+follows the drain tank's loss at 85 C. The noise figure meets its corner
+budget with 0.3 dB to spare.
 
 Noise terms
 -----------
@@ -74,8 +77,8 @@ The noise bench prints each group's share of the noise factor, the source
 being 1. The groups are found by instance name, which the extracted core
 renumbers, so this table comes from ``signoff sim signoff/amethyst_gate.toml
 noise --corner CORNER --schematic`` (lna_core as schematic without wire
-loads, 2026-12-24). On the extracted core the same total reads 0.05 dB
-0.04 dB higher at tt and 0.12 dB higher at ss_hot.
+loads, 2026-12-24). On the extracted core the same total reads 0.04 dB
+higher at tt and 0.12 dB higher at ss_hot.
 
 ============================  ========  ========  ========
 term                          budget    tt        ss_hot
@@ -127,8 +130,8 @@ Input device and finger count
 
 M1 is 96 um wide at L = 0.13 um, drawn as n single-finger rfmode=1 instances
 so that the schematic carries the same gate resistance as the extracted
-device. The finger sweep record (``make sweep``, schematic without wire loads,
-tt, M1 held at 5.72 mA, 2026-12-24) gives:
+device. The record *Finger sweep of the input device* (``make sweep``,
+schematic without wire loads, tt, M1 held at 5.72 mA, 2026-12-24) gives:
 
 ====  ==========  ===========  =========  ================  ============
 n     NF dB       S11 max dB   Cg fF      Rg formula ohm    Rg kit ohm
@@ -158,11 +161,12 @@ Rg = Rsh W / (3 n^2 L), which gives 1.68 ohm at n = 32 with Rsh = 7 ohm per
 square against the kit's 2.51 ohm.
 
 One instance with ng = 32 carries 41.3 ohm, because the model adds RGO once
-per instance. The review measured it at tt as 3.91 dB of noise figure and
--15.16 dB of S11 with the first noise bench and the wire loads. Run again
-with the noiseless-source bench on the schematic without wire loads
-(``signoff sim ... --schematic``, tt, 2026-12-24) it reads 3.44 dB and
--14.21 dB, against 2.18 dB and -15.49 dB for the 32 single fingers.
+per instance. *Design review* (DR1) gives it at tt as 3.91 dB of noise
+figure and -15.16 dB of S11 with the first noise bench and the wire loads.
+Run again with the noiseless-source bench on the schematic without wire
+loads and with the first bias cell (``signoff sim ... --schematic``, tt), it
+read 3.44 dB and -14.21 dB, against 2.18 dB and -15.49 dB for the 32 single
+fingers in the same state.
 
 Input match
 -----------
