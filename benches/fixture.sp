@@ -1,18 +1,8 @@
 .include ../ip/amethyst_gate.sp
 
-.param vdd=1.2 vdd_mix=1.2 mode=0 own_sources=0
+.param vdd=1.2 vdd_mix=1.2 mode=0 own_sources=0 l_return=0.2n
 
-.subckt supply_wire a b
-* bond wire and trace in vdd, damped by its own loss
-rwire a mid 0.5
-lwire mid b 1n
-.ends supply_wire
-
-.subckt ground_return a b
-* several downbonds to a grounded paddle
-rreturn a mid 0.05
-lreturn mid b 0.2n
-.ends ground_return
+.include board.sp
 
 * amplifier and mixer load
 xdut rfin out lg vddc vssc amethyst_gate
@@ -20,14 +10,14 @@ xmix out vmix vssc mixer_gm
 
 * supplies and mode pin
 xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
-vmix vmix 0 dc {vdd_mix} pwl(0 0 10u {vdd_mix})
+xreturn vssc 0 ground_return l={l_return}
 rlg drive lg 1k
 
 * op, ac, noise and sp take the dc values, and tran starts from a 10 us ramp
-* a bench with its own vsup and vlg sets own_sources=1 after this include,
-* because the last .param wins
+* a bench with its own vsup, vmix and vlg sets own_sources=1 after this
+* include, because the last .param wins
 .if (own_sources == 0)
 vsup supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vmix vmix 0 dc {vdd_mix} pwl(0 0 10u {vdd_mix})
 vlg drive 0 {mode*vdd}
 .endif

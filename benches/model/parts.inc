@@ -1,5 +1,5 @@
 .include ../../ip/coil.sp
-.include ../fixture.sp
+.include ../board.sp
 .param mode=0
 
 * the amplifier of amethyst_gate.sp with its drain brought out
@@ -44,14 +44,7 @@ foreach level 0 1
 
   op
   let id_m1 = i(l.xls.lcoil)
-  let id_ma = id_m1 * 1000
-  echo "id_m1_ma_$name = $&id_ma"
-  if id_m1 < 1e-3
-    echo Error: M1 drain current is below 1 mA
-  end
-  if id_m1 > 10e-3
-    echo Error: M1 drain current is above 10 mA
-  end
+.include ../bias_check.inc
 
   * input network
   ac lin 51 2.19g 2.69g

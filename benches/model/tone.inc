@@ -1,20 +1,16 @@
-.include ../../ip/amethyst_gate.sp
-.include ../fixture.sp
-.param mode=0 emf_small=6.325m emf_large=112.5m
+.param emf_small=6.325m emf_large=112.5m
 
 * one tone at 2.44 GHz, small to 6 ns, then large
 venv envelope 0 pwl(0 {emf_small} 6n {emf_small} 6.01n {emf_large} 12n {emf_large})
 bport port 0 v=v(envelope)*sin(2*pi*2.44e9*time)
 rport port rfin 50
-xdut rfin out lg vddc vssc amethyst_gate
-xmix out vmix vssc mixer_gm
+.include ../fixture.sp
+.param own_sources=1
 
+* supplies held from the start, because the run starts from the operating point
 vsup supply 0 {vdd}
-xwire supply vddc supply_wire
-xreturn vssc 0 ground_return
 vmix vmix 0 {vdd_mix}
 vlg drive 0 {mode*vdd}
-rlg drive lg 1k
 
 .control
 set num_threads=1
