@@ -11,7 +11,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 
 MODEL := build/model/amethyst_gate.osdi
 
-.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots
 
 all: netlists layout model benches
 
@@ -75,6 +75,17 @@ crossings: netlists layout
 
 extraction: netlists layout
 	tclsh sweep/extraction.tcl doc/extraction.rst
+
+model-sweeps: netlists layout model
+	tclsh sweep/model_sweeps.tcl doc/model_sweeps.rst
+
+# the sweep writes run.txt after its curves, so the plots take a finished
+# run and only start one where none is left
+plots: build/sweeps/run.txt
+	python3 doc/plots.py
+
+build/sweeps/run.txt:
+	$(MAKE) model-sweeps
 
 picture: layout
 	klayout -zz -r layout/picture.py
