@@ -11,7 +11,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 
 MODEL := build/model/amethyst_gate.osdi
 
-.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table
 
 all: netlists layout model benches
 
@@ -86,6 +86,11 @@ plots: build/sweeps/run.txt
 
 build/sweeps/run.txt:
 	$(MAKE) model-sweeps
+
+# the results tables of the datasheet and README from a finished signoff run
+RUN ?= build/signoff/amethyst_gate
+results-table:
+	tclsh sweep/results_table.tcl $(RUN) doc/datasheet.rst README.md
 
 picture: layout
 	klayout -zz -r layout/picture.py

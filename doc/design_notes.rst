@@ -341,3 +341,94 @@ Layout traps
   configuration. signoff then judged core_gain as met only on the schematic,
   because those cells have no layout, so the bench deck now includes their
   netlists itself and lna_core is the only cell.
+
+Verilog-A model
+---------------
+
+The model (model/amethyst_gate.va) takes its parameters from the model
+bench's own runs at each corner, with lna_core extracted and lna_bias and
+mixer_gm as schematics. The input network is a series R, L and C fitted to a
+51-point S11 sweep from 2.19 to 2.69 GHz, and the gate voltage is the share of
+the loop's series capacitance that lies across gate and source. The
+transconductance is the current into an ac short at drn over M1's gate
+voltage, and the output network is a parallel tank fitted to a test current
+into drn with rfin terminated in 50 ohm and the mixer gate loaded. The model
+then computes the gain, so a copy of the model with its input Q doubled reads
+6.19 dB of error at tt and over 6 dB at every corner (faults check of
+``signoff run signoff/amethyst_gate.toml``).
+
+Three attempts were needed before the clean model held at every corner.
+
+1. The gate share was first taken from the DC block alone (4.07 pF, from the
+   voltage across it). The model then put 1.73 V on the gate per volt
+   incident against 1.51 V on the transistors, and read 1.36 dB high at tt.
+   Part of the loop current returns through g1's capacitance to vss and
+   through Cgd rather than through Cgs. The share is now the fitted series
+   capacitance over the gate capacitance that the transistors show at
+   2.44 GHz (current into the loop over gate-source voltage).
+2. The first model bench included the gain bench's deck after the corner's
+   header, so the bench's own ``.param vdd=1.2`` replaced the corner's
+   1.08 V and the transistor gain at ss_hot read 20.17 dB against 19.63 dB
+   from the gain bench. The header is now included last in every deck that
+   the model bench writes, because the last ``.param`` of a name wins.
+3. With the real parts read at the fitted resonances, the error was 0.56 dB at
+   ff_cold, where the input resonance sits at 2.58 GHz and the tank at
+   2.54 GHz. The coils' series loss makes the tank's parallel conductance fall
+   with frequency, so the tank resistance at its resonance overstated |Zdd| at
+   2.44 GHz by 0.38 dB. Both real parts are now read at 2.44 GHz. The error is
+   then 0.18, 0.05, 0.05 and 0.35 dB at tt, ss_hot, ss_cold and ff_cold
+   (`signoff sim ... model` at each corner). What remains at ff_cold is
+   feedback from drn to g1, which a unilateral model leaves out: the
+   transconductance into a short differs from the one in circuit.
+
+The cubic coefficient of each mode comes from a single-tone power step from
+-40 dBm to -15 dBm (high gain) or -10 dBm (low gain), where the gain has
+fallen by 0.7 and 0.3 dB at tt. At -22 dBm the high-gain mode is still
+slightly expansive (+0.03 dB), so a step there would have given the cubic
+term the wrong sign.
+
+Double-length rppd fault through the model
+------------------------------------------
+
+The planted bias fault (lna_bias's rppd at 34 um in place of 17 um) was run
+once through the model bench at tt, with lna_core extracted (`signoff sim
+signoff/amethyst_gate.toml model --corner tt` on a patched copy). It moves
+every characterised figure of the model.
+
+==========================  =========  ==================
+Figure (model bench, tt)    Clean      Double-length rppd
+==========================  =========  ==================
+M1 drain current            5.72 mA    2.61 mA
+gm, high gain               38.2 mS    24.1 mS
+Input Q, high gain          2.47       3.22
+Input real part, high gain  36.6 ohm   27.4 ohm
+Gain, transistors           22.19 dB   19.50 dB
+Gain, model                 22.37 dB   19.59 dB
+Low gain, model             9.57 dB    6.81 dB
+Noise figure, high gain     2.14 dB    2.81 dB
+c3, high gain               -15.1 /V2  -2.91 /V2
+c3, low gain                -1.77 /V2  +0.087 /V2
+IIP3, low gain (model)      5.36 dBm   17.2 dBm
+IIP3, high gain (model)     -4.04 dBm  1.91 dBm
+gain_error_db               0.18 dB    0.09 dB
+==========================  =========  ==================
+
+The model still follows the transistors' gain on the faulty copy, because
+every part is measured again. At 2.61 mA the -10 dBm step of the low-gain
+mode reads almost no gain change, so the cubic term turns slightly expansive
+(+0.087 /V2) and the model's low-gain IIP3 rises to 17.2 dBm. No transistor
+two-tone run was made on the faulty copy, so that IIP3 is the model's reading
+of one power step and not a checked linearity.
+
+High-gain IIP3 of the model
+---------------------------
+
+The model sweeps record (`make model-sweeps`, tt, 2026-12-24) gives the model
+a high-gain IIP3 of -4.07 dBm against 2.2 to 2.4 dBm from two-tone runs of
+the transistors, while the 1 dB compression points agree (-13.15 dBm model,
+-13.35 dBm transistors). The transistors' IIP3 lies 15.7 dB above their
+P1dB, where a single cubic term gives 9.6 dB, so high-gain compression is not
+third order and one cubic coefficient cannot hold both points. The power step
+of the high-gain mode was left at -15 dBm, which holds P1dB and the gain
+curve up to it. In the low-gain mode the model's IIP3 (5.33 dBm) agrees with
+the transistors (5.16 to 5.29 dBm), which is the mode of the stretch row.

@@ -82,8 +82,10 @@ been done yet.
      - signoff's faults check: the double-length rppd is caught by the
        project's bias_current row (M1 at 2.07 mA at ss_cold, DR12), the
        miswired start-up sense gate by startup, and the replica source on
-       the src rail by lvs of the drawn core. The model run waits for the
-       model.
+       the src rail by lvs of the drawn core. The double-length rppd run
+       through the model bench at tt moves its gm from 38.2 to 24.1 mS and
+       its gain from 22.37 to 19.59 dB (*Design notes*, Double-length rppd
+       fault through the model).
    * - DR6
      - moderate
      - An ngspice port drives its node through 50 ohm at DC too, so port 2 at
@@ -129,7 +131,7 @@ been done yet.
        from its final value, from 2 us after the ramp to 30 us after it. The
        model's gain error will be taken as an absolute value.
      - The tcltest case of settle_error_pct checks an error of either sign.
-       The model bench is not built yet and is listed as pending.
+       The model bench prints the absolute difference as gain_error_db.
    * - SR2
      - moderate
      - Every bench had a perfect ground, while about 1 nH in the ground
@@ -138,8 +140,10 @@ been done yet.
      - Every bench returns vss to ground through 0.2 nH and 0.05 ohm, and Lg
        and Ls are sized with it present. The allowed return inductance goes
        in the port table of the datasheet.
-     - Runs at 0 and 0.4 nH, recorded in *Design notes*, Ground return
-       range. The datasheet is not written yet and is listed as pending.
+     - Runs at 1 pH and 0.4 nH on the extracted core at the four corners,
+       given in the datasheet's operating conditions (worst S11 -11.96 dB,
+       ss_hot at 0.4 nH), and on the first schematic in *Design notes*,
+       Ground return range.
    * - DR10
      - serious
      - The damping rppd of the supply decoupling was 0.4 um long, under the
@@ -157,7 +161,9 @@ been done yet.
        gain_error_db reads zero whatever the model holds.
      - The model's parameters come from runs that each see one part, and
        the compared gain is computed by the model.
-     - Not done yet: the model and its bench are listed as pending.
+     - The planted model case with the input Q doubled reads 6.19 dB at tt
+       and over 6 dB at every corner, and fails model_agree. The clean model
+       reads at most 0.35 dB (ff_cold), from the model bench at each corner.
    * - DR12
      - moderate
      - The double-length rppd was expected to quarter the bias and fail

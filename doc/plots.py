@@ -55,6 +55,13 @@ def footer(figure, label):
                 "lna_bias and mixer_gm schematic", fontsize=7, color="0.3")
 
 
+def finish(figure, label, name):
+    footer(figure, label)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(OUT / name)
+    plt.close(figure)
+
+
 def frequency_axis(axes):
     axes.set_xscale("log")
     axes.set_xlim(0.5, 10)
@@ -96,10 +103,7 @@ def main():
         frequency_axis(axes)
     gain_axes.legend(fontsize=7, loc="lower center", ncol=2)
     gain_axes.set_title("Gain to the mixer gate and S11, 50 ohm port", fontsize=10)
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "sweep_gain_s11.png")
-    plt.close(figure)
+    finish(figure, label, "sweep_gain_s11.png")
 
     # noise figure
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
@@ -113,10 +117,7 @@ def main():
     axes.set_ylabel("Noise figure (dB)")
     axes.set_title("Noise figure behind 50 ohm", fontsize=10)
     axes.legend(fontsize=8)
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "sweep_nf.png")
-    plt.close(figure)
+    finish(figure, label, "sweep_nf.png")
 
     # gain against power
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
@@ -132,10 +133,7 @@ def main():
     axes.grid(True, color="0.85")
     axes.set_title("Single-tone gain to the mixer gate", fontsize=10)
     axes.legend(fontsize=8, loc="center left")
-    footer(figure, label)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "sweep_power.png")
-    plt.close(figure)
+    finish(figure, label, "sweep_power.png")
 
 
 if __name__ == "__main__":

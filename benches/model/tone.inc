@@ -18,7 +18,9 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(vssc) v(port) v(xdut.xcore.g1) v(xdut.src)
 
-* high gain, large step 7 dB short of compression
+* high gain, large step 1.6 dB short of the 1 dB point at tt; the cubic
+* term then holds that point, and the model's high-gain iip3 reads about
+* 6 dB low, because high-gain compression is not third order
 tran 5p 12n 0 5p
 let vgate = v(out) - v(vssc)
 let vgs = v(xdut.xcore.g1) - v(xdut.src)

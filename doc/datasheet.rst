@@ -1,0 +1,223 @@
+Amethyst-Gate datasheet
+=======================
+
+Amethyst-Gate is a 2.44 GHz low-noise amplifier for the receive path of an
+ISM-band transceiver on IHP SG13G2. It is a single-ended cascode with
+inductive source degeneration in sg13_lv NMOS, matched to a 50 ohm port
+through an on-core MIM DC block, and it drives the gate of the mixer's
+transconductor pair through a MIM coupling capacitor. A pin-selected
+low-gain mode switches an rppd and MIM branch across the drain load, so
+that a strong nearby transmitter does not compress the chain. The amplifier
+runs from 1.08 to 1.32 V over -40 to 85 C and draws 6.2 mA at 1.2 V.
+
+Block diagram
+-------------
+
+::
+
+    rfin --Lg-- rf --Cdc--+-- M1 (32 single fingers) --x-- M2 --+-- drn --Ld || Rload-- vdd
+                          |   |                                 |
+                     Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
+                          |                                     |
+                     Rb from the replica (M3, M3c)              +-- Cs -- Rs -- switch (lg) -- vss
+                          |
+                     lna_bias: beta multiplier, start-up, PMOS mirror
+
+The gate, source and drain coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH) are
+lumped inductors with the series loss of Q = 10 at 2.44 GHz and sit outside
+the drawn core. The core (lna_core) holds M1, the cascode M2, the replica
+M3 with its cascode M3c, the bias resistor Rb, the DC block, Cex, the drain
+load and tank capacitor, the supply decoupling with its damping rppd, the
+gain switch and the output coupling. A threshold-difference beta multiplier
+with a start-up branch (lna_bias) sources 0.35 mA into the replica.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - rfin
+     - RF input
+     - 50 ohm port, dc blocked on the core, through the external Lg
+   * - out
+     - RF output
+     - mixer gate, ac coupled; dc is set by the mixer's own bias
+   * - lg
+     - digital input
+     - high (vdd) selects the low-gain mode, low (0 V) the high-gain mode
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, through a supply wire of up to 1 nH with 0.5 ohm
+   * - vss
+     - ground
+     - one substrate net; ground return of 0 to 0.4 nH
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Benches
+   * - Supply vdd
+     - 1.08 to 1.32 V
+     - 1.08 V (ss corners), 1.2 V (tt), 1.32 V (ff_cold)
+   * - Junction temperature
+     - -40 to 85 C
+     - -40, 27 and 85 C
+   * - Supply wire
+     - up to 1 nH
+     - 1 nH in series with 0.5 ohm
+   * - Ground return
+     - 0 to 0.4 nH
+     - 0.2 nH in series with 0.05 ohm; 0 and 0.4 nH in the run below
+   * - Source
+     - 50 ohm
+     - 50 ohm port
+   * - Load
+     - mixer transconductor gate
+     - the mixer_gm schematic on its own 1.08 to 1.32 V supply
+   * - lg drive
+     - 0 V or vdd
+     - through 1 kohm
+
+The ground return was checked on the extracted core at the four corners
+with 1 pH and 0.4 nH in place of 0.2 nH (`signoff sim` of the gain, noise and
+s11 benches with ``--at l_return=1p,0.4n``, 2026-12-24). The worst figures
+were a gain of 19.56 dB and a step of 10.98 dB (ss_hot, 1 pH), a noise figure
+of 3.10 dB and an S11 of -11.96 dB (ss_hot, 0.4 nH). The Rollett factor at
+ff_cold stayed at 4.06 or above from 0.5 to 10 GHz (0.4 nH).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - lg
+     - Gain at tt
+     - Noise figure at tt
+     - P1dB at tt (model)
+     - IIP3 at tt
+   * - High gain
+     - 0 V
+     - 22.19 dB
+     - 2.14 dB
+     - -13.15 dBm
+     - -4.04 dBm (model), 2.2 to 2.4 dBm (transistors)
+   * - Low gain
+     - vdd
+     - 9.51 dB
+     - 3.79 dB
+     - -3.70 dBm
+     - 5.36 dBm (model), 5.2 to 5.3 dBm (transistors)
+
+Gain is the voltage at the mixer gate over the voltage incident from the
+50 ohm port. The gains and the high-gain noise figure come from the
+transistors with lna_core extracted. The low-gain noise figure and the model
+columns come from the model bench at tt, the transistor IIP3 points and the
+P1dB from the model sweeps record. The model's high-gain IIP3 is about 6 dB
+low, because the high-gain compression is not third order (see the model
+section below). In the whole-circuit bench the mode pin changes at 11.11 us
+through 1 kohm, and the low gain read from 20 ns later (9.49 dB at tt)
+agrees with the ac figure within 0.03 dB.
+
+Results
+-------
+
+Every row of the specification is simulated at the four corners of the
+sign-off (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold
+1.32 V -40 C, with the resistors and capacitors at their worst case for ss
+and best case for ff) with lna_core extracted from its drawn layout
+(capacitance only) and lna_bias and mixer_gm as schematics. The table is
+written by sweep/results_table.tcl from the spec folder of RUN. A row with
+mismatch shows its worst sample at each corner; the area is the bounding box
+of the drawn core.
+
+.. results table, written by sweep/results_table.tcl
+.. end of results table
+
+Mismatch
+--------
+
+Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
+row names. The worst gain is MISMATCH_GAIN, the largest supply power
+MISMATCH_POWER at tt and the worst start-up error MISMATCH_STARTUP at
+ss_cold. The replica and the bias mirror set M1's current, so mismatch acts
+on the gain through the bias.
+
+Model
+-----
+
+The Verilog-A model (model/amethyst_gate.va, compiled by OpenVAF) carries per
+mode an input series resonance, the transconductance referred to M1's gate
+voltage with a cubic term, the drain tank, the coupling to the mixer gate and
+the noise figure. The model bench fits it at every corner from runs of the
+transistors that each see one part of the amplifier, computes the high-gain
+gain and compares it with the transistors. The error is at most MODEL_ERROR
+(row model_agree in the results table). A copy of the model with its input Q
+doubled reads MODEL_FAULT of error and is caught.
+
+The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
+2 dB from 0.5 to 10 GHz in high gain, and the noise figure within 0.5 dB
+from 2.08 to 3.22 GHz. Below P1dB its gain is within 0.2 dB of the
+transistors in both modes. Its noise is one drain source set to the noise
+figure at 2.44 GHz, so it reads the noise figure far too low away from the
+band (2.25 dB at 0.5 GHz, where the transistors give 9.41 dB). It is
+unilateral, so the feedback from drn to g1 that the transistors show is left
+out. These figures come from the model sweeps record (`make model-sweeps`,
+tt, 2026-12-24).
+
+.. figure:: sweep_gain_s11.png
+
+   Gain to the mixer gate and S11 against frequency at tt, model and
+   transistors with lna_core extracted (`make model-sweeps`).
+
+.. figure:: sweep_nf.png
+
+   Noise figure against frequency at tt, model and transistors with
+   lna_core extracted (`make model-sweeps`).
+
+.. figure:: sweep_power.png
+
+   Gain against incident power at 2.44 GHz in both modes at tt, model curves
+   and transistor points with lna_core extracted (`make model-sweeps`).
+
+Power and area
+--------------
+
+The amplifier and its bias draw POWER_TT from 1.2 V at tt, and at most
+MISMATCH_POWER over the mismatch samples; the mixer pair is fed from its
+own supply and is not counted. The drawn core measures 300 um by 210 um
+(63000 um2). M1's 32 single fingers and the replica's two sit in one
+common-centroid row with dummies at both ends, inside a ptap ring, and the
+MIM units fill a 30 um grid around it.
+
+.. figure:: lna_core_layout.png
+
+   lna_core as drawn by the layout script (`make picture`).
+
+Not covered
+-----------
+
+- The coils are lumped models with a fixed Q of 10 at 2.44 GHz. Their layout,
+  coupling and self-resonance are not modelled.
+- Extraction is capacitance only. Wiring resistance in the src rail and g1's
+  bus is not extracted.
+- lna_bias and mixer_gm are simulated as schematics.
+- Pads, ESD protection and the package are not modelled, apart from the
+  supply wire and the ground return above.
+- The noise of the amplifier in transient runs is not simulated, because
+  ngspice's devices are silent in transient.
+- The crossings of the ranges (slow and cold at high supply, fast and hot at
+  low supply, passives against transistors) were run once outside CI and are
+  recorded in the crossings record. They are not part of the sign-off.
+- The low-gain IIP3 row is a stretch row taken from the model. The transistor
+  IIP3 points of the model sweeps record come from one corner (tt).
