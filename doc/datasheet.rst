@@ -137,19 +137,165 @@ sign-off (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold
 1.32 V -40 C, with the resistors and capacitors at their worst case for ss
 and best case for ff) with lna_core extracted from its drawn layout
 (capacitance only) and lna_bias and mixer_gm as schematics. The table is
-written by sweep/results_table.tcl from the spec folder of RUN. A row with
+written by sweep/results_table.tcl from the spec folder of the release run,
+``signoff run signoff/amethyst_gate.toml --release`` of 2026-12-24. A row with
 mismatch shows its worst sample at each corner; the area is the bounding box
 of the drawn core.
 
 .. results table, written by sweep/results_table.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - State
+   * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz
+     - at least 15 dB
+     - 22.19
+     - 19.63
+     - 20.26
+     - 22.06
+     - met
+   * - Noise figure from .noise, high-gain mode, 2.44 GHz
+     - at most 4 dB
+     - 2.141
+     - 3.076
+     - 2.029
+     - 1.532
+     - met
+   * - S11 across 2.40 to 2.48 GHz, high-gain mode
+     - at most -9 dB
+     - -15.33
+     - -12.56
+     - -13.55
+     - -14.22
+     - met
+   * - Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode
+     - at least -1, at most 1 dB
+     - -0.0173
+     - -0.0216
+     - -0.0081
+     - -0.0077
+     - met
+   * - Gain step between modes at 2.44 GHz
+     - at least 10, at most 16 dB
+     - 12.68
+     - 11.00
+     - 11.22
+     - 12.25
+     - met
+   * - Supply power of amplifier and bias, excluding the mixer pair
+     - at most 9.6 mW
+     - 7.426
+     -
+     -
+     -
+     - met
+   * - Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp
+     - at most 1 %
+     - 0.0007
+     - 0.0037
+     - 0.0203
+     - 0.0001
+     - met
+   * - Low-gain-mode IIP3 from the model
+     - at least 0 dBm
+     - 5.359
+     - 2.443
+     - 2.471
+     - 8.348
+     - met (stretch)
+   * - Rollett K from 0.5 to 10 GHz, on transistors
+     - at least 1
+     - 7.689
+     - 8.725
+     - 8.518
+     - 6.816
+     - met (stretch)
+   * - Whole circuit from a supply ramp, high-gain transient gain to the mixer gate
+     - at least 15 dB
+     - 22.13
+     -
+     -
+     -
+     - met
+   * - Whole circuit from a supply ramp, transient gain step after the mode pin changes
+     - at least 10, at most 16 dB
+     - 12.64
+     - 10.96
+     - 11.18
+     - 12.24
+     - met
+   * - Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate
+     - at most 1 mV
+     - 0.00153
+     - 0.00197
+     - 0.00227
+     - 0.00569
+     - met
+   * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch
+     - at least 15 dB
+     - 22.08 (worst of 16)
+     - 19.55 (worst of 16)
+     - 20.14 (worst of 16)
+     -
+     - met
+   * - Supply power of amplifier and bias, with mismatch
+     - at most 9.6 mW
+     - 7.798 (worst of 16)
+     -
+     -
+     -
+     - met
+   * - Input-device drain current after the supply ramp, with mismatch
+     - at most 1 %
+     -
+     -
+     - 0.0253 (worst of 16)
+     -
+     - met
+   * - Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz
+     - at most 1 dB
+     - 0.18
+     - 0.0544
+     - 0.0547
+     - 0.348
+     - met
+   * - Drawn core area
+     - no limit um2
+     - 63000
+     -
+     -
+     -
+     - measured (stretch)
+   * - Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain
+     - at most 1.5 ns
+     - 0.835
+     - 0.87
+     - 0.887
+     - 0.798
+     - met
+   * - Input-device drain current from the bias, at least 0.75 of its 5.72 mA at tt, so that the input match keeps its margin
+     - at least 4.3 mA
+     - 5.716
+     - 5.509
+     - 4.518
+     - 5.866
+     - met
+
 .. end of results table
 
 Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is MISMATCH_GAIN, the largest supply power
-MISMATCH_POWER at tt and the worst start-up error MISMATCH_STARTUP at
+row names. The worst gain is 19.55 dB (ss_hot), the largest supply power
+7.80 mW at tt and the worst start-up error 0.025 % at
 ss_cold. The replica and the bias mirror set M1's current, so mismatch acts
 on the gain through the bias.
 
@@ -161,9 +307,9 @@ mode an input series resonance, the transconductance referred to M1's gate
 voltage with a cubic term, the drain tank, the coupling to the mixer gate and
 the noise figure. The model bench fits it at every corner from runs of the
 transistors that each see one part of the amplifier, computes the high-gain
-gain and compares it with the transistors. The error is at most MODEL_ERROR
+gain and compares it with the transistors. The error is at most 0.35 dB (ff_cold)
 (row model_agree in the results table). A copy of the model with its input Q
-doubled reads MODEL_FAULT of error and is caught.
+doubled reads 6.01 to 6.19 dB of error and is caught.
 
 The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
 2 dB from 0.5 to 10 GHz in high gain, and the noise figure within 0.5 dB
@@ -193,8 +339,8 @@ tt, 2026-12-24).
 Power and area
 --------------
 
-The amplifier and its bias draw POWER_TT from 1.2 V at tt, and at most
-MISMATCH_POWER over the mismatch samples; the mixer pair is fed from its
+The amplifier and its bias draw 7.43 mW from 1.2 V at tt, and at most
+7.80 mW over the mismatch samples; the mixer pair is fed from its
 own supply and is not counted. The drawn core measures 300 um by 210 um
 (63000 um2). M1's 32 single fingers and the replica's two sit in one
 common-centroid row with dummies at both ends, inside a ptap ring, and the

@@ -268,8 +268,15 @@ copy with the output rppd shorted does not move it. Its Rollett factor below
 oscillate, but with the 50 ohm port and the mixer gate of the bench the
 5.9 GHz mode is damped. At the rfin node of that copy each ring also falls
 by more than a factor of 10 every 2.5 ns (read from a further run that saves
-v(rfin)). This copy is a listed miss on the pending list, and the rollett
-bench remains the only run that sees it.
+v(rfin)). A later rollett run of the same copy (schematic, ff_cold, R7
+replaced by 1 mohm, K = 0.61 at 6.29 GHz) shows why. With port 2 removed, so
+that the mixer gate is the only load at out, the reflection at rfin stays at
+0.97 or below from 0.5 to 10 GHz (0.92 or below from 4 to 9 GHz). No passive
+source can then make that copy oscillate, and a Rollett factor below 1 needs
+a load at out other than the mixer gate. Because the whole bench keeps the
+real load, no change of its source can make the copy ring, and the case stays
+a listed miss on the pending list. The rollett bench remains the only run that
+sees it.
 
 Drawable passives (DR10)
 ------------------------

@@ -94,7 +94,7 @@ proc shown {value} {
 set header [concat Row Limit $corners State]
 set body {}
 foreach {name about limit unit status} $rows {
-    set cells [list $about "$limit $unit"]
+    set cells [list $about [string trim "$limit $unit"]]
     foreach corner $corners {
         set cell ""
         if {[dict exists $values $name,$corner]} {

@@ -33,12 +33,35 @@ The drawn core measures 300 um by 210 um (63000 um2). M1's 32 single fingers and
 
 ## Results
 
-The table below comes from `signoff run signoff/amethyst_gate.toml` (RUN), with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.19 | 19.63 | 20.26 | 22.06 | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.141 | 3.076 | 2.029 | 1.532 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -15.33 | -12.56 | -13.55 | -14.22 | met |
+| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0173 | -0.0216 | -0.0081 | -0.0077 | met |
+| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 12.68 | 11.00 | 11.22 | 12.25 | met |
+| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 7.426 |  |  |  | met |
+| Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0007 | 0.0037 | 0.0203 | 0.0001 | met |
+| Low-gain-mode IIP3 from the model | at least 0 dBm | 5.359 | 2.443 | 2.471 | 8.348 | met (stretch) |
+| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.689 | 8.725 | 8.518 | 6.816 | met (stretch) |
+| Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.13 |  |  |  | met |
+| Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 12.64 | 10.96 | 11.18 | 12.24 | met |
+| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00153 | 0.00197 | 0.00227 | 0.00569 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.08 (worst of 16) | 19.55 (worst of 16) | 20.14 (worst of 16) |  | met |
+| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 7.798 (worst of 16) |  |  |  | met |
+| Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.0253 (worst of 16) |  | met |
+| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.18 | 0.0544 | 0.0547 | 0.348 | met |
+| Drawn core area | no limit um2 | 63000 |  |  |  | measured (stretch) |
+| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.835 | 0.87 | 0.887 | 0.798 | met |
+| Input-device drain current from the bias, at least 0.75 of its 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 5.716 | 5.509 | 4.518 | 5.866 | met |
+
 <!-- end of results table -->
 
-`signoff run signoff/lna_core.toml` (RUN_CORE) checks the drawn core alone: DRC, LVS, extraction and the core_gain row, and the planted layout fault.
+`signoff run signoff/lna_core.toml --release` of the same day checks the drawn core alone: DRC, LVS, extraction and the core_gain row, and the planted layout fault.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which `make test` prints.
 
