@@ -120,10 +120,10 @@ Modes
      - 5.36 dBm (model), 5.2 to 5.3 dBm (transistors)
 
 Gain is the voltage at the mixer gate over the voltage incident from the
-50 ohm port. The gains and the high-gain noise figure come from the
-transistors with lna_core extracted. The low-gain noise figure and the model
-columns come from the model bench at tt, the transistor IIP3 points and the
-P1dB from the model sweeps record. The model's high-gain IIP3 is about 6 dB
+50 ohm port. The gains and both noise figures come from the transistors with
+lna_core extracted (the low-gain noise figure from the .noise run of the model
+bench at tt). The model IIP3 comes from the model bench at tt, and the P1dB
+and the transistor IIP3 points from the model sweeps record. The model's high-gain IIP3 is about 6 dB
 low, because the high-gain compression is not third order (see the model
 section below). In the whole-circuit bench the mode pin changes at 11.11 us
 through 1 kohm, and the low gain read from 20 ns later (9.49 dB at tt)
@@ -295,8 +295,7 @@ Mismatch
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
 row names. The worst gain is 19.55 dB (ss_hot), the largest supply power
-7.80 mW at tt and the worst start-up error 0.025 % at
-ss_cold. The replica and the bias mirror set M1's current, so mismatch acts
+7.80 mW at tt and the worst start-up error 0.025 % at ss_cold. The replica and the bias mirror set M1's current, so mismatch acts
 on the gain through the bias.
 
 Model
@@ -307,8 +306,8 @@ mode an input series resonance, the transconductance referred to M1's gate
 voltage with a cubic term, the drain tank, the coupling to the mixer gate and
 the noise figure. The model bench fits it at every corner from runs of the
 transistors that each see one part of the amplifier, computes the high-gain
-gain and compares it with the transistors. The error is at most 0.35 dB (ff_cold)
-(row model_agree in the results table). A copy of the model with its input Q
+gain and compares it with the transistors. The error is at most 0.35 dB
+(ff_cold, row model_agree in the results table). A copy of the model with its input Q
 doubled reads 6.01 to 6.19 dB of error and is caught.
 
 The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
@@ -340,8 +339,8 @@ Power and area
 --------------
 
 The amplifier and its bias draw 7.43 mW from 1.2 V at tt, and at most
-7.80 mW over the mismatch samples; the mixer pair is fed from its
-own supply and is not counted. The drawn core measures 300 um by 210 um
+7.80 mW over the mismatch samples. The mixer pair is fed from its own supply
+and is not counted. The drawn core measures 300 um by 210 um
 (63000 um2). M1's 32 single fingers and the replica's two sit in one
 common-centroid row with dummies at both ends, inside a ptap ring, and the
 MIM units fill a 30 um grid around it.

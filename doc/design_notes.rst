@@ -439,3 +439,27 @@ third order and one cubic coefficient cannot hold both points. The power step
 of the high-gain mode was left at -15 dBm, which holds P1dB and the gain
 curve up to it. In the low-gain mode the model's IIP3 (5.33 dBm) agrees with
 the transistors (5.16 to 5.29 dBm), which is the mode of the stretch row.
+
+Release run
+-----------
+
+``signoff run signoff/lna_core.toml --release`` and ``signoff run
+signoff/amethyst_gate.toml --release`` were run on 2026-12-24 and both ended
+in SIGNOFF PASS.
+
+- lna_core: DRC, LVS and extraction of the drawn core pass, the core_gain row
+  holds at the four corners, and the replica-source layout fault is caught by
+  LVS. Antenna and density rules are not run, and the core bench is not run
+  with mismatch.
+- amethyst_gate: the lock matches, every row of the specification and the
+  project's own rows (16 items) hold at their corners and mismatch samples
+  with lna_core extracted and lna_bias and mixer_gm as schematics, in 191 s.
+  The three planted faults (double-length rppd, start-up sense on the wrong
+  node, model input Q doubled) are caught in 40 s. The stretch rows read
+  iip3_lg 2.44 dBm at worst (ss_hot) and a Rollett factor of 6.82 at worst
+  (ff_cold). Logic, Liberty, arcs and the Liberty reference do not apply to
+  this RF block.
+
+The pending list holds one listed miss, the once-off copy with the output
+rppd shorted (see Ring-down after a kick), which no bench with the mixer gate as the
+only load can make ring.
