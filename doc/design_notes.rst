@@ -430,15 +430,17 @@ of one power step and not a checked linearity.
 High-gain IIP3 of the model
 ---------------------------
 
-The model sweeps record (`make model-sweeps`, tt, 2026-12-24) gives the model
-a high-gain IIP3 of -4.07 dBm against 2.2 to 2.4 dBm from two-tone runs of
-the transistors, while the 1 dB compression points agree (-13.15 dBm model,
+The model's high-gain IIP3 at tt is -4.04 dBm from the two-tone run of the
+model bench and -4.07 dBm by extrapolation in the model sweeps record (`make
+model-sweeps`, 2026-12-24), against 2.2 to 2.4 dBm from two-tone runs of the
+transistors in that record, while the 1 dB compression points agree (-13.15 dBm model,
 -13.35 dBm transistors). The transistors' IIP3 lies 15.7 dB above their
 P1dB, where a single cubic term gives 9.6 dB, so high-gain compression is not
 third order and one cubic coefficient cannot hold both points. The power step
 of the high-gain mode was left at -15 dBm, which holds P1dB and the gain
-curve up to it. In the low-gain mode the model's IIP3 (5.33 dBm) agrees with
-the transistors (5.16 to 5.29 dBm), which is the mode of the stretch row.
+curve up to it. In the low-gain mode the model's IIP3 (5.36 dBm from the model
+bench, 5.33 dBm in the sweeps record) agrees with the transistors (5.16 to
+5.29 dBm), which is the mode of the stretch row.
 
 Release run
 -----------
