@@ -1,5 +1,4 @@
-lappend auto_path [file join [pwd] tcl]
-package require measure
+source tcl/setup.tcl
 
 proc fail {message} {
     puts stderr "model bench: $message"
@@ -69,12 +68,16 @@ proc simulate {run includes} {
     return $figures
 }
 
+# the sweep point within 1 Hz of a frequency
 proc at_frequency {data column frequency} {
-    set index [lsearch -real -exact [dict get $data frequency] $frequency]
-    if {$index < 0} {
-        fail "no point at $frequency Hz in $column"
+    set index 0
+    foreach point [dict get $data frequency] {
+        if {abs($point - $frequency) < 1.0} {
+            return [lindex [dict get $data $column] $index]
+        }
+        incr index
     }
-    return [lindex [dict get $data $column] $index]
+    fail "no point at $frequency Hz in $column"
 }
 
 proc magnitude {pair} {
@@ -94,7 +97,7 @@ set pi [expr {acos(-1.0)}]
 
 # transistor runs
 set reference [simulate reference [list benches/gain.inc]]
-set parts [simulate parts [list benches/model/parts.inc]]
+simulate parts [list benches/model/parts.inc]
 simulate tone [list benches/model/tone.inc]
 foreach name {gain_hg_db gain_lg_db} {
     if {![dict exists $reference $name]} {
