@@ -163,19 +163,9 @@ set model_figures [simulate model [list [file join $folder fit.inc] benches/mode
 set iip3 {}
 foreach mode {hg lg} {
     set data [measure::read_wrdata [file join $folder twotone_$mode.txt]]
-    set time [dict get $data time]
-    set source [measure::fundamental $time [dict get $data vsource] 2.43e9 10e-9]
-    set p_tone [measure::incident_dbm $source]
-    set worst {}
-    foreach tone {2.43e9 2.45e9} product {2.41e9 2.47e9} {
-        set fundamental [measure::fundamental $time [dict get $data v(out)] $tone 10e-9]
-        set im3 [measure::fundamental $time [dict get $data v(out)] $product 10e-9]
-        set intercept [measure::intercept_dbm $p_tone $fundamental $im3]
-        if {$worst eq "" || $intercept < $worst} {
-            set worst $intercept
-        }
-    }
-    dict set iip3 $mode $worst
+    set levels [measure::two_tone [dict get $data time] [dict get $data v(out)] \
+        [dict get $data vsource] 2.43e9 2.45e9 10e-9]
+    dict set iip3 $mode [dict get $levels iip3_dbm]
 }
 
 # figures

@@ -115,7 +115,7 @@ proc envelope {powers durations} {
 proc transistors_circuit {source} {
     global root
     return ".include $root/ip/amethyst_gate.sp
-.include $root/benches/fixture.sp
+.include $root/benches/board.sp
 $source
 xdut rfin out lg vddc vssc amethyst_gate
 xmix out vmix vssc mixer_gm
@@ -301,23 +301,11 @@ proc twotone_points {path powers} {
                 lappend kept_source $source
             }
         }
-        set emf [measure::fundamental $kept_time $kept_source 2.43e9 $from]
-        set p_tone [measure::incident_dbm $emf]
-        set worst {}
-        set fundamentals {}
-        set products {}
-        foreach tone {2.43e9 2.45e9} product {2.41e9 2.47e9} {
-            set fundamental [measure::fundamental $kept_time $kept_out $tone $from]
-            set im3 [measure::fundamental $kept_time $kept_out $product $from]
-            lappend fundamentals $fundamental
-            lappend products $im3
-            set intercept [measure::intercept_dbm $p_tone $fundamental $im3]
-            if {$worst eq "" || $intercept < $worst} {
-                set worst $intercept
-            }
-        }
-        set fundamental_dbv [expr {20.0 * log10(([lindex $fundamentals 0] + [lindex $fundamentals 1]) / 2.0)}]
-        set im3_dbv [expr {20.0 * log10(max([lindex $products 0], [lindex $products 1]))}]
+        set levels [measure::two_tone $kept_time $kept_out $kept_source 2.43e9 2.45e9 $from]
+        set p_tone [dict get $levels p_tone_dbm]
+        set worst [dict get $levels iip3_dbm]
+        set fundamental_dbv [expr {20.0 * log10([dict get $levels fundamental])}]
+        set im3_dbv [expr {20.0 * log10([dict get $levels im3])}]
         lappend points [list $p_tone $fundamental_dbv $im3_dbv $worst]
     }
     return $points

@@ -907,6 +907,59 @@ test intercept-garbled {a power that is no number} -body {
     measure::intercept_dbm -20dBm 0.1 0.001
 } -returnCodes error -result {measure::intercept_dbm: p_in_dbm "-20dBm" is not a number}
 
+
+# two_tone
+
+# 4.3 and 4.5 MHz tones over 10 us, every 5 ns, with products of their own
+# amplitudes at 4.1 and 4.7 MHz; the source emf is 20 mV a tone
+proc twoTone {tone low high} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set output {}
+    set source {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 5e-9}]
+        lappend times $t
+        lappend source [expr {0.02 * (sin(2 * $pi * 4.3e6 * $t) + sin(2 * $pi * 4.5e6 * $t))}]
+        lappend output [expr {$tone * (sin(2 * $pi * 4.3e6 * $t) + sin(2 * $pi * 4.5e6 * $t))
+            + $low * sin(2 * $pi * 4.1e6 * $t) + $high * sin(2 * $pi * 4.7e6 * $t)}]
+    }
+    return [list $times $output $source]
+}
+
+# -30 dBm a tone (10 mV incident), im3 40 dB under the larger side
+set twoToneAnswer [expr {10 * log10(0.01 * 0.01 / 100 / 1e-3) + 20.0}]
+
+test two-tone-upper-worse {the larger product on the upper side sets iip3} -body {
+    lassign [twoTone 0.1 0.0001 0.001] times output source
+    dict get [measure::two_tone $times $output $source 4.3e6 4.5e6 0] iip3_dbm
+} -match rough -result $twoToneAnswer
+
+test two-tone-lower-worse {the larger product on the lower side sets iip3} -body {
+    lassign [twoTone 0.1 0.001 0.0001] times output source
+    dict get [measure::two_tone $times $output $source 4.3e6 4.5e6 0] iip3_dbm
+} -match rough -result $twoToneAnswer
+
+test two-tone-levels {tone power, mean tone and larger product} -body {
+    lassign [twoTone 0.1 0.001 0.0001] times output source
+    labelled measure::two_tone $times $output $source 4.3e6 4.5e6 0
+} -match rough -result [list {p_tone_dbm fundamental im3 iip3_dbm} [list [expr {$twoToneAnswer - 20.0}] 0.1 0.001 $twoToneAnswer]]
+
+test two-tone-falling {tones given high first} -body {
+    lassign [twoTone 0.1 0.001 0.0001] times output source
+    measure::two_tone $times $output $source 4.5e6 4.3e6 0
+} -returnCodes error -result {measure::two_tone: tones 4.5e6 and 4.3e6 must be positive and rising}
+
+test two-tone-garbled {a word for a tone} -body {
+    lassign [twoTone 0.1 0.001 0.0001] times output source
+    measure::two_tone $times $output $source 4.3MHz 4.5e6 0
+} -returnCodes error -result {measure::two_tone: f1 "4.3MHz" is not a number}
+
+test two-tone-short {output list shorter than the times} -body {
+    lassign [twoTone 0.1 0.001 0.0001] times output source
+    measure::two_tone $times [lrange $output 0 end-1] $source 4.3e6 4.5e6 0
+} -returnCodes error -match glob -result {measure::fundamental: *}
+
 # compression_point_dbm
 
 # gain in dB of g (x + a x^3 + b x^5) for a tone of p dBm on 50 ohm

@@ -6,7 +6,7 @@ namespace eval ::measure {
         window incident_dbm voltage_gain_db tone read_print noise_totals \
         noise_groups noise_factor_terms detrended_peak_to_peak \
         ring_decay read_value series_resonance parallel_resonance \
-        intercept_dbm compression_point_dbm cubic_coefficient
+        intercept_dbm compression_point_dbm cubic_coefficient two_tone
 }
 
 # shared checks
@@ -807,6 +807,37 @@ proc ::measure::intercept_dbm {p_in_dbm fundamental im3} {
         Fail intercept_dbm "im3 $im3 is not below the fundamental $fundamental"
     }
     return [expr {$p_in_dbm + 20.0 * log10(double($fundamental) / $im3) / 2.0}]
+}
+
+# two tones at f1 < f2 in one run: the incident power of one tone, the mean
+# output of the two tones, the larger third-order product (2 f1 - f2 or
+# 2 f2 - f1) and the lower of the two intercepts; the window from tstart to
+# the last point must hold whole periods of every tone and product
+
+proc ::measure::two_tone {times output source f1 f2 tstart} {
+    CheckNumbers two_tone f1 $f1 f2 $f2
+    if {$f1 <= 0 || $f2 <= $f1} {
+        Fail two_tone "tones $f1 and $f2 must be positive and rising"
+    }
+    set lower [expr {2.0 * $f1 - $f2}]
+    if {$lower <= 0} {
+        Fail two_tone "the lower product 2 f1 - f2 is not positive"
+    }
+    set p_tone [incident_dbm [fundamental $times $source $f1 $tstart]]
+    set tones {}
+    set products {}
+    set intercepts {}
+    foreach tone [list $f1 $f2] product [list $lower [expr {2.0 * $f2 - $f1}]] {
+        set fundamental [fundamental $times $output $tone $tstart]
+        set im3 [fundamental $times $output $product $tstart]
+        lappend tones $fundamental
+        lappend products $im3
+        lappend intercepts [intercept_dbm $p_tone $fundamental $im3]
+    }
+    return [dict create p_tone_dbm $p_tone \
+        fundamental [expr {([lindex $tones 0] + [lindex $tones 1]) / 2.0}] \
+        im3 [tcl::mathfunc::max {*}$products] \
+        iip3_dbm [tcl::mathfunc::min {*}$intercepts]]
 }
 
 # 1 dB compression point against the gain at the lowest power
