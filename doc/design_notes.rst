@@ -367,8 +367,9 @@ then computes the gain, so a copy of the model with its input Q doubled reads
 Three attempts were needed before the clean model held at every corner.
 
 1. The gate share was first taken from the DC block alone (4.07 pF, from the
-   voltage across it). The model then put 1.73 V on the gate per volt
-   incident against 1.51 V on the transistors, and read 1.36 dB high at tt.
+   voltage across it). In a hand run of the parts decks at tt (lna_core
+   extracted) the model then put 1.73 V on the gate per volt incident against
+   1.51 V on the transistors, and read 1.36 dB high.
    Part of the loop current returns through g1's capacitance to vss and
    through Cgd rather than through Cgs. The share is now the fitted series
    capacitance over the gate capacitance that the transistors show at

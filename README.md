@@ -29,7 +29,7 @@ The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the serie
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The drawn core measures 300 um by 210 um (63000 um2). M1's 32 single fingers and the replica's two sit in one common-centroid row, and the MIM units fill a 30 um grid around it.
+The drawn core measures 300 um by 210 um (63000 um2, its bounding box in the release run of `signoff run signoff/lna_core.toml --release`). M1's 32 single fingers and the replica's two sit in one common-centroid row, and the MIM units fill a 30 um grid around it.
 
 ## Results
 
