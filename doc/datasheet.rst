@@ -8,7 +8,8 @@ through an on-core MIM DC block, and it drives the gate of the mixer's
 transconductor pair through a MIM coupling capacitor. A pin-selected
 low-gain mode switches an rppd and MIM branch across the drain load, so
 that a strong nearby transmitter does not compress the chain. The amplifier
-runs from 1.08 to 1.32 V over -40 to 85 C and draws 6.2 mA at 1.2 V.
+runs from 1.08 to 1.32 V over -40 to 85 C and draws 6.2 mA at 1.2 V (7.43 mW
+at tt in the release run, with lna_core extracted).
 
 Block diagram
 -------------
@@ -341,7 +342,7 @@ Power and area
 The amplifier and its bias draw 7.43 mW from 1.2 V at tt, and at most
 7.80 mW over the mismatch samples. The mixer pair is fed from its own supply
 and is not counted. The drawn core measures 300 um by 210 um
-(63000 um2). M1's 32 single fingers and the replica's two sit in one
+(63000 um2, the bounding box in the release run of lna_core). M1's 32 single fingers and the replica's two sit in one
 common-centroid row with dummies at both ends, inside a ptap ring, and the
 MIM units fill a 30 um grid around it.
 
