@@ -1,11 +1,12 @@
 .include ../ip/amethyst_gate.sp
 
 .param vdd=1.2 vdd_mix=1.2 mode=0 own_sources=0 l_return=0.2n
+.param tol_lg=1 tol_ls=1 tol_ld=1
 
 .include board.sp
 
 * amplifier and mixer load
-xdut rfin out lg vddc vssc amethyst_gate
+xdut rfin out lg vddc vssc amethyst_gate lg_scale={tol_lg} ls_scale={tol_ls} ld_scale={tol_ld}
 xmix out vmix vssc mixer_gm
 
 * supplies and mode pin
