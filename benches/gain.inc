@@ -3,6 +3,29 @@ vport port 0 dc 0 ac 2
 rport port rfin 50
 .include fixture.sp
 
+* probes: copies of one finger of m1 and m3, of m2, m3c and the mirror's ibias
+* output, driven from the amplifier's nodes, because the extracted core
+* renumbers its devices
+.subckt probe_nmos d g s b w=1u l=0.13u ng=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sg13_lv_nmos w={w} l={l} ng={ng}
+.ends probe_nmos
+xprobe_m1 xdut.xcore.x xdut.xcore.g1 xdut.src vssc probe_nmos w=3u
+xprobe_m2 xdut.drn xdut.xcore.vcg xdut.xcore.x vssc probe_nmos w=192u ng=32
+xprobe_m3 xdut.xcore.x3 xdut.ibias xdut.xcore.s3 vssc probe_nmos w=3u
+xprobe_m3c xdut.ibias xdut.xcore.vcg xdut.xcore.x3 vssc probe_nmos w=24u
+.subckt probe_pmos d g s b w=1u l=1u ng=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sg13_lv_pmos w={w} l={l} ng={ng}
+.ends probe_pmos
+xprobe_mirror xdut.ibias xdut.xbias.pbias vddc vddc probe_pmos w=416u l=1u ng=26
+
 .control
 set num_threads=1
 
@@ -13,10 +36,19 @@ let id_m1 = i(l.xdut.xls.lcoil)
 let mixer_gate = v(out) - v(vssc)
 print mixer_gate
 
-* m1 against 16 times the replica, which the six output units of the bias feed
-let id_rep = @n.xdut.xbias.xm5a.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5b.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5c.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5d.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5e.nsg13_lv_pmos[ids] + @n.xdut.xbias.xm5f.nsg13_lv_pmos[ids]
-let replica_ratio = id_m1 / (16 * abs(id_rep))
+* m1 against 8 times the replica, which the mirror's ibias output feeds
+let id_rep = @n.xdut.xbias.xm5.nsg13_lv_pmos[ids]
+let replica_ratio = id_m1 / (8 * abs(id_rep))
 print replica_ratio
+
+* saturation margins, vds - vdsat in mV, read on the probes below
+let vsat_m1_mv = 1000 * @n.xprobe_m1.xm.nsg13_lv_nmos[vsat]
+let vsat_m2_mv = 1000 * @n.xprobe_m2.xm.nsg13_lv_nmos[vsat]
+let vsat_m3_mv = 1000 * @n.xprobe_m3.xm.nsg13_lv_nmos[vsat]
+let vsat_m3c_mv = 1000 * @n.xprobe_m3c.xm.nsg13_lv_nmos[vsat]
+let vsat_mirror_mv = 1000 * @n.xprobe_mirror.xm.nsg13_lv_pmos[vsat]
+print vsat_m1_mv vsat_m2_mv vsat_m3_mv vsat_m3c_mv vsat_mirror_mv
+
 ac lin 3 2.43g 2.45g
 let gain = db(v(out) - v(vssc))
 meas ac gain_hg_db find gain at=2.44g

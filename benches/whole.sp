@@ -13,6 +13,7 @@ vsup supply 0 pwl(0 0 10u {vdd} 10.965u {vdd} 10.9651u {vdd+0.02} 10.966u {vdd+0
 + 10.9661u {vdd-0.02} 10.967u {vdd-0.02} 10.9671u {vdd})
 
 vmix vmix 0 pwl(0 0 10u {vdd_mix})
+ven drive_en 0 pwl(0 0 10u {vdd})
 
 * mode pin to low gain at 11.11 us
 vlg drive 0 pwl(0 0 11.11u 0 11.1101u {vdd})

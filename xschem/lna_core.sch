@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {replica bias} 500 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=M3C l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=M3C l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -330 0 0 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l14 lab=vcg}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=l15 lab=x3}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l16 lab=vss}
-T {m2 / 16} 620 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 -150 0 0 {name=M3[1:2] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+T {m2 / 8} 620 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 560 -150 0 0 {name=M3[1:4] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l17 lab=x3}
 C {devices/lab_pin.sym} 540 -150 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 580 -120 0 0 {name=l19 lab=s3}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l20 lab=vss}
-T {m1 / 16, same fingers} 620 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 580 -20 0 0 {name=R1 w=12e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {m1 / 8, same fingers} 620 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 580 -20 0 0 {name=R1 w=24e-6 l=0.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l21 lab=s3}
 C {devices/lab_pin.sym} 580 10 0 0 {name=l22 lab=vss}
-T {22 ohm, 16 x the dc loss of ls} 600 -20 0 0 0.2 0.2 {}
+T {11 ohm, 8 x the dc loss of ls} 600 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=R2 w=0.5e-6 l=6.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -330 0 0 {name=l23 lab=ibias}
 C {devices/lab_pin.sym} 800 -270 0 0 {name=l24 lab=g1}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 800 -180 0 0 {name=l25 lab=ibias}
 C {devices/lab_pin.sym} 800 -120 0 0 {name=l26 lab=vss}
 T {2 pF in two units, filters mirror noise} 820 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 -300 0 0 {name=R3 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 -330 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 1000 -330 0 0 {name=l27 lab=vcgfeed}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l28 lab=vcg}
 T {50 kohm with 5 pF, 0.25 us} 1020 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C4[1:5] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
@@ -38,9 +38,9 @@ C {devices/lab_pin.sym} 1000 -180 0 0 {name=l29 lab=vcg}
 C {devices/lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
 T {cascode gate ac ground, five units} 1020 -150 0 0 0.2 0.2 {}
 T {signal path} -40 20 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 130 0 0 {name=C1[1:4] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 130 2 0 {name=C1[1:4] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 100 0 0 {name=w1 lab=rf}
-T {dc block, four 1 pF units} 20 110 0 0 0.2 0.2 {}
+T {dc block, bottom plates on rf} 20 110 0 0 0.2 0.2 {}
 N 0 160 0 260 {lab=g1}
 N 0 260 100 260 {lab=g1}
 N 100 260 180 260 {lab=g1}
@@ -58,10 +58,10 @@ C {devices/lab_pin.sym} 220 400 0 1 {name=w4 lab=src}
 N 220 230 220 200 {lab=x}
 N 220 200 220 170 {lab=x}
 C {devices/lab_pin.sym} 220 200 0 1 {name=w5 lab=x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=M2 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=M2 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 140 0 0 {name=w6 lab=vcg}
 C {devices/lab_pin.sym} 220 140 0 1 {name=w7 lab=vss}
-T {cascode, same width as m1} 100 90 0 0 0.2 0.2 {}
+T {cascode, twice m1, keeps m1 saturated at ss_hot} 100 90 0 0 0.2 0.2 {}
 N 220 110 220 60 {lab=drn}
 C {devices/lab_pin.sym} 220 60 0 0 {name=w8 lab=drn}
 N 220 60 320 60 {lab=drn}
@@ -93,13 +93,13 @@ N 620 210 620 230 {lab=ls2}
 N 620 230 720 230 {lab=ls2}
 C {devices/lab_pin.sym} 620 210 0 1 {name=w14 lab=ls2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M4 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 260 0 0 {name=w15 lab=lg}
+C {devices/lab_pin.sym} 580 260 0 0 {name=w15 lab=lgf}
 C {devices/lab_pin.sym} 620 260 0 1 {name=w16 lab=vss}
 C {devices/lab_pin.sym} 620 290 0 1 {name=w17 lab=vss}
 T {9 ohm on at ss_hot} 540 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=6.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=vss}
-T {holds the switch drain at ground} 740 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=ibias}
+T {holds ls2 near mid-supply, 0.4 us with cs} 740 260 0 0 0.2 0.2 {}
 T {supply decoupling} 880 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 920 130 0 0 {name=C7[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 100 0 0 {name=w19 lab=vdd}
@@ -121,3 +121,37 @@ C {devices/iopin.sym} -300 -360 0 0 {name=p5 lab=lg}
 C {devices/iopin.sym} -300 -340 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -300 -320 0 0 {name=p7 lab=vss}
 C {devices/iopin.sym} -300 -300 0 0 {name=p8 lab=ibias}
+T {gate filter} 360 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 400 500 0 0 {name=R9 w=0.5e-6 l=1.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 470 0 1 {name=l1001 lab=lg}
+C {devices/lab_pin.sym} 400 530 0 1 {name=l1002 lab=lgf}
+T {5 kohm} 420 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 500 0 0 {name=C9 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 470 0 1 {name=l1003 lab=lgf}
+C {devices/lab_pin.sym} 560 530 0 1 {name=l1004 lab=vss}
+T {0.5 pF keeps rf off the lg pin} 580 500 0 0 0.2 0.2 {}
+T {power-down} 1200 -460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -300 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -330 0 1 {name=l1005 lab=vdd}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l1006 lab=en}
+C {devices/lab_pin.sym} 1260 -270 0 1 {name=l1007 lab=enb}
+C {devices/lab_pin.sym} 1260 -300 0 1 {name=l1008 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -150 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -180 0 1 {name=l1009 lab=enb}
+C {devices/lab_pin.sym} 1220 -150 0 0 {name=l1010 lab=en}
+C {devices/lab_pin.sym} 1260 -120 0 1 {name=l1011 lab=vss}
+C {devices/lab_pin.sym} 1260 -150 0 1 {name=l1012 lab=vss}
+T {enable inverter} 1280 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -300 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -330 0 1 {name=l1013 lab=vdd}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l1014 lab=enb}
+C {devices/lab_pin.sym} 1460 -270 0 1 {name=l1015 lab=vcgfeed}
+C {devices/lab_pin.sym} 1460 -300 0 1 {name=l1016 lab=vdd}
+T {opens the feed of r3} 1480 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -150 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -180 0 1 {name=l1017 lab=vcg}
+C {devices/lab_pin.sym} 1420 -150 0 0 {name=l1018 lab=enb}
+C {devices/lab_pin.sym} 1460 -120 0 1 {name=l1019 lab=vss}
+C {devices/lab_pin.sym} 1460 -150 0 1 {name=l1020 lab=vss}
+T {vcg to vss} 1480 -150 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 -280 0 0 {name=p9 lab=en}
