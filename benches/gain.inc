@@ -16,7 +16,7 @@ xm dd gg ss bb sg13_lv_nmos w={w} l={l} ng={ng}
 xprobe_m1 xdut.xcore.x xdut.xcore.g1 xdut.src vssc probe_nmos w=3u
 xprobe_m2 xdut.drn xdut.xcore.vcg xdut.xcore.x vssc probe_nmos w=192u ng=32
 xprobe_m3 xdut.xcore.x3 xdut.ibias xdut.xcore.s3 vssc probe_nmos w=3u
-xprobe_m3c xdut.ibias xdut.xcore.vcg xdut.xcore.x3 vssc probe_nmos w=24u
+xprobe_m3c xdut.ibias xdut.xcore.vcg xdut.xcore.x3 vssc probe_nmos w=24u ng=4
 .subckt probe_pmos d g s b w=1u l=1u ng=1
 ed dd 0 d 0 1
 eg gg 0 g 0 1

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {replica bias} 500 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=M3C l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=M3C l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -330 0 0 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 540 -300 0 0 {name=l14 lab=vcg}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=l15 lab=x3}
