@@ -317,6 +317,42 @@ test settle-zero {final value zero} -body {
     measure::settle_error_pct {0 1 2} {1 0.5 0} 0
 } -returnCodes error -result {measure::settle_error_pct: final value is zero}
 
+# settle_time
+
+test settle-time-rising {rise to 1 % in ln(100) time constants} -body {
+    lassign [waveform 20e-6 0.01e-6 0 {5e-3 * (1 - exp(-$t / 1e-6))}] times values
+    measure::settle_time $times $values 0 1
+} -match close -result 4.60517e-6
+
+test settle-time-falling {fall from twice the final value} -body {
+    lassign [waveform 20e-6 0.01e-6 0 {1e-3 * (1 + exp(-$t / 2e-6))}] times values
+    measure::settle_time $times $values 0 1
+} -match close -result 9.21034e-6
+
+test settle-time-start {counted from tstart} -body {
+    measure::settle_time {0 1 2 3 4 5} {0 0 0.5 0.995 1.0 1.0} 1 1
+} -match near -result 1.98989899
+
+test settle-time-late-excursion {a late excursion counts} -body {
+    measure::settle_time {0 1 2 3 4 5 6} {1.0 1.0 1.0 1.05 1.0 1.0 1.0} 0 1
+} -match near -result 3.8
+
+test settle-time-never {never outside the band} -body {
+    measure::settle_time {0 1 2} {1.001 1.0 1.0} 0 1
+} -result 0
+
+test settle-time-end {tstart at the end} -body {
+    measure::settle_time {0 1 2} {1 1 1} 2 1
+} -returnCodes error -match glob -result {measure::settle_time: tstart 2 is not before*}
+
+test settle-time-garbled {garbled band} -body {
+    measure::settle_time {0 1 2} {1 1 1} 0 one
+} -returnCodes error -match glob -result {measure::settle_time: band_pct "one" is not a number}
+
+test settle-time-uneven {times and values of unequal length} -body {
+    measure::settle_time {0 1 2} {1 1} 0 1
+} -returnCodes error -match glob -result {measure::settle_time: 3 times against 2 values}
+
 # peak_to_peak
 
 test pp-sine {sine with an offset} -body {

@@ -8,8 +8,8 @@ rport port rfin 50 noisy=0
 xlg rfin rf coil l=4.8n
 xls src vssc coil l=0.9n
 xld drn vddc coil l=2.5n
-xcore rf src drn out lg vddc vssc ibias lna_core
-xbias ibias vddc vssc lna_bias
+xcore rf src drn out lg en vddc vssc ibias lna_core
+xbias ibias ibias2 imix en vddc vssc lna_bias
 xmix out vmix vssc mixer_gm
 
 * ac short at the drain, open until rshort is lowered
@@ -26,6 +26,8 @@ xreturn vssc 0 ground_return
 vmix vmix 0 {vdd_mix}
 vlg drive 0 {mode*vdd}
 rlg drive lg 1k
+ven drive_en 0 {vdd}
+ren drive_en en 1k
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ rport port rfin 50
 vsup supply 0 {vdd}
 vmix vmix 0 {vdd_mix}
 vlg drive 0 {mode*vdd}
+ven drive_en 0 {vdd}
 
 .control
 set num_threads=1

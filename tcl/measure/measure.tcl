@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_wrdata band_worst rollett_k k_min fundamental \
-        gain_change_db settle_error_pct peak_to_peak mean nf_db db20 \
+        gain_change_db settle_error_pct settle_time peak_to_peak mean nf_db db20 \
         window incident_dbm voltage_gain_db tone read_print noise_totals \
         noise_groups noise_factor_terms detrended_peak_to_peak \
         ring_decay read_value series_resonance parallel_resonance \
@@ -352,6 +352,41 @@ proc ::measure::settle_error_pct {times values tfrom} {
         }
     }
     return $worst
+}
+
+# time from tstart until a waveform last stands outside a band of band_pct
+# about its final value, the crossing interpolated, 0 where it never leaves
+proc ::measure::settle_time {times values tstart band_pct} {
+    CheckSeries settle_time $times $values
+    CheckNumbers settle_time tstart $tstart band_pct $band_pct
+    if {$band_pct <= 0} {
+        Fail settle_time "band $band_pct must be positive"
+    }
+    set last [lindex $times end]
+    if {$tstart >= $last} {
+        Fail settle_time "tstart $tstart is not before the last point at $last"
+    }
+    set final [lindex $values end]
+    if {$final == 0} {
+        Fail settle_time "final value is zero"
+    }
+    set band [expr {abs($final) * $band_pct / 100.0}]
+    set settled $tstart
+    set previous {}
+    foreach t $times v $values {
+        if {$t < $tstart} {
+            continue
+        }
+        set error [expr {abs($v - $final)}]
+        if {$error > $band} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            lassign $previous tp ep
+            set settled [Interpolate $ep $tp $error $t $band]
+        }
+        set previous [list $t $error]
+    }
+    return [expr {$settled - $tstart}]
 }
 
 proc ::measure::peak_to_peak {times values t0 t1} {
