@@ -4,6 +4,14 @@
 set core_width 300
 set core_height 210
 
+# passive sizes that follow the extraction, in the schematic too
+set tank_side 21.24
+set cex_side 21.9
+set rs_width 5
+set rs_length 0.95
+set rb_length 6.7
+set hold_length 16.9
+
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
@@ -42,9 +50,11 @@ proc place {kind name x y args} {
     magic::gencell sg13g2::$kind $name {*}$args
 }
 
-proc fet {name cx cy w nf} {
+proc fet {name cx cy w nf {kind sg13_lv_nmos}} {
     set halfwidth [expr {$nf == 1 ? 0.405 : 0.15 + 0.255 * $nf}]
-    place sg13_lv_nmos $name [expr {$cx - $halfwidth}] [expr {$cy - $w / 2.0 - 0.37}] \
+    # the nwell sets a pmos outline
+    if {$kind eq "sg13_lv_pmos"} { set halfwidth [expr {$halfwidth + 0.31}] }
+    place $kind $name [expr {$cx - $halfwidth}] [expr {$cy - $w / 2.0 - 0.37}] \
         w $w l 0.13 nf $nf m 1 guard 0 viagate 0
 }
 
@@ -61,21 +71,20 @@ proc terminal_bottom {cy l} {
     return [list [expr {$cy - $l / 2.0 - 0.425}] [expr {$cy - $l / 2.0 - 0.055}]]
 }
 
-# substrate tie ring, psd 0.6 um wide with one row of contacts
+# tap strip with a row of contacts, psd or nsd
+proc tap {diffusion x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    set contact [string map {sd sc} $diffusion]
+    rect $contact [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]
+}
+
+# substrate tie ring, 0.6 um wide
 proc tie_ring {x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-                           $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-                           [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect psd $a $b $c $d
-        rect metal1 [expr {$a + 0.05}] [expr {$b + 0.05}] [expr {$c - 0.05}] [expr {$d - 0.05}]
-    }
-    foreach {a b c d} [list [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y1 + 0.38}] \
-                           [expr {$x1 + 0.22}] [expr {$y2 - 0.38}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}] \
-                           [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x1 + 0.38}] [expr {$y2 - 0.22}] \
-                           [expr {$x2 - 0.38}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]] {
-        rect psc $a $b $c $d
-    }
+    tap psd $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    tap psd $x1 [expr {$y2 - 0.6}] $x2 $y2
+    tap psd $x1 $y1 [expr {$x1 + 0.6}] $y2
+    tap psd [expr {$x2 - 0.6}] $y1 $x2 $y2
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -92,7 +101,8 @@ box 0 0 0 0
 set row_x 99.0
 set pitch 1.2
 set row_y 13.6
-set roles [concat dummy [lrepeat 8 main] replica [lrepeat 16 main] replica [lrepeat 8 main] dummy]
+set replica_positions {5 14 23 32}
+set row_count 38
 
 proc finger_x {position} {
     return [expr {$::row_x + $::pitch * $position}]
@@ -100,37 +110,49 @@ proc finger_x {position} {
 
 set main_count 0
 set replica_count 0
-for {set position 0} {$position < 36} {incr position} {
-    set role [lindex $roles $position]
-    switch $role {
-        main { set name M1_[incr main_count] }
-        replica { set name M3_[incr replica_count] }
-        dummy { set name MD_$position }
+for {set position 0} {$position < $row_count} {incr position} {
+    if {$position == 0 || $position == $row_count - 1} {
+        set role dummy
+        set name MD_$position
+    } elseif {$position in $replica_positions} {
+        set role replica
+        set name M3_[incr replica_count]
+    } else {
+        set role main
+        set name M1_[incr main_count]
     }
+    lappend roles $role
     fet $name [finger_x $position] $row_y 3 1
 }
+set last [expr {$row_count - 1}]
+set ring_right [expr {[finger_x $last] + 3.0}]
 
 set top_pad [expr {$row_y + 1.64}]
 set bottom_pad [expr {$row_y - 1.64}]
 
 # dummies, gate, drain and source to the ring
-foreach position {0 35} {
+foreach position [list 0 $last] {
     set x [finger_x $position]
     rect metal1 [expr {$x - 0.405}] [expr {$row_y + 1.43}] [expr {$x + 0.405}] [expr {$row_y + 1.80}]
     rect metal1 [expr {$x - 0.405}] [expr {$row_y - 1.80}] [expr {$x + 0.405}] [expr {$row_y - 1.43}]
 }
 rect metal1 96.4 [expr {$row_y - 0.5}] [expr {[finger_x 0] - 0.105}] [expr {$row_y + 0.5}]
-rect metal1 [expr {[finger_x 35] + 0.105}] [expr {$row_y - 0.5}] 143.6 [expr {$row_y + 0.5}]
+rect metal1 [expr {[finger_x $last] + 0.105}] [expr {$row_y - 0.5}] [expr {$ring_right - 0.4}] [expr {$row_y + 0.5}]
 
 # g1 buses at both ends of the fingers, broken at the replica
-set segments {{1 8} {10 25} {27 34}}
+set segments {}
+set first 1
+foreach position [concat $replica_positions $last] {
+    lappend segments [list $first [expr {$position - 1}]]
+    set first [expr {$position + 1}]
+}
 foreach segment $segments {
-    lassign $segment first last
+    lassign $segment first last_main
     set x1 [expr {[finger_x $first] - 0.13}]
-    set x2 [expr {[finger_x $last] + 0.13}]
+    set x2 [expr {[finger_x $last_main] + 0.13}]
     rect metal1 $x1 $top_pad $x2 [expr {$row_y + 2.30}]
     rect metal1 $x1 [expr {$row_y - 2.30}] $x2 $bottom_pad
-    for {set position $first} {$position < $last} {incr position} {
+    for {set position $first} {$position < $last_main} {incr position} {
         set x [finger_x $position]
         via 1 [expr {$x + 0.5}] [expr {$row_y + 1.80}] [expr {$x + 0.7}] [expr {$row_y + 2.00}]
         via 1 [expr {$x + 0.755}] [expr {$row_y - 2.00}] [expr {$x + 0.955}] [expr {$row_y - 1.80}]
@@ -138,20 +160,20 @@ foreach segment $segments {
         via 2 [expr {$x + 0.755}] [expr {$row_y - 2.90}] [expr {$x + 0.955}] [expr {$row_y - 2.60}]
     }
 }
-set bus_left 86.8
-set bus_right 142.5
-rect metal2 $bus_left [expr {$row_y + 1.70}] $bus_right [expr {$row_y + 2.60}]
+set join_right [expr {[finger_x $last] + 1.2}]
+set bus_right [expr {$join_right + 0.3}]
+rect metal2 86.8 [expr {$row_y + 1.70}] $bus_right [expr {$row_y + 2.60}]
 rect metal3 97.5 [expr {$row_y - 3.00}] $bus_right [expr {$row_y - 2.40}]
 
 # joins of the two g1 buses beyond the dummies
-foreach x {97.8 142.2} {
+foreach x [list 97.8 $join_right] {
     rect metal3 [expr {$x - 0.3}] 9.65 [expr {$x + 0.3}] [expr {$row_y + 2.60}]
     via 2 [expr {$x - 0.2}] [expr {$row_y + 1.90}] [expr {$x + 0.2}] [expr {$row_y + 2.40}]
 }
 
 # x bus over the drains of M1
-rect metal3 [expr {[finger_x 1] - 0.5}] [expr {$row_y + 0.15}] [expr {[finger_x 34] + 0.1}] [expr {$row_y + 1.45}]
-for {set position 0} {$position < 36} {incr position} {
+rect metal3 [expr {[finger_x 1] - 0.5}] [expr {$row_y + 0.15}] [expr {[finger_x [expr {$last - 1}]] + 0.1}] [expr {$row_y + 1.45}]
+for {set position 0} {$position < $row_count} {incr position} {
     if {[lindex $roles $position] ne "main"} continue
     set x [finger_x $position]
     rect via2 [expr {$x - 0.355}] [expr {$row_y + 0.30}] [expr {$x - 0.155}] [expr {$row_y + 1.30}]
@@ -160,16 +182,17 @@ for {set position 0} {$position < 36} {incr position} {
 }
 
 # src rail, Metal1 and Metal2
-rect metal1 98.4 6.0 141.6 9.0
-rect metal2 98.4 6.0 141.6 9.0
-rect via1 98.45 6.05 141.55 8.95
-rect metal2 121.0 0.0 137.0 6.0
-pin src 2 metal2 121.0 0.0 137.0 0.6
+set rail_right [expr {[finger_x $last] - 0.2}]
+rect metal1 98.4 6.0 $rail_right 9.0
+rect metal2 98.4 6.0 $rail_right 9.0
+rect via1 98.45 6.05 [expr {$rail_right - 0.05}] 8.95
+rect metal2 130.0 0.0 141.0 6.0
+pin src 2 metal2 130.0 0.0 141.0 0.6
 
 # replica: gate to ibias above the bus, drain x3 and source s3 on Metal4
 set ibias_y1 [expr {$row_y + 3.0}]
 set ibias_y2 [expr {$row_y + 3.4}]
-foreach position {9 26} {
+foreach position $replica_positions {
     set x [finger_x $position]
     rect metal1 [expr {$x - 0.13}] $top_pad [expr {$x + 0.13}] $ibias_y2
     rect metal1 [expr {$x - 0.13}] [expr {$row_y - 2.30}] [expr {$x + 0.13}] $bottom_pad
@@ -182,140 +205,185 @@ foreach position {9 26} {
     rect via2 [expr {$source - 0.1}] 9.35 [expr {$source + 0.1}] 10.15
     via 3 [expr {$source - 0.1}] 9.35 [expr {$source + 0.1}] 10.15
 }
-rect metal1 [expr {[finger_x 9] - 0.9}] $ibias_y1 143.0 $ibias_y2
-set x3_left [expr {[finger_x 9] - 0.255}]
-rect metal4 [expr {$x3_left - 0.15}] [expr {$row_y - 1.15}] [expr {[finger_x 26] - 0.105}] [expr {$row_y - 0.45}]
-set s3_x [expr {[finger_x 9] + 0.255}]
-rect metal4 [expr {$s3_x - 0.15}] 9.3 [expr {[finger_x 26] + 0.405}] 10.2
+set replica_first [finger_x [lindex $replica_positions 0]]
+set replica_last [finger_x [lindex $replica_positions end]]
+rect metal1 103.8 $ibias_y1 [expr {$ring_right - 1.1}] $ibias_y2
+set x3_left [expr {$replica_first - 0.255}]
+rect metal4 [expr {$x3_left - 0.15}] [expr {$row_y - 1.15}] [expr {$replica_last - 0.105}] [expr {$row_y - 0.45}]
+set s3_x [expr {$replica_first + 0.255}]
+rect metal4 [expr {$s3_x - 0.15}] 9.3 [expr {$replica_last + 0.405}] 10.2
 
-# R1 under the replica source
+# R1 under the row, tapped at its middle
+set r1_x 116.0
 set r1_y 3.6
-resistor rppd R1 [finger_x 9] $r1_y 12 0.75
+resistor rppd R1 $r1_x $r1_y 24 0.75
 lassign [terminal_top $r1_y 0.75] t1 t2
-rect metal2 [expr {$s3_x - 0.5}] $t1 [expr {$s3_x + 0.5}] 5.0
-rect metal4 [expr {$s3_x - 0.3}] 4.3 [expr {$s3_x + 0.3}] 10.2
-stack $s3_x 4.6 2 4
+rect metal2 [expr {$r1_x - 0.5}] $t1 [expr {$r1_x + 0.5}] 5.0
+rect metal4 [expr {$r1_x - 0.3}] 4.3 [expr {$r1_x + 0.3}] 10.2
+stack $r1_x 4.6 2 4
 lassign [terminal_bottom $r1_y 0.75] t1 t2
-rect metal2 105.0 1.1 107.0 $t2
-rect via1 105.2 1.15 106.8 1.45
+foreach x {105.5 126.5} {
+    rect metal2 [expr {$x - 1.0}] 1.1 [expr {$x + 1.0}] $t2
+    rect via1 [expr {$x - 0.8}] 1.15 [expr {$x + 0.8}] 1.45
+}
 
 # M2 cascode and M3C above the row
 set cascode_y [expr {$row_y + 7.2}]
-fet M2 120.0 $cascode_y 6 16
-set m3c_x [expr {[finger_x 9] - 0.51}]
-fet M3C $m3c_x $cascode_y 6 1
+set m2_x 121.2
+set m2_half 8.16
+fet M2 $m2_x $cascode_y 6 32
+set m3c_x [expr {$x3_left + 0.51}]
+fet M3C $m3c_x $cascode_y 6 4
 
 # vcg over the top gate contacts of M2 and M3C
 set vcg_y1 [expr {$cascode_y + 3.14}]
-rect metal1 103.5 $vcg_y1 124.2 [expr {$cascode_y + 3.50}]
+set gate_right [expr {$m2_x + $m2_half + 0.1}]
+rect metal1 103.5 $vcg_y1 $gate_right [expr {$cascode_y + 3.50}]
 rect metal1 103.5 $vcg_y1 104.5 25.6
 # a gate contact left on its own is under the Metal1 minimum area (M1.d), so
 # the lower contacts are joined as well
-rect metal1 [expr {$m3c_x - 0.13}] [expr {$cascode_y - 3.50}] 124.2 [expr {$cascode_y - 3.14}]
+rect metal1 [expr {$m3c_x - 1.15}] [expr {$cascode_y - 3.50}] $gate_right [expr {$cascode_y - 3.14}]
 stack 104.0 25.1 1 6
 
 # M2 sources on x through Metal3, drains up to the drn bar
-rect metal3 115.5 [expr {$row_y + 0.15}] 124.5 [expr {$cascode_y - 0.2}]
-for {set strip 0} {$strip <= 16} {incr strip} {
-    set x [expr {120.0 - 4.08 + 0.51 * $strip}]
+rect metal3 [expr {$m2_x - $m2_half - 0.4}] [expr {$row_y + 0.15}] [expr {$m2_x + $m2_half + 0.4}] [expr {$cascode_y - 0.2}]
+for {set strip 0} {$strip <= 32} {incr strip} {
+    set x [expr {$m2_x - $m2_half + 0.51 * $strip}]
     if {$strip % 2} {
         rect via2 [expr {$x - 0.1}] [expr {$cascode_y - 2.8}] [expr {$x + 0.1}] [expr {$cascode_y - 0.3}]
     } else {
         rect metal2 [expr {$x - 0.1}] [expr {$cascode_y + 2.9}] [expr {$x + 0.1}] 24.6
     }
 }
-rect metal2 115.82 24.55 124.18 25.6
-stack 120.0 25.1 2 7
+rect metal2 [expr {$m2_x - $m2_half - 0.1}] 24.55 [expr {$m2_x + $m2_half + 0.1}] 25.6
+foreach offset {-6 0 6} {
+    stack [expr {$m2_x + $offset}] 25.1 2 7
+}
 
-# M3C, drain to ibias, source to x3
-rect metal2 [expr {$m3c_x - 0.355}] [expr {$ibias_y1}] [expr {$m3c_x - 0.155}] [expr {$cascode_y - 2.9}]
-rect via1 [expr {$m3c_x - 0.355}] [expr {$ibias_y1 + 0.1}] [expr {$m3c_x - 0.155}] [expr {$ibias_y2 - 0.1}]
-rect via2 [expr {$x3_left - 0.1}] [expr {$cascode_y - 2.5}] [expr {$x3_left + 0.1}] [expr {$cascode_y - 1.5}]
-via 3 [expr {$x3_left - 0.1}] [expr {$cascode_y - 2.5}] [expr {$x3_left + 0.1}] [expr {$cascode_y - 1.5}]
+# M3C, drains to ibias, sources to x3
+for {set strip 0} {$strip <= 4} {incr strip} {
+    set x [expr {$m3c_x - 1.02 + 0.51 * $strip}]
+    if {$strip % 2} {
+        rect via2 [expr {$x - 0.1}] [expr {$cascode_y - 2.5}] [expr {$x + 0.1}] [expr {$cascode_y - 1.5}]
+        via 3 [expr {$x - 0.1}] [expr {$cascode_y - 2.5}] [expr {$x + 0.1}] [expr {$cascode_y - 1.5}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] $ibias_y1 [expr {$x + 0.1}] [expr {$cascode_y - 2.9}]
+        rect via1 [expr {$x - 0.1}] [expr {$ibias_y1 + 0.1}] [expr {$x + 0.1}] [expr {$ibias_y2 - 0.1}]
+    }
+}
+rect metal4 [expr {$x3_left - 0.15}] [expr {$cascode_y - 2.55}] [expr {$x3_left + 1.17}] [expr {$cascode_y - 1.45}]
 rect metal4 [expr {$x3_left - 0.15}] [expr {$row_y - 1.35}] [expr {$x3_left + 0.15}] [expr {$cascode_y - 1.45}]
 
-tie_ring 96.0 1.0 144.0 26.8
+tie_ring 96.0 1.0 $ring_right 26.8
 stack 98.0 26.5 1 5 0.3
 rect metal5 97.5 26.3 98.5 32.0
-pin vss 7 metal1 99.5 0.0 101.5 1.1
+pin vss 8 metal1 99.5 0.0 101.5 1.1
 
-# Rb between ibias and g1, right of the island
-set rb_y 13.5
-resistor rhigh R2 146.0 $rb_y 0.5 6.7
-via 1 142.5 [expr {$ibias_y1 + 0.1}] 142.7 [expr {$ibias_y2 - 0.1}]
-rect metal2 142.45 $ibias_y1 148.5 $ibias_y2
-lassign [terminal_top $rb_y 6.7] t1 t2
-rect metal2 145.8 $ibias_y1 146.2 $t2
-stack 148.0 16.8 2 6
-rect metal6 145.5 15.95 148.85 17.65
-rect metal6 145.5 15.95 147.2 34.0
-rect metal3 147.7 0.0 148.3 16.5
-pin ibias 8 metal3 147.7 0.0 148.3 0.6
-lassign [terminal_bottom $rb_y 6.7] t1 t2
-rect metal2 141.95 9.7 146.2 10.1
-rect metal2 145.8 9.7 146.2 $t2
-via 2 142.0 9.75 142.4 10.05
-
-# g1 to Cex and Cdc, src to the bottom plate of Cex
+# g1 from Cex to both ends of the row, the far end along TopMetal1 below it
+set cex_right [expr {61.5 + $cex_side}]
 stack 87.2 15.75 2 6
-rect metal6 80.0 14.9 88.05 16.6
-rect metal4 55.0 15.4 87.55 16.1
-via 4 55.7 15.45 56.3 16.05
+rect metal6 $cex_right 14.9 88.05 16.6
+stack $join_right 3.45 3 6
+rect metal6 $cex_right 2.6 [expr {$join_right + 0.85}] 4.3
+rect metal3 [expr {$join_right - 0.3}] 3.1 [expr {$join_right + 0.3}] 9.65
+
+# src to the bottom plate of Cex
 rect metal2 65.0 6.0 98.4 8.8
 stack 70.0 7.4 2 5 1.0
 
-# gain switch M4 with Rs and the rhigh, in its own ring
-fet M4 160.0 8.0 5 20
-rect metal1 154.9 4.5 165.1 5.36
-rect metal1 154.9 10.64 165.1 11.0
-via 1 159.9 4.6 160.1 4.8
-rect metal2 159.7 0.0 160.3 4.85
-pin lg 5 metal2 159.7 0.0 160.3 0.6
-rect metal3 152.6 6.15 165.2 7.35
+# Rb between ibias and g1, right of the island
+set rb_x [expr {$ring_right + 2.6}]
+set rb_y [expr {$ibias_y1 + 0.3 - $rb_length / 2.0}]
+resistor rhigh R2 $rb_x $rb_y 0.5 $rb_length
+via 1 [expr {$ring_right - 1.4}] [expr {$ibias_y1 + 0.1}] [expr {$ring_right - 1.2}] [expr {$ibias_y2 - 0.1}]
+rect metal2 [expr {$ring_right - 1.45}] $ibias_y1 [expr {$rb_x + 0.25}] $ibias_y2
+lassign [terminal_bottom $rb_y $rb_length] t1 t2
+rect metal2 [expr {$join_right - 0.25}] $t1 [expr {$rb_x + 0.18}] $t2
+via 2 [expr {$join_right - 0.1}] [expr {$t1 + 0.08}] [expr {$join_right + 0.1}] [expr {$t2 - 0.08}]
+
+# ibias pin, and up to its capacitors
+set ibias_x [expr {$ring_right + 1.0}]
+rect metal3 [expr {$ibias_x - 0.3}] 0.0 [expr {$ibias_x + 0.3}] 21.35
+pin ibias 9 metal3 [expr {$ibias_x - 0.3}] 0.0 [expr {$ibias_x + 0.3}] 0.6
+via 2 [expr {$ibias_x - 0.1}] [expr {$ibias_y1 + 0.1}] [expr {$ibias_x + 0.1}] [expr {$ibias_y2 - 0.1}]
+stack $ibias_x 21.0 3 6
+rect metal6 [expr {$ibias_x - 0.85}] 20.15 [expr {$ibias_x + 0.85}] 34.0
+
+# R6 holds ls2 from ibias
+set hold_x [expr {$rb_x + 2.6}]
+set hold_y [expr {4.0 + $hold_length / 2.0}]
+resistor rhigh R6 $hold_x $hold_y 0.5 $hold_length
+lassign [terminal_bottom $hold_y $hold_length] t1 t2
+rect metal2 [expr {$ibias_x - 0.3}] $t1 [expr {$hold_x + 0.18}] $t2
+via 2 [expr {$ibias_x - 0.1}] [expr {$t1 + 0.08}] [expr {$ibias_x + 0.1}] [expr {$t2 - 0.08}]
+lassign [terminal_top $hold_y $hold_length] t1 t2
+set switch_x [expr {$hold_x + 8.9}]
+set ls2_x [expr {$switch_x - 6.0}]
+rect metal2 [expr {$hold_x - 0.2}] $t1 [expr {$hold_x + 0.2}] [expr {$t2 + 0.5}]
+rect metal2 [expr {$hold_x - 0.2}] [expr {$t2 + 0.1}] [expr {$ls2_x + 0.2}] [expr {$t2 + 0.5}]
+rect metal2 [expr {$ls2_x - 0.2}] 11.1 [expr {$ls2_x + 0.2}] [expr {$t2 + 0.5}]
+
+# gain switch M4 in its own ring, gate from lgf
+fet M4 $switch_x 8.0 5 20
+set switch_left [expr {$switch_x - 5.1}]
+set switch_right [expr {$switch_x + 5.1}]
+rect metal1 [expr {$switch_left - 0.1}] 4.5 [expr {$switch_right + 0.7}] 5.36
+rect metal1 [expr {$switch_left - 0.1}] 10.64 [expr {$switch_right + 0.1}] 11.0
+rect metal3 [expr {$switch_x - 6.9}] 6.15 [expr {$switch_right + 0.5}] 7.35
 for {set strip 0} {$strip <= 20} {incr strip} {
-    set x [expr {160.0 - 5.1 + 0.51 * $strip}]
+    set x [expr {$switch_left + 0.51 * $strip}]
     if {$strip % 2} {
         rect via2 [expr {$x - 0.1}] 6.2 [expr {$x + 0.1}] 7.3
     } else {
         rect metal2 [expr {$x - 0.1}] 10.4 [expr {$x + 0.1}] 11.2
     }
 }
-stack 152.9 6.75 1 3 0.3
-rect metal2 154.8 11.1 169.7 11.8
-tie_ring 152.6 3.0 171.8 14.2
-rect metal1 143.45 1.05 153.15 1.55
-rect metal1 152.65 1.05 153.15 3.55
+stack [expr {$switch_x - 6.6}] 6.75 1 3 0.3
+rect metal2 [expr {$ls2_x - 0.2}] 11.1 [expr {$switch_right + 0.4}] 11.8
+tie_ring [expr {$switch_x - 6.9}] 3.0 [expr {$switch_x + 6.9}] 14.2
+rect metal1 [expr {$ring_right - 0.55}] 1.05 [expr {$switch_x - 6.4}] 1.55
+rect metal1 [expr {$switch_x - 6.85}] 1.05 [expr {$switch_x - 6.4}] 3.55
 
-set rhigh_y 8.8
-resistor rhigh R6 169.5 $rhigh_y 0.5 6.7
-lassign [terminal_top $rhigh_y 6.7] t1 t2
-rect metal2 169.3 11.1 169.7 $t2
-lassign [terminal_bottom $rhigh_y 6.7] t1 t2
-rect metal2 169.3 3.1 169.7 $t2
-rect via1 169.4 3.2 169.6 3.4
-
+# Rs on ls2 to the ls1 plates
 set rs_y 16.5
-resistor rppd R5 160.0 $rs_y 5 0.95
-lassign [terminal_bottom $rs_y 0.95] t1 t2
-rect metal2 159.5 11.1 160.5 $t2
-lassign [terminal_top $rs_y 0.95] t1 t2
-rect metal2 159.5 $t1 160.5 18.4
-stack 160.0 18.0 2 5
-rect metal5 159.65 17.6 182.0 18.4
+resistor rppd R5 $switch_x $rs_y $rs_width $rs_length
+lassign [terminal_bottom $rs_y $rs_length] t1 t2
+rect metal2 [expr {$switch_x - 0.5}] 11.1 [expr {$switch_x + 0.5}] $t2
+lassign [terminal_top $rs_y $rs_length] t1 t2
+rect metal2 [expr {$switch_x - 0.5}] $t1 [expr {$switch_x + 0.5}] 18.4
+stack $switch_x 18.0 2 5
+rect metal5 [expr {$switch_x - 0.35}] 17.6 182.0 18.4
+
+# gate filter, R9 from the lg pin and lgf over to C9
+set filter_x [expr {$switch_x + 9.5}]
+set filter_y 4.0
+resistor rhigh R9 $filter_x $filter_y 0.5 1.2
+lassign [terminal_bottom $filter_y 1.2] t1 t2
+rect metal2 [expr {$filter_x - 0.2}] 0.0 [expr {$filter_x + 0.2}] $t2
+pin lg 5 metal2 [expr {$filter_x - 0.2}] 0.0 [expr {$filter_x + 0.2}] 0.6
+lassign [terminal_top $filter_y 1.2] t1 t2
+via 1 [expr {$switch_right + 0.3}] [expr {$t1 + 0.085}] [expr {$switch_right + 0.5}] [expr {$t2 - 0.085}]
+rect metal2 [expr {$switch_right + 0.25}] $t1 179.1 $t2
+via 2 178.7 [expr {$t1 + 0.085}] 178.9 [expr {$t2 - 0.085}]
+rect metal3 178.5 $t1 179.1 30.3
+rect metal3 178.5 29.7 210.9 30.3
+rect metal3 210.3 29.7 210.9 72.3
+stack 210.6 72.0 3 6
+rect metal6 210.6 71.15 213.0 72.85
 
 # drn up to TopMetal2 and over to the switch capacitors
-rect metal7 118.95 24.0 188.05 26.1
+rect metal7 [expr {$m2_x - $m2_half}] 24.0 188.05 26.1
 via 6 185.0 24.05 187.0 26.05
 
 # MIM field, 30 um pitch, a unit's bottom plate 1.5 um in from its slot
 set units {
-    0 0 C1_1 rf g1      1 0 C1_2 rf g1      0 1 C1_3 rf g1      1 1 C1_4 rf g1
+    0 0 C1_1 g1 rf      1 0 C1_2 g1 rf      0 1 C1_3 g1 rf      1 1 C1_4 g1 rf
     2 0 C2 g1 src
     2 1 C4_1 vcg vss    3 1 C4_2 vcg vss    0 2 C4_3 vcg vss    1 2 C4_4 vcg vss    2 2 C4_5 vcg vss
     4 1 C3_1 ibias vss  5 1 C3_2 ibias vss
     6 0 C8_1 drn ls1    7 0 C8_2 drn ls1    8 0 C8_3 drn ls1    9 0 C8_4 drn ls1
     6 1 C8_5 drn ls1    7 1 C8_6 drn ls1    8 1 C8_7 drn ls1    9 1 C8_8 drn ls1
-    4 2 C5_1 vdd drn    5 2 C5_2 vdd drn    6 2 C6 drn outc
+    4 2 C5_1 vdd drn    5 2 C5_2 vdd drn    6 2 C6 drn outc     7 2 C9 lgf vss
 }
 set index 0
 foreach slot {{8 2} {9 2} {0 3} {1 3} {2 3} {3 3} {4 3} {5 3} {6 3} {7 3} {8 3} {9 3}
@@ -329,7 +397,7 @@ for {set row 5} {$row <= 6} {incr row} {
     }
 }
 
-array set size {C2 21.9 C5_1 21.24 C5_2 21.24}
+array set size [list C2 $cex_side C5_1 $tank_side C5_2 $tank_side C9 18.3]
 foreach {column row name top bottom} $units {
     set side [expr {[info exists size($name)] ? $size($name) : 25.8}]
     set x [expr {30 * $column + 1.5}]
@@ -371,23 +439,75 @@ foreach key [array names plate] {
 rect metal6 103.15 24.25 104.85 33.0
 
 # C5 bottom plates to drn beside the output coupling capacitor
-rect metal5 173.3 70.0 180.6 80.0
+set tank_right [expr {151.5 + $tank_side + 1.2}]
+rect metal5 [expr {$tank_right - 0.6}] 70.0 180.6 80.0
 via 5 179.8 74.69 180.42 75.31
 rect metal6 179.4 74.0 182.5 76.0
 
-# vcg filter resistor and the drn to vdd rppd
+# vcg filter resistor, fed from the power-down switch
 set filter_y 75.0
 resistor rhigh R3 95.0 $filter_y 0.5 16.9
-lassign [terminal_top $filter_y 16.9] t1 t2
-rect metal2 94.7 $t1 95.3 85.9
-stack 95.0 85.5 2 6
-rect metal6 94.15 78.15 95.85 86.35
-rect metal6 94.15 78.15 123.0 79.85
 lassign [terminal_bottom $filter_y 16.9] t1 t2
 rect metal2 94.7 64.1 95.3 $t2
 stack 95.0 64.5 2 6
 rect metal6 87.0 63.65 95.85 65.35
+lassign [terminal_top $filter_y 16.9] t1 t2
+rect metal2 94.7 $t1 95.3 84.4
 
+# power-down switches and the enable inverter
+set switch_column 101.0
+set inverter_column 104.0
+fet M8 $switch_column 64.0 2 1
+fet M6 $inverter_column 64.0 0.5 1
+fet M7 $switch_column 70.0 2 1 sg13_lv_pmos
+fet M5 $inverter_column 70.0 1 1 sg13_lv_pmos
+rect nwell 99.6 68.0 105.4 73.3
+tap nsd 100.4 72.2 105.0 72.8
+tap psd 100.4 60.2 105.0 60.8
+
+# the outer gate contacts grown to the Metal1 minimum area
+foreach {x y1 y2} [list $switch_column 62.46 62.86 $inverter_column 63.21 63.61 \
+                       $switch_column 71.14 71.54 $inverter_column 70.64 71.04] {
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# enb and en on the gates between the two rows
+rect metal1 [expr {$switch_column - 0.13}] 65.14 [expr {$switch_column + 0.13}] 68.86
+rect metal1 [expr {$inverter_column - 0.13}] 64.39 [expr {$inverter_column + 0.13}] 69.36
+via 1 [expr {$switch_column - 0.1}] 66.1 [expr {$switch_column + 0.1}] 66.3
+rect metal2 [expr {$switch_column - 0.15}] 66.0 [expr {$inverter_column - 0.155}] 66.4
+rect metal2 [expr {$inverter_column - 0.355}] 64.2 [expr {$inverter_column - 0.155}] 69.55
+rect metal1 $inverter_column 67.5 105.6 67.9
+via 1 105.3 67.6 105.5 67.8
+via 2 105.3 67.6 105.5 67.8
+rect metal2 105.25 67.45 105.55 67.95
+rect metal3 89.7 67.45 105.55 67.95
+rect metal3 89.7 0.0 90.3 67.95
+pin en 6 metal3 89.7 0.0 90.3 0.6
+
+# vcg through M8, vcgfeed from M7 to the top of R3
+rect metal2 94.7 64.3 [expr {$switch_column - 0.155}] 64.7
+rect metal2 [expr {$switch_column - 0.355}] 70.9 [expr {$switch_column - 0.155}] 84.4
+rect metal2 94.7 84.0 [expr {$switch_column - 0.155}] 84.4
+
+# vss from the C4 plates below, vdd from the bar above
+foreach {y1 y2} {61.6 63.1 70.9 72.75} {
+    rect metal2 [expr {$switch_column + 0.155}] $y1 [expr {$switch_column + 0.355}] $y2
+}
+rect metal2 [expr {$inverter_column + 0.155}] 61.6 [expr {$inverter_column + 0.355}] 63.8
+rect metal2 [expr {$inverter_column + 0.155}] 70.4 [expr {$inverter_column + 0.355}] 72.75
+rect metal2 [expr {$switch_column + 0.155}] 61.6 106.7 62.2
+rect metal2 102.35 60.35 102.65 62.2
+rect via1 102.4 60.4 102.6 60.6
+rect metal2 106.3 58.0 106.7 62.2
+stack 106.5 58.1 2 5
+rect metal2 [expr {$switch_column + 0.155}] 72.25 106.7 72.75
+rect via1 102.4 72.4 102.6 72.6
+rect metal2 106.3 72.25 106.7 79.35
+stack 106.5 79.0 2 6
+rect metal6 105.65 78.15 123.0 79.85
+
+# drn to vdd rppd
 resistor rppd R4 110.0 $filter_y 1 3.6
 lassign [terminal_top $filter_y 3.6] t1 t2
 rect metal2 109.5 $t1 110.5 79.4
@@ -397,17 +517,20 @@ rect metal2 109.5 70.6 110.5 $t2
 stack 110.0 71.0 2 5
 rect metal5 109.65 70.6 122.0 71.4
 
-# output rppd
-resistor rppd R7 225.0 $filter_y 4 0.5
-lassign [terminal_top $filter_y 0.5] t1 t2
-rect metal2 224.5 $t1 225.5 77.4
-stack 225.0 77.0 2 5
-rect metal5 207.0 76.6 225.35 77.4
-lassign [terminal_bottom $filter_y 0.5] t1 t2
-rect metal2 224.5 72.6 225.5 $t2
-stack 225.0 73.0 2 4
-rect metal4 224.65 72.6 $core_width 73.4
-pin out 4 metal4 299.0 72.6 $core_width 73.4
+# output rppd above C9, outc taken from the C6 plate on Metal4
+set output_x 235.0
+set output_y 86.0
+resistor rppd R7 $output_x $output_y 4 0.5
+via 4 206.7 83.7 207.3 84.3
+rect metal4 206.65 83.65 [expr {$output_x + 0.35}] 84.35
+lassign [terminal_bottom $output_y 0.5] t1 t2
+rect metal2 [expr {$output_x - 0.5}] 83.6 [expr {$output_x + 0.5}] $t2
+stack $output_x 84.0 2 4
+lassign [terminal_top $output_y 0.5] t1 t2
+rect metal2 [expr {$output_x - 0.5}] $t1 [expr {$output_x + 0.5}] 90.4
+stack $output_x 90.0 2 4
+rect metal4 [expr {$output_x - 0.35}] 89.6 $core_width 90.4
+pin out 4 metal4 [expr {$core_width - 1.0}] 89.6 $core_width 90.4
 
 # damping rppd of the supply decoupling
 set damping_y 135.0
@@ -422,9 +545,9 @@ stack 260.0 133.0 2 5
 rect metal5 259.0 118.0 261.0 133.4
 
 # ports on the core edge
-pin rf 1 metal6 0.0 10.0 3.0 20.0
+pin rf 1 metal5 0.0 10.0 2.0 20.0
 pin drn 3 metal6 297.0 10.0 $core_width 20.0
-pin vdd 6 metal6 10.0 207.0 20.0 $core_height
+pin vdd 7 metal6 10.0 207.0 20.0 $core_height
 
 box values 0 0 $core_width $core_height
 gds write lna_core.gds
