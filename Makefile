@@ -11,7 +11,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 
 MODEL := build/model/amethyst_gate.osdi
 
-.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances
 
 all: netlists layout model benches
 
@@ -70,8 +70,16 @@ kitrules-test:
 clean:
 	rm -rf build
 
+# simulations at once, and mismatch samples at the grid's point of least
+# M1 current (SAMPLES=0 leaves them out)
+JOBS ?= 6
+SAMPLES ?= 16
+
 crossings: netlists layout
-	tclsh sweep/crossings.tcl doc/crossings.rst
+	tclsh sweep/crossings.tcl doc/crossings.rst $(JOBS) $(SAMPLES)
+
+tolerances: netlists layout
+	tclsh sweep/tolerances.tcl doc/tolerances.rst $(JOBS)
 
 extraction: netlists layout
 	tclsh sweep/extraction.tcl doc/extraction.rst

@@ -1,19 +1,16 @@
 source tcl/setup.tcl
 
-# six signoff sim runs at a time, each job {config bench corner out ?flag?},
-# and a run that fails leaves its log for the record to name
-proc run_jobs {jobs} {
+# signoff sim runs, six at a time unless told, each job {config bench corner
+# out ?option ...?}, and a run that fails leaves its log for the record to name
+proc run_jobs {jobs {parallel 6}} {
     set waiting $jobs
     set running {}
     while {[llength $waiting] > 0 || [dict size $running] > 0} {
-        while {[llength $waiting] > 0 && [dict size $running] < 6} {
+        while {[llength $waiting] > 0 && [dict size $running] < $parallel} {
             set waiting [lassign $waiting job]
-            lassign $job config bench corner out flag
+            set options [lassign $job config bench corner out]
             file mkdir [file dirname $out]
-            set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out]
-            if {$flag ne ""} {
-                lappend command $flag
-            }
+            set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$options]
             set channel [open "|$command 2>@1" r]
             fconfigure $channel -blocking 0
             dict set running $channel $out
@@ -54,6 +51,60 @@ proc printed {out bench corner name} {
         return failed
     }
     return $value
+}
+
+# the least of a printed figure over a mismatch run's samples, as {value sample}
+proc least_sample {out bench corner name count} {
+    set names {}
+    set values {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend names "sample $sample"
+        lappend values [printed $out $bench ${corner}_sample_$sample $name]
+    }
+    return [measure::extreme $names $values min]
+}
+
+# the commit that a record's runs simulated
+proc design_commit {} {
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain -- xschem ip layout benches model signoff] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+# a miss where a figure is missing or out of its bounds, else ""
+proc judge {label value unit min max} {
+    if {![measure::IsNumber $value]} {
+        return "$label has no figure ($value)"
+    }
+    if {$min ne "" && $value < $min} {
+        return "$label reads $value $unit, under $min $unit"
+    }
+    if {$max ne "" && $value > $max} {
+        return "$label reads $value $unit, over $max $unit"
+    }
+    return ""
+}
+
+# an rst simple table, each column as wide as its widest entry
+proc write_table {channel header rows} {
+    set widths [lmap title $header {string length $title}]
+    foreach row $rows {
+        set widths [lmap width $widths entry $row {expr {max($width, [string length $entry])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    puts $channel $rule
+    puts $channel [table_line $widths $header]
+    puts $channel $rule
+    foreach row $rows {
+        puts $channel [table_line $widths $row]
+    }
+    puts $channel "$rule\n"
+}
+
+proc table_line {widths row} {
+    string trimright [join [lmap width $widths entry $row {format %-*s $width $entry}] "  "]
 }
 
 # the closing paragraph of a record: a line where nothing missed, else the list

@@ -164,6 +164,40 @@ test band-sense {bad sense} -body {
     measure::band_worst $bandFreqs {1 2 3 4 5} 2.40e9 2.48e9 worst
 } -returnCodes error -match glob -result {measure::band_worst: sense "worst"*}
 
+# extreme
+
+test extreme-min-first {least first} -body {
+    measure::extreme {ff_wcs tt ss_typ} {4.24 5.72 4.52} min
+} -result {4.24 ff_wcs}
+
+test extreme-min-last {least last} -body {
+    measure::extreme {ss_typ tt ff_wcs} {4.52 5.72 4.24} min
+} -result {4.24 ff_wcs}
+
+test extreme-max-first {greatest first} -body {
+    measure::extreme {a b c} {-9.5 -12 -15} max
+} -result {-9.5 a}
+
+test extreme-max-last {greatest last} -body {
+    measure::extreme {c b a} {-15 -12 -9.5} max
+} -result {-9.5 a}
+
+test extreme-garbled {a run that left no figure} -body {
+    measure::extreme {tt ss} {5.72 failed} min
+} -returnCodes error -result {measure::extreme: ss: "failed" is not a number}
+
+test extreme-empty {no values} -body {
+    measure::extreme {} {} min
+} -returnCodes error -result {measure::extreme: no values}
+
+test extreme-lengths {unequal lists} -body {
+    measure::extreme {tt ss} {5.72} min
+} -returnCodes error -result {measure::extreme: 2 names against 1 values}
+
+test extreme-sense {bad sense} -body {
+    measure::extreme {tt} {5.72} least
+} -returnCodes error -match glob -result {measure::extreme: sense "least"*}
+
 # rollett_k and k_min
 
 set matchedPad {{0 0} {0.5 0} {0.5 0} {0 0}}

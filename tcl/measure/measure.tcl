@@ -6,7 +6,8 @@ namespace eval ::measure {
         window incident_dbm voltage_gain_db tone read_print noise_totals \
         noise_groups noise_factor_terms detrended_peak_to_peak \
         ring_decay read_value series_resonance parallel_resonance \
-        intercept_dbm compression_point_dbm cubic_coefficient two_tone
+        intercept_dbm compression_point_dbm cubic_coefficient two_tone \
+        extreme
 }
 
 # shared checks
@@ -207,6 +208,32 @@ proc ::measure::band_worst {freqs values fmin fmax sense} {
     }
     if {$worst eq ""} {
         Fail band_worst "no point between $fmin and $fmax"
+    }
+    return $worst
+}
+
+# the least or greatest of named figures, such as a sweep's points
+
+proc ::measure::extreme {names values sense} {
+    if {$sense ni {max min}} {
+        Fail extreme "sense \"$sense\" is neither max nor min"
+    }
+    if {[llength $names] != [llength $values]} {
+        Fail extreme "[llength $names] names against [llength $values] values"
+    }
+    if {[llength $values] == 0} {
+        Fail extreme "no values"
+    }
+    set worst {}
+    foreach name $names value $values {
+        if {![IsNumber $value]} {
+            Fail extreme "$name: \"$value\" is not a number"
+        }
+        if {$worst eq ""
+                || ($sense eq "max" && $value > [lindex $worst 0])
+                || ($sense eq "min" && $value < [lindex $worst 0])} {
+            set worst [list $value $name]
+        }
     }
     return $worst
 }
