@@ -14,7 +14,6 @@ vsup supply 0 pwl(0 0 10u {vdd} 10.965u {vdd} 10.9651u {vdd+0.02} 10.966u {vdd+0
 
 vmix vmix 0 pwl(0 0 10u {vdd_mix})
 ven drive_en 0 pwl(0 0 10u {vdd})
-ven drive_en 0 pwl(0 0 10u {vdd})
 
 * mode pin to low gain at 11.11 us
 vlg drive 0 pwl(0 0 11.11u 0 11.1101u {vdd})

@@ -5,10 +5,10 @@ set core_width 300
 set core_height 210
 
 # passive sizes that follow the extraction, in the schematic too
-set tank_side 21.24
+set tank_side 20.56
 set cex_side 21.9
 set rs_width 5
-set rs_length 0.95
+set rs_length 0.81
 set rb_length 6.7
 set hold_length 16.9
 

@@ -71,7 +71,7 @@ N 520 60 620 60 {lab=drn}
 C {sg13g2_pr/rppd.sym} 320 30 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 0 0 0 {name=w9 lab=vdd}
 T {1 kohm across ld} 260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=21.24e-6 l=21.24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=20.56e-6 l=20.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 0 0 0 {name=w10 lab=vdd}
 T {tunes ld with the wiring} 380 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
@@ -87,7 +87,7 @@ T {8 pF in 1 pF units} 640 100 0 0 0.2 0.2 {}
 N 620 120 620 135 {lab=ls1}
 N 620 135 620 150 {lab=ls1}
 C {devices/lab_pin.sym} 620 135 0 1 {name=w13 lab=ls1}
-C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=0.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=0.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {63 ohm sets the 13 dB step} 640 190 0 0 0.2 0.2 {}
 N 620 210 620 230 {lab=ls2}
 N 620 230 720 230 {lab=ls2}
