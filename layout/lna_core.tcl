@@ -9,8 +9,9 @@ set tank_side 20.56
 set cex_side 21.9
 set rs_width 5
 set rs_length 0.81
-set rb_length 6.7
+set rb_length 3.7
 set hold_length 16.9
+set filter_length 8.5
 
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -446,12 +447,12 @@ rect metal6 179.4 74.0 182.5 76.0
 
 # vcg filter resistor, fed from the power-down switch
 set filter_y 75.0
-resistor rhigh R3 95.0 $filter_y 0.5 16.9
-lassign [terminal_bottom $filter_y 16.9] t1 t2
+resistor rhigh R3 95.0 $filter_y 0.5 $filter_length
+lassign [terminal_bottom $filter_y $filter_length] t1 t2
 rect metal2 94.7 64.1 95.3 $t2
 stack 95.0 64.5 2 6
 rect metal6 87.0 63.65 95.85 65.35
-lassign [terminal_top $filter_y 16.9] t1 t2
+lassign [terminal_top $filter_y $filter_length] t1 t2
 rect metal2 94.7 $t1 95.3 84.4
 
 # power-down switches and the enable inverter

@@ -21,18 +21,18 @@ C {sg13g2_pr/rppd.sym} 580 -20 0 0 {name=R1 w=24e-6 l=0.75e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l21 lab=s3}
 C {devices/lab_pin.sym} 580 10 0 0 {name=l22 lab=vss}
 T {11 ohm, 8 x the dc loss of ls} 600 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=R2 w=0.5e-6 l=6.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 -300 0 0 {name=R2 w=0.5e-6 l=3.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -330 0 0 {name=l23 lab=ibias}
 C {devices/lab_pin.sym} 800 -270 0 0 {name=l24 lab=g1}
-T {rb 20 kohm, noise factor under 0.01} 820 -300 0 0 0.2 0.2 {}
+T {rb 12 kohm, wakes m1 within 1 us} 820 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=C3[1:2] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l25 lab=ibias}
 C {devices/lab_pin.sym} 800 -120 0 0 {name=l26 lab=vss}
 T {2 pF in two units, filters mirror noise} 820 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -300 0 0 {name=R3 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 -300 0 0 {name=R3 w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l27 lab=vcgfeed}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l28 lab=vcg}
-T {50 kohm with 5 pF, 0.25 us} 1020 -300 0 0 0.2 0.2 {}
+T {25 kohm with 5 pF, 0.13 us, wake-up within 1 us} 1020 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=C4[1:5] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l29 lab=vcg}
 C {devices/lab_pin.sym} 1000 -120 0 0 {name=l30 lab=vss}
