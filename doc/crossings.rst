@@ -3,7 +3,7 @@ Crossings
 
 Written by ``make crossings`` (sweep/crossings.tcl) on 2026-12-24, outside CI,
 from ``signoff sim sweep/crossings.toml BENCH --corner CORNER --samples 0`` and the
-gain bench on sweep/grid.toml. The design is commit dc8d5de with lna_core
+gain bench on sweep/grid.toml. The design is commit 724a31c with lna_core
 extracted from its drawn layout and nominal coils, at six crossings of the
 specification's ranges that the sign-off corners leave out and over a grid of every
 process, passive corner, supply end and temperature end.
@@ -11,12 +11,12 @@ process, passive corner, supply end and temperature end.
 ===========  =======  ========  ======  ========  =======  ========  =======  ======  =======  =================  ==========
 Crossing     Process  Supply V  Temp C  Passives  M1 mA    Gain dB   Step dB  NF dB   S11 dB   S11 dB, schematic  Settling %
 ===========  =======  ========  ======  ========  =======  ========  =======  ======  =======  =================  ==========
-ss_cold_hv   ss       1.32      -40     wcs       5.00304  20.93296  11.4516  1.8691  -15.373  -15.953            0.0147
-ff_hot_lv    ff       1.08      85      bcs       6.64786  21.11811  11.8683  2.4278  -12.951  -13.519            0.0001
-ss_bcs_cold  ss       1.08      -40     bcs       5.62908  21.15508  11.9467  1.7292  -12.912  -13.581            0.0001
-ss_bcs_hot   ss       1.08      85      bcs       6.79049  20.25413  11.7356  2.7459  -11.615  -12.317            0.0001
-ff_wcs_cold  ff       1.32      -40     wcs       4.70017  20.84383  11.4363  1.8743  -15.044  -15.414            0.002
-ff_wcs_hot   ff       1.08      85      wcs       5.31082  20.0865   11.0807  2.8571  -13.544  -13.815            0.0025
+ss_cold_hv   ss       1.32      -40     wcs       5.41283  21.76649  12.731   1.8205  -15.593  -16.591            0.0124
+ff_hot_lv    ff       1.08      85      bcs       7.16963  21.92683  12.9355  2.3407  -13.238  -13.564            0.0001
+ss_bcs_cold  ss       1.08      -40     bcs       6.07425  22.05836  12.9926  1.6291  -13.346  -13.735            0.0004
+ss_bcs_hot   ss       1.08      85      bcs       7.3149   21.42306  12.8069  2.5318  -12.48   -13.029            0.0001
+ff_wcs_cold  ff       1.32      -40     wcs       5.09699  21.64004  12.6692  1.8237  -15.273  -15.953            0.0128
+ff_wcs_hot   ff       1.08      85      wcs       5.73702  20.92116  12.264   2.7642  -13.947  -14.383            0.0037
 ===========  =======  ========  ======  ========  =======  ========  =======  ======  =======  =================  ==========
 
 Grid
@@ -25,66 +25,66 @@ Grid
 ==============  =======  ========  ========  ======  =======  ========  =======
 Point           Process  Passives  Supply V  Temp C  M1 mA    Gain dB   Step dB
 ==============  =======  ========  ========  ======  =======  ========  =======
-tt_typ_lv_cold  tt       typ       1.08      -40     4.89032  21.92602  12.6219
-tt_typ_lv_hot   tt       typ       1.08      85      6.01803  21.43746  12.3885
-tt_typ_hv_cold  tt       typ       1.32      -40     5.39036  22.54836  12.8535
-tt_typ_hv_hot   tt       typ       1.32      85      6.61073  22.19828  12.6513
-tt_bcs_lv_cold  tt       bcs       1.08      -40     5.49995  21.37557  12.011
-tt_bcs_lv_hot   tt       bcs       1.08      85      6.75825  20.81592  11.8229
-tt_bcs_hv_cold  tt       bcs       1.32      -40     6.06863  22.05429  12.2608
-tt_bcs_hv_hot   tt       bcs       1.32      85      7.43948  21.69465  12.11
-tt_wcs_lv_cold  tt       wcs       1.08      -40     4.39794  20.31101  11.2664
-tt_wcs_lv_hot   tt       wcs       1.08      85      5.41628  19.92707  11.0562
-tt_wcs_hv_cold  tt       wcs       1.32      -40     4.84537  20.87324  11.45
-tt_wcs_hv_hot   tt       wcs       1.32      85      5.94818  20.58211  11.2592
-ss_typ_lv_cold  ss       typ       1.08      -40     5.01628  21.80129  12.5683
-ss_typ_lv_hot   ss       typ       1.08      85      6.09744  21.02292  12.3174
-ss_typ_hv_cold  ss       typ       1.32      -40     5.56632  22.57758  12.8558
-ss_typ_hv_hot   ss       typ       1.32      85      6.76068  22.03825  12.6547
-ss_bcs_lv_cold  ss       bcs       1.08      -40     5.62908  21.15508  11.9467
-ss_bcs_lv_hot   ss       bcs       1.08      85      6.79049  20.25413  11.7356
-ss_bcs_hv_cold  ss       bcs       1.32      -40     6.26676  22.04213  12.2566
-ss_bcs_hv_hot   ss       bcs       1.32      85      7.61316  21.4803   12.1026
-ss_wcs_lv_cold  ss       wcs       1.08      -40     4.5176   20.25997  11.2236
-ss_wcs_lv_hot   ss       wcs       1.08      85      5.50906  19.62635  11.0031
-ss_wcs_hv_cold  ss       wcs       1.32      -40     5.00304  20.93296  11.4516
-ss_wcs_hv_hot   ss       wcs       1.32      85      6.07689  20.4548   11.2603
-ff_typ_lv_cold  ff       typ       1.08      -40     4.7284   21.99245  12.6611
-ff_typ_lv_hot   ff       typ       1.08      85      5.90665  21.65653  12.4232
-ff_typ_hv_cold  ff       typ       1.32      -40     5.21834  22.53018  12.841
-ff_typ_hv_hot   ff       typ       1.32      85      6.52279  22.29754  12.6275
-ff_bcs_lv_cold  ff       bcs       1.08      -40     5.3244   21.50035  12.0578
-ff_bcs_lv_hot   ff       bcs       1.08      85      6.64786  21.11811  11.8683
-ff_bcs_hv_cold  ff       bcs       1.32      -40     5.86571  22.05545  12.2535
-ff_bcs_hv_hot   ff       bcs       1.32      85      7.31901  21.81426  12.0923
-ff_wcs_lv_cold  ff       wcs       1.08      -40     4.2486   20.3313   11.296
-ff_wcs_lv_hot   ff       wcs       1.08      85      5.31082  20.0865   11.0807
-ff_wcs_hv_cold  ff       wcs       1.32      -40     4.70017  20.84383  11.4363
-ff_wcs_hv_hot   ff       wcs       1.32      85      5.88836  20.67664  11.2386
-sf_typ_lv_cold  sf       typ       1.08      -40     5.04938  21.92497  12.5941
-sf_typ_lv_hot   sf       typ       1.08      85      6.18002  21.28219  12.3498
-sf_typ_hv_cold  sf       typ       1.32      -40     5.56479  22.61817  12.8546
-sf_typ_hv_hot   sf       typ       1.32      85      6.78797  22.16857  12.6526
-sf_bcs_lv_cold  sf       bcs       1.08      -40     5.67225  21.31997  11.978
-sf_bcs_lv_hot   sf       bcs       1.08      85      6.91844  20.57486  11.7746
-sf_bcs_hv_cold  sf       bcs       1.32      -40     6.26427  22.09897  12.2589
-sf_bcs_hv_hot   sf       bcs       1.32      85      7.64208  21.63301  12.1058
-sf_wcs_lv_cold  sf       wcs       1.08      -40     4.54463  20.35374  11.2448
-sf_wcs_lv_hot   sf       wcs       1.08      85      5.57038  19.83836  11.029
-sf_wcs_hv_cold  sf       wcs       1.32      -40     5.00228  20.96289  11.4509
-sf_wcs_hv_hot   sf       wcs       1.32      85      6.10403  20.57383  11.2599
-fs_typ_lv_cold  fs       typ       1.08      -40     4.72071  21.92176  12.6478
-fs_typ_lv_hot   fs       typ       1.08      85      5.85201  21.53042  12.4158
-fs_typ_hv_cold  fs       typ       1.32      -40     5.21449  22.49217  12.8491
-fs_typ_hv_hot   fs       typ       1.32      85      6.45249  22.21006  12.6431
-fs_bcs_lv_cold  fs       bcs       1.08      -40     5.31394  21.41098  12.0398
-fs_bcs_lv_hot   fs       bcs       1.08      85      6.5821   20.96641  11.8554
-fs_bcs_hv_cold  fs       bcs       1.32      -40     5.86916  22.01323  12.2577
-fs_bcs_hv_hot   fs       bcs       1.32      85      7.25446  21.72325  12.1035
-fs_wcs_lv_cold  fs       wcs       1.08      -40     4.24266  20.27358  11.2863
-fs_wcs_lv_hot   fs       wcs       1.08      85      5.26277  19.97495  11.0753
-fs_wcs_hv_cold  fs       wcs       1.32      -40     4.68934  20.80509  11.4455
-fs_wcs_hv_hot   fs       wcs       1.32      85      5.81241  20.58374  11.2522
+tt_typ_lv_cold  tt       typ       1.08      -40     5.28512  22.72427  13.7509
+tt_typ_lv_hot   tt       typ       1.08      85      6.49683  22.31875  13.5146
+tt_typ_hv_cold  tt       typ       1.32      -40     5.83072  23.24482  14.003
+tt_typ_hv_hot   tt       typ       1.32      85      7.14969  22.89317  13.7906
+tt_bcs_lv_cold  tt       bcs       1.08      -40     5.93974  22.16005  13.0629
+tt_bcs_lv_hot   tt       bcs       1.08      85      7.28826  21.74519  12.889
+tt_bcs_hv_cold  tt       bcs       1.32      -40     6.56128  22.68888  13.3232
+tt_bcs_hv_hot   tt       bcs       1.32      85      8.03873  22.35137  13.1768
+tt_wcs_lv_cold  tt       wcs       1.08      -40     4.75561  21.1877   12.4908
+tt_wcs_lv_hot   tt       wcs       1.08      85      5.8519   20.84271  12.2611
+tt_wcs_hv_cold  tt       wcs       1.32      -40     5.2436   21.68224  12.7052
+tt_wcs_hv_hot   tt       wcs       1.32      85      6.43906  21.37283  12.4925
+ss_typ_lv_cold  ss       typ       1.08      -40     5.4177   22.6966   13.7075
+ss_typ_lv_hot   ss       typ       1.08      85      6.57639  22.09413  13.4671
+ss_typ_hv_cold  ss       typ       1.32      -40     6.02015  23.28543  14.0133
+ss_typ_hv_hot   ss       typ       1.32      85      7.30817  22.76326  13.8075
+ss_bcs_lv_cold  ss       bcs       1.08      -40     6.07425  22.05836  12.9926
+ss_bcs_lv_hot   ss       bcs       1.08      85      7.3149   21.42306  12.8069
+ss_bcs_hv_cold  ss       bcs       1.32      -40     6.77487  22.67317  13.3077
+ss_bcs_hv_hot   ss       bcs       1.32      85      8.22457  22.15503  13.1583
+ss_wcs_lv_cold  ss       wcs       1.08      -40     4.88236  21.21965  12.4683
+ss_wcs_lv_hot   ss       wcs       1.08      85      5.94803  20.69205  12.2383
+ss_wcs_hv_cold  ss       wcs       1.32      -40     5.41283  21.76649  12.731
+ss_wcs_hv_hot   ss       wcs       1.32      85      6.57237  21.28614  12.5259
+ff_typ_lv_cold  ff       typ       1.08      -40     5.11163  22.73484  13.7844
+ff_typ_lv_hot   ff       typ       1.08      85      6.37599  22.4424   13.5372
+ff_typ_hv_cold  ff       typ       1.32      -40     5.65309  23.22402  13.9824
+ff_typ_hv_hot   ff       typ       1.32      85      7.06703  22.98352  13.7564
+ff_bcs_lv_cold  ff       bcs       1.08      -40     5.75265  22.22006  13.1175
+ff_bcs_lv_hot   ff       bcs       1.08      85      7.16963  21.92683  12.9355
+ff_bcs_hv_cold  ff       bcs       1.32      -40     6.34774  22.69805  13.323
+ff_bcs_hv_hot   ff       bcs       1.32      85      7.91815  22.47114  13.1653
+ff_wcs_lv_cold  ff       wcs       1.08      -40     4.59504  21.15536  12.5043
+ff_wcs_lv_hot   ff       wcs       1.08      85      5.73702  20.92116  12.264
+ff_wcs_hv_cold  ff       wcs       1.32      -40     5.09699  21.64004  12.6692
+ff_wcs_hv_hot   ff       wcs       1.32      85      6.38778  21.44834  12.446
+sf_typ_lv_cold  sf       typ       1.08      -40     5.45491  22.77207  13.7273
+sf_typ_lv_hot   sf       typ       1.08      85      6.66816  22.26116  13.4875
+sf_typ_hv_cold  sf       typ       1.32      -40     6.01842  23.31966  14.0075
+sf_typ_hv_hot   sf       typ       1.32      85      7.33739  22.87788  13.7982
+sf_bcs_lv_cold  sf       bcs       1.08      -40     6.12292  22.1643   13.0253
+sf_bcs_lv_hot   sf       bcs       1.08      85      7.45621  21.63045  12.8426
+sf_bcs_hv_cold  sf       bcs       1.32      -40     6.77206  22.73061  13.3141
+sf_bcs_hv_hot   sf       bcs       1.32      85      8.25505  22.29766  13.1658
+sf_wcs_lv_cold  sf       wcs       1.08      -40     4.91263  21.27254  12.4792
+sf_wcs_lv_hot   sf       wcs       1.08      85      6.01586  20.83087  12.2493
+sf_wcs_hv_cold  sf       wcs       1.32      -40     5.41203  21.78402  12.7183
+sf_wcs_hv_hot   sf       wcs       1.32      85      6.6022   21.3845   12.5098
+fs_typ_lv_cold  fs       typ       1.08      -40     5.10325  22.68438  13.7751
+fs_typ_lv_hot   fs       typ       1.08      85      6.31917  22.3483   13.5355
+fs_typ_hv_cold  fs       typ       1.32      -40     5.64331  23.18691  13.996
+fs_typ_hv_hot   fs       typ       1.32      85      6.98566  22.89918  13.7778
+fs_bcs_lv_cold  fs       bcs       1.08      -40     5.74098  22.15146  13.0968
+fs_bcs_lv_hot   fs       bcs       1.08      85      7.10087  21.81246  12.9216
+fs_bcs_hv_cold  fs       bcs       1.32      -40     6.34734  22.65139  13.3254
+fs_bcs_hv_hot   fs       bcs       1.32      85      7.84392  22.37786  13.1746
+fs_wcs_lv_cold  fs       wcs       1.08      -40     4.58871  21.11889  12.504
+fs_wcs_lv_hot   fs       wcs       1.08      85      5.68702  20.83977  12.2701
+fs_wcs_hv_cold  fs       wcs       1.32      -40     5.07878  21.60725  12.6906
+fs_wcs_hv_hot   fs       wcs       1.32      85      6.30044  21.3646   12.4731
 ==============  =======  ========  ========  ======  =======  ========  =======
 
 Worst points
@@ -93,13 +93,9 @@ Worst points
 ==============================================  ==============  =======
 Figure                                          Point           Value
 ==============================================  ==============  =======
-M1 current, mA                                  fs_wcs_lv_cold  4.24266
-Gain step, dB                                   ss_wcs_lv_hot   11.0031
-M1 current, mA, least of 16 samples (sample 1)  fs_wcs_lv_cold  4.01637
+M1 current, mA                                  fs_wcs_lv_cold  4.58871
+Gain step, dB                                   ss_wcs_lv_hot   12.2383
+M1 current, mA, least of 16 samples (sample 1)  fs_wcs_lv_cold  4.31307
 ==============================================  ==============  =======
 
-Misses:
-
-- M1 current at ff_wcs_lv_cold reads 4.2486 mA, under 4.3 mA
-- M1 current at fs_wcs_lv_cold reads 4.24266 mA, under 4.3 mA
-- M1 current in sample 1 at fs_wcs_lv_cold reads 4.01637 mA, under 4.3 mA
+Every figure meets its bar at every crossing and grid point.
