@@ -6,7 +6,8 @@ namespace eval ::measure {
         window incident_dbm voltage_gain_db tone read_print noise_totals \
         noise_groups noise_factor_terms detrended_peak_to_peak \
         ring_decay read_value series_resonance parallel_resonance \
-        intercept_dbm compression_point_dbm cubic_coefficient two_tone
+        intercept_dbm compression_point_dbm cubic_coefficient two_tone \
+        holds terminal_voltage_peak junction_voltage_low
 }
 
 # shared checks
@@ -838,6 +839,172 @@ proc ::measure::two_tone {times output source f1 f2 tstart} {
         fundamental [expr {([lindex $tones 0] + [lindex $tones 1]) / 2.0}] \
         im3 [tcl::mathfunc::max {*}$products] \
         iip3_dbm [tcl::mathfunc::min {*}$intercepts]]
+}
+
+# stepped drive
+
+# the runs over which a drive stays within a tolerance of its first value,
+# each at least a minimum long, as {start end level} in time order
+proc ::measure::holds {times values tolerance minimum} {
+    CheckSweep holds 2 times $times values $values
+    CheckNumbers holds tolerance $tolerance minimum $minimum
+    if {$tolerance < 0 || $minimum <= 0} {
+        Fail holds "tolerance $tolerance must not be negative and minimum $minimum must be positive"
+    }
+    set found {}
+    set start [lindex $times 0]
+    set level [lindex $values 0]
+    set last $start
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {abs($v - $level) > $tolerance} {
+            if {$last - $start >= $minimum} {
+                lappend found [list $start $last $level]
+            }
+            set start $t
+            set level $v
+        }
+        set last $t
+    }
+    if {$last - $start >= $minimum} {
+        lappend found [list $start $last $level]
+    }
+    if {[llength $found] == 0} {
+        Fail holds "no level held for $minimum"
+    }
+    return $found
+}
+
+# device terminal voltages
+
+# waveforms is a dict of node and values sampled at times, devices a list of
+# name and terminal nodes, windows a list of {t0 t1}; every node must be there
+proc ::measure::CheckWaveforms {procedure times waveforms nodes} {
+    foreach node $nodes {
+        if {![dict exists $waveforms $node]} {
+            Fail $procedure "no waveform for node \"$node\""
+        }
+        set values [dict get $waveforms $node]
+        if {[llength $values] != [llength $times]} {
+            Fail $procedure "[llength $times] times against [llength $values] values of $node"
+        }
+    }
+}
+
+# sample indices inside any of the windows
+proc ::measure::WindowIndices {procedure times windows} {
+    if {[llength $windows] == 0} {
+        Fail $procedure "no windows"
+    }
+    set indices {}
+    foreach window $windows {
+        if {[llength $window] != 2} {
+            Fail $procedure "window \"$window\" is not a {t0 t1} pair"
+        }
+        lassign $window t0 t1
+        CheckNumbers $procedure t0 $t0 t1 $t1
+        if {$t1 <= $t0} {
+            Fail $procedure "window $t0 to $t1 has no length"
+        }
+        set inside 0
+        set index 0
+        foreach t $times {
+            if {$t >= $t0 && $t <= $t1} {
+                lappend indices $index
+                incr inside
+            }
+            incr index
+        }
+        if {$inside == 0} {
+            Fail $procedure "no point between $t0 and $t1"
+        }
+    }
+    return [lsort -integer -unique $indices]
+}
+
+# largest voltage between any two terminals of any device, as
+# {volts device high low time} with the high terminal's node first
+proc ::measure::terminal_voltage_peak {times waveforms devices windows} {
+    if {[llength $devices] == 0 || [llength $devices] % 2} {
+        Fail terminal_voltage_peak "devices \"$devices\" is not a list of name and nodes"
+    }
+    set nodes {}
+    set names {}
+    foreach {name terminals} $devices {
+        if {$name in $names} {
+            Fail terminal_voltage_peak "device $name appears twice"
+        }
+        lappend names $name
+        if {[llength [lsort -unique $terminals]] < 2} {
+            Fail terminal_voltage_peak "device $name has fewer than two distinct nodes"
+        }
+        lappend nodes {*}$terminals
+    }
+    CheckWaveforms terminal_voltage_peak $times $waveforms [lsort -unique $nodes]
+    set indices [WindowIndices terminal_voltage_peak $times $windows]
+
+    set worst {}
+    foreach {name terminals} $devices {
+        set terminals [lsort -unique $terminals]
+        foreach first [lrange $terminals 0 end-1] {
+            set position [lsearch -exact $terminals $first]
+            foreach second [lrange $terminals $position+1 end] {
+                set a [dict get $waveforms $first]
+                set b [dict get $waveforms $second]
+                foreach index $indices {
+                    set va [lindex $a $index]
+                    set vb [lindex $b $index]
+                    if {![IsNumber $va] || ![IsNumber $vb]} {
+                        Fail terminal_voltage_peak "$first or $second at [lindex $times $index] is not a number"
+                    }
+                    set difference [expr {abs($va - $vb)}]
+                    if {$worst eq "" || $difference > [lindex $worst 0]} {
+                        if {$va >= $vb} {
+                            set worst [list $difference $name $first $second [lindex $times $index]]
+                        } else {
+                            set worst [list $difference $name $second $first [lindex $times $index]]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+# lowest junction voltage, diffusion node against its substrate node, over
+# junctions given as a list of name, node and substrate; returns
+# {volts name node time}
+proc ::measure::junction_voltage_low {times waveforms junctions windows} {
+    if {[llength $junctions] == 0 || [llength $junctions] % 3} {
+        Fail junction_voltage_low "junctions \"$junctions\" is not a list of name, node and substrate"
+    }
+    set nodes {}
+    foreach {name node substrate} $junctions {
+        if {$node eq $substrate} {
+            Fail junction_voltage_low "junction $name has its node $node on the substrate"
+        }
+        lappend nodes $node $substrate
+    }
+    CheckWaveforms junction_voltage_low $times $waveforms [lsort -unique $nodes]
+    set indices [WindowIndices junction_voltage_low $times $windows]
+
+    set worst {}
+    foreach {name node substrate} $junctions {
+        set a [dict get $waveforms $node]
+        set b [dict get $waveforms $substrate]
+        foreach index $indices {
+            set va [lindex $a $index]
+            set vb [lindex $b $index]
+            if {![IsNumber $va] || ![IsNumber $vb]} {
+                Fail junction_voltage_low "$node or $substrate at [lindex $times $index] is not a number"
+            }
+            set voltage [expr {$va - $vb}]
+            if {$worst eq "" || $voltage < [lindex $worst 0]} {
+                set worst [list $voltage $name $node [lindex $times $index]]
+            }
+        }
+    }
+    return $worst
 }
 
 # 1 dB compression point against the gain at the lowest power

@@ -1,0 +1,125 @@
+source tcl/setup.tcl
+source [file join [file dirname [info script]] strong_devices.tcl]
+
+set data [measure::read_wrdata [run_file strong.txt]]
+set time [dict get $data time]
+
+# probed node of every net in the device table
+proc probe {block net} {
+    set ports [dict get $::strong_ports $block]
+    if {[dict exists $ports $net]} {
+        return "v([dict get $ports $net])"
+    }
+    return "v([dict get $::strong_instances $block].$net)"
+}
+
+set devices {}
+set junctions {}
+set nets {}
+foreach {name type terminals} $strong_devices {
+    set block [lindex [split $name _] 0]
+    set nodes {}
+    foreach net $terminals {
+        set node [probe $block $net]
+        lappend nodes $node
+        dict set nets $node $net
+    }
+    lappend devices $name $nodes
+
+    # n diffusion of an nmos against its body, the substrate
+    if {$type eq "nmos"} {
+        lassign $nodes drain gate source body
+        lappend junctions ${name}_d $drain $body ${name}_s $source $body
+    }
+}
+
+# holds of the staircase, each read in its last 15 ns
+set read 15e-9
+set holds [measure::holds $time [dict get $data v(envelope)] 1e-6 $read]
+set vdd [dict get $data v(vddc)]
+set out {}
+foreach value [dict get $data v(out)] ground [dict get $data v(vssc)] {
+    lappend out [expr {$value - $ground}]
+}
+
+set steps {}
+foreach hold $holds {
+    lassign $hold start end level
+    if {$level <= 0} {
+        continue
+    }
+    set t0 [expr {$end - $read}]
+    set supply [measure::mean $time $vdd $t0 $end]
+    set enabled [expr {[measure::mean $time [dict get $data v(drive_en)] $t0 $end] > $supply / 2}]
+    set low_gain [expr {[measure::mean $time [dict get $data v(drive)] $t0 $end] > $supply / 2}]
+    set mode [expr {!$enabled ? "off" : ($low_gain ? "lg" : "hg")}]
+    set source [measure::tone $time [dict get $data v(port)] 2.44e9 $t0 $end]
+    set power [measure::incident_dbm $source]
+    set gain [measure::voltage_gain_db [measure::tone $time $out 2.44e9 $t0 $end] $source]
+    dict lappend steps $mode [list $power $gain $t0 $end]
+}
+foreach mode {hg lg off} {
+    if {![dict exists $steps $mode]} {
+        error "strong: no hold in mode $mode"
+    }
+}
+
+# gain at each power, named by the power rounded to 1 dB
+foreach mode {hg lg off} {
+    set names {}
+    foreach step [dict get $steps $mode] {
+        lassign $step power gain
+        set rounded [expr {round($power)}]
+        set name gain_${mode}_[expr {$rounded < 0 ? "m[expr {-$rounded}]" : "p$rounded"}]_db
+        if {$name in $names} {
+            error "strong: two holds at [format %.1f $power] dBm in mode $mode"
+        }
+        lappend names $name
+        puts "$name = [format %.3f $gain]"
+    }
+}
+
+# compression against the gain at the lowest power of each mode
+set p1db {}
+foreach mode {hg lg} {
+    set powers {}
+    set gains {}
+    foreach step [lsort -real -index 0 [dict get $steps $mode]] {
+        lappend powers [lindex $step 0]
+        lappend gains [lindex $step 1]
+    }
+    dict set p1db $mode [measure::compression_point_dbm $powers $gains]
+    puts "p1db_${mode}_dbm = [format %.2f [dict get $p1db $mode]]"
+}
+set top [tcl::mathfunc::max {*}[lmap step [dict get $steps hg] {lindex $step 0}]]
+puts "hg_top_over_p1db_db = [format %.2f [expr {$top - [dict get $p1db hg]}]]"
+
+# device and junction voltages up to each mode's limit; 0.05 dB covers the
+# rounding of a hold that is meant to sit at 0 dBm
+set limits [dict create hg [dict get $p1db hg] lg 0.05 off 0.05]
+set worst_device {}
+set worst_junction {}
+foreach mode {hg lg off} {
+    set windows {}
+    foreach step [dict get $steps $mode] {
+        lassign $step power gain t0 t1
+        if {$power <= [dict get $limits $mode]} {
+            lappend windows [list $t0 $t1]
+        }
+    }
+    lassign [measure::terminal_voltage_peak $time $data $devices $windows] volts device high low at
+    puts "max_device_${mode}_v = [format %.4f $volts]"
+    puts "max_device_${mode}_${device}_[dict get $nets $high]_[dict get $nets $low]_v = [format %.4f $volts]"
+    if {$worst_device eq "" || $volts > $worst_device} {
+        set worst_device $volts
+    }
+
+    lassign [measure::junction_voltage_low $time $data $junctions $windows] volts junction node at
+    puts "min_junction_${mode}_v = [format %.4f $volts]"
+    puts "min_junction_${mode}_${junction}_[dict get $nets $node]_v = [format %.4f $volts]"
+    if {$worst_junction eq "" || $volts < $worst_junction} {
+        set worst_junction $volts
+    }
+}
+puts "max_device_v = [format %.4f $worst_device]"
+puts "min_junction_v = [format %.4f $worst_junction]"
