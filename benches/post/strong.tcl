@@ -26,10 +26,15 @@ foreach {name type terminals} $strong_devices {
     }
     lappend devices $name $nodes
 
-    # n diffusion of an nmos against its body, the substrate
+    # n diffusion of an nmos against its body, the substrate, where the
+    # diffusion is not tied to the substrate itself
     if {$type eq "nmos"} {
         lassign $nodes drain gate source body
-        lappend junctions ${name}_d $drain $body ${name}_s $source $body
+        foreach side {d s} node [list $drain $source] {
+            if {$node ne $body} {
+                lappend junctions ${name}_$side $node $body
+            }
+        }
     }
 }
 
