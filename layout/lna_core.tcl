@@ -372,6 +372,25 @@ rect metal3 210.3 29.7 210.9 72.3
 stack 210.6 72.0 3 6
 rect metal6 210.6 71.15 213.0 72.85
 
+# R10, four units of R6 in series from ls2 to vss right of R9, ends at the
+# bottom terminals and the joins alternating top and bottom
+set divider_y 15.5
+set divider_x {172.6 175.2 177.8 180.4}
+foreach name {R10a R10b R10c R10d} x $divider_x {
+    resistor rhigh $name $x $divider_y 0.5 $hold_length
+}
+lassign [terminal_bottom $divider_y $hold_length] b1 b2
+lassign [terminal_top $divider_y $hold_length] u1 u2
+foreach {from to y1 y2} [list 0 1 $u1 $u2 1 2 $b1 $b2 2 3 $u1 $u2] {
+    rect metal2 [expr {[lindex $divider_x $from] - 0.2}] $y1 [expr {[lindex $divider_x $to] + 0.18}] $y2
+}
+rect metal2 [expr {$switch_right + 0.3}] 11.1 168.7 11.8
+rect metal2 168.3 $b1 168.7 11.8
+rect metal2 168.3 $b1 [expr {[lindex $divider_x 0] + 0.18}] $b2
+rect metal1 180.2 5.5 180.6 $b2
+rect metal2 180.15 $b1 180.65 $b2
+rect metal1 166.9 5.5 180.6 5.8
+
 # drn up to TopMetal2 and over to the switch capacitors
 rect metal7 [expr {$m2_x - $m2_half}] 24.0 188.05 26.1
 via 6 185.0 24.05 187.0 26.05

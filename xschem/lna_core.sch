@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 620 290 0 1 {name=w17 lab=vss}
 T {9 ohm on at ss_hot} 540 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=ibias}
-T {holds ls2 near mid-supply, 0.4 us with cs} 740 260 0 0 0.2 0.2 {}
+T {ls2 held at 0.8 of ibias with r10, 0.32 us with cs} 740 260 0 0 0.2 0.2 {}
 T {supply decoupling} 880 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 920 130 0 0 {name=C7[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 100 0 0 {name=w19 lab=vdd}
@@ -155,3 +155,16 @@ C {devices/lab_pin.sym} 1460 -120 0 1 {name=l1019 lab=vss}
 C {devices/lab_pin.sym} 1460 -150 0 1 {name=l1020 lab=vss}
 T {vcg to vss} 1480 -150 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -280 0 0 {name=p9 lab=en}
+C {sg13g2_pr/rhigh.sym} 820 260 0 0 {name=R10a w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l1001 lab=ls2}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l1002 lab=hold1}
+C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=R10b w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 230 0 1 {name=l1003 lab=hold1}
+C {devices/lab_pin.sym} 900 290 0 1 {name=l1004 lab=hold2}
+C {sg13g2_pr/rhigh.sym} 980 260 0 0 {name=R10c w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l1005 lab=hold2}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l1006 lab=hold3}
+C {sg13g2_pr/rhigh.sym} 1060 260 0 0 {name=R10d w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l1007 lab=hold3}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l1008 lab=vss}
+T {four units of r6, keeps the switch within 1.5 V at the 1 dB point} 820 320 0 0 0.2 0.2 {}

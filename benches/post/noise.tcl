@@ -14,7 +14,7 @@ set groups {
     ls {\.xls\.}
     load {\.xld\.|\.xcore\.xr4\.}
     bias {\.xbias\.|\.xcore\.xm3|\.xcore\.xr[123]\.}
-    gain_switch {\.xcore\.xm4\.|\.xcore\.xr[569]\.}
+    gain_switch {\.xcore\.xm4\.|\.xcore\.xr[569]\.|\.xcore\.xr10}
     power_down {\.xcore\.xm[5-8]\.}
     output {\.xcore\.xr7\.}
     mixer {\.xmix\.}

@@ -1,9 +1,6 @@
 source tcl/setup.tcl
 source [file join [file dirname [info script]] strong_devices.tcl]
 
-set data [measure::read_wrdata [run_file strong.txt]]
-set time [dict get $data time]
-
 # probed node of every net in the device table
 proc probe {block net} {
     set ports [dict get $::strong_ports $block]
@@ -13,7 +10,11 @@ proc probe {block net} {
     return "v([dict get $::strong_instances $block].$net)"
 }
 
+# the gate oxide and the channel are judged across gate, drain and source
+# and gate to body; drain and source to body are junctions, judged forward
+# by min_junction_v and printed reverse against the kit's breakdown
 set devices {}
+set reverse {}
 set junctions {}
 set nets {}
 foreach {name type terminals} $strong_devices {
@@ -24,44 +25,71 @@ foreach {name type terminals} $strong_devices {
         lappend nodes $node
         dict set nets $node $net
     }
-    lappend devices $name $nodes
+    lassign $nodes drain gate source body
+    if {[llength [lsort -unique [list $drain $gate $source]]] > 1} {
+        lappend devices $name [list $drain $gate $source]
+    }
+    if {$gate ne $body} {
+        lappend devices ${name}_gb [list $gate $body]
+    }
+    foreach {terminal node} [list d $drain s $source] {
+        if {$node ne $body && "${name}_$terminal" ni $reverse} {
+            lappend reverse ${name}_$terminal [list $node $body]
+        }
+    }
 
-    # n diffusion of an nmos against its body, the substrate, where the
-    # diffusion is not tied to the substrate itself
+    # n diffusion of an nmos against its body, the substrate
     if {$type eq "nmos"} {
-        lassign $nodes drain gate source body
-        foreach side {d s} node [list $drain $source] {
+        foreach {terminal node} [list d $drain s $source] {
             if {$node ne $body} {
-                lappend junctions ${name}_$side $node $body
+                lappend junctions ${name}_$terminal $node $body
             }
         }
     }
 }
 
-# holds of the staircase, each read in its last 15 ns
-set read 15e-9
-set holds [measure::holds $time [dict get $data v(envelope)] 1e-6 $read]
-set vdd [dict get $data v(vddc)]
-set out {}
-foreach value [dict get $data v(out)] ground [dict get $data v(vssc)] {
-    lappend out [expr {$value - $ground}]
-}
-
+# holds of each staircase, each read in its last 10 ns, and the mode that
+# the pins show there, which must be the staircase's own; the gain 5 ns into
+# a hold against its last 10 ns shows whether the bias has settled
+set read 10e-9
 set steps {}
-foreach hold $holds {
-    lassign $hold start end level
-    if {$level <= 0} {
-        continue
+set datasets {}
+set drift {}
+foreach part {hg lg lg5 off} {
+    set data [measure::read_wrdata [run_file strong_$part.txt]]
+    dict set datasets $part $data
+    set time [dict get $data time]
+    set holds [measure::holds $time [dict get $data v(envelope)] 1e-6 $read]
+    set vdd [dict get $data v(vddc)]
+    set out {}
+    foreach value [dict get $data v(out)] ground [dict get $data v(vssc)] {
+        lappend out [expr {$value - $ground}]
     }
-    set t0 [expr {$end - $read}]
-    set supply [measure::mean $time $vdd $t0 $end]
-    set enabled [expr {[measure::mean $time [dict get $data v(drive_en)] $t0 $end] > $supply / 2}]
-    set low_gain [expr {[measure::mean $time [dict get $data v(drive)] $t0 $end] > $supply / 2}]
-    set mode [expr {!$enabled ? "off" : ($low_gain ? "lg" : "hg")}]
-    set source [measure::tone $time [dict get $data v(port)] 2.44e9 $t0 $end]
-    set power [measure::incident_dbm $source]
-    set gain [measure::voltage_gain_db [measure::tone $time $out 2.44e9 $t0 $end] $source]
-    dict lappend steps $mode [list $power $gain $t0 $end]
+    foreach hold $holds {
+        lassign $hold start end level
+        if {$level <= 0} {
+            continue
+        }
+        set t0 [expr {$end - $read}]
+        set supply [measure::mean $time $vdd $t0 $end]
+        set enabled [expr {[measure::mean $time [dict get $data v(drive_en)] $t0 $end] > $supply / 2}]
+        set low_gain [expr {[measure::mean $time [dict get $data v(drive)] $t0 $end] > $supply / 2}]
+        set mode [expr {!$enabled ? "off" : ($low_gain ? "lg" : "hg")}]
+        if {$mode ne [string map {lg5 lg} $part]} {
+            error "strong: a hold of the $part staircase at [format %.1f [expr {$t0 * 1e9}]] ns runs in mode $mode"
+        }
+        set source [measure::tone $time [dict get $data v(port)] 2.44e9 $t0 $end]
+        set power [measure::incident_dbm $source]
+        set gain [measure::voltage_gain_db [measure::tone $time $out 2.44e9 $t0 $end] $source]
+        dict lappend steps $mode [list $power $gain $t0 $end $part]
+        set early [expr {$start + 5e-9}]
+        set early_gain [measure::voltage_gain_db [measure::tone $time $out 2.44e9 $early [expr {$early + $read}]] \
+            [measure::tone $time [dict get $data v(port)] 2.44e9 $early [expr {$early + $read}]]]
+        dict set drift $mode [expr {max([expr {[dict exists $drift $mode] ? [dict get $drift $mode] : 0.0}], abs($gain - $early_gain))}]
+    }
+}
+dict for {mode value} $drift {
+    puts "hold_drift_${mode}_db = [format %.4f $value]"
 }
 foreach mode {hg lg off} {
     if {![dict exists $steps $mode]} {
@@ -105,21 +133,48 @@ set limits [dict create hg [dict get $p1db hg] lg 0.05 off 0.05]
 set worst_device {}
 set worst_junction {}
 foreach mode {hg lg off} {
-    set windows {}
-    foreach step [dict get $steps $mode] {
-        lassign $step power gain t0 t1
-        if {$power <= [dict get $limits $mode]} {
-            lappend windows [list $t0 $t1]
+    set device_peak {}
+    set reverse_peak {}
+    set junction_low {}
+    foreach part [lsort -unique [lmap step [dict get $steps $mode] {lindex $step 4}]] {
+        set windows {}
+        foreach step [dict get $steps $mode] {
+            lassign $step power gain t0 t1 from
+            if {$from eq $part && $power <= [dict get $limits $mode]} {
+                lappend windows [list $t0 $t1]
+            }
+        }
+        if {[llength $windows] == 0} {
+            continue
+        }
+        set data [dict get $datasets $part]
+        set time [dict get $data time]
+        set peak [measure::terminal_voltage_peak $time $data $devices $windows]
+        if {$device_peak eq "" || [lindex $peak 0] > [lindex $device_peak 0]} {
+            set device_peak $peak
+        }
+        set peak [measure::terminal_voltage_peak $time $data $reverse $windows]
+        if {$reverse_peak eq "" || [lindex $peak 0] > [lindex $reverse_peak 0]} {
+            set reverse_peak $peak
+        }
+        set low [measure::junction_voltage_low $time $data $junctions $windows]
+        if {$junction_low eq "" || [lindex $low 0] < [lindex $junction_low 0]} {
+            set junction_low $low
         }
     }
-    lassign [measure::terminal_voltage_peak $time $data $devices $windows] volts device high low at
+    if {$device_peak eq ""} {
+        error "strong: no hold in mode $mode up to its limit"
+    }
+
+    lassign $device_peak volts device high low at
     puts "max_device_${mode}_v = [format %.4f $volts]"
     puts "max_device_${mode}_${device}_[dict get $nets $high]_[dict get $nets $low]_v = [format %.4f $volts]"
     if {$worst_device eq "" || $volts > $worst_device} {
         set worst_device $volts
     }
+    puts "max_junction_reverse_${mode}_v = [format %.4f [lindex $reverse_peak 0]]"
 
-    lassign [measure::junction_voltage_low $time $data $junctions $windows] volts junction node at
+    lassign $junction_low volts junction node at
     puts "min_junction_${mode}_v = [format %.4f $volts]"
     puts "min_junction_${mode}_${junction}_[dict get $nets $node]_v = [format %.4f $volts]"
     if {$worst_junction eq "" || $volts < $worst_junction} {
