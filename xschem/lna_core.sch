@@ -87,8 +87,8 @@ T {8 pF in 1 pF units} 640 100 0 0 0.2 0.2 {}
 N 620 120 620 135 {lab=ls1}
 N 620 135 620 150 {lab=ls1}
 C {devices/lab_pin.sym} 620 135 0 1 {name=w13 lab=ls1}
-C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=0.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {63 ohm sets the 13 dB step} 640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {118 ohm with the input attenuator sets the 13.5 dB step} 640 190 0 0 0.2 0.2 {}
 N 620 210 620 230 {lab=ls2}
 N 620 230 720 230 {lab=ls2}
 C {devices/lab_pin.sym} 620 210 0 1 {name=w14 lab=ls2}
@@ -168,3 +168,20 @@ C {sg13g2_pr/rhigh.sym} 1060 260 0 0 {name=R10d w=0.5e-6 l=16.9e-6 model=rhigh b
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l1007 lab=hold3}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l1008 lab=vss}
 T {four units of r6, keeps the switch within 1.5 V at the 1 dB point} 820 320 0 0 0.2 0.2 {}
+T {input attenuator} 1260 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1300 500 0 0 {name=R11 w=2e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l1001 lab=rf}
+C {devices/lab_pin.sym} 1300 530 0 1 {name=l1002 lab=att}
+T {120 ohm across the input in low gain and power-down} 1320 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=M9 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 590 0 1 {name=l1003 lab=att}
+C {devices/lab_pin.sym} 1280 620 0 0 {name=l1004 lab=lgf}
+C {devices/lab_pin.sym} 1320 650 0 1 {name=l1005 lab=vss}
+C {devices/lab_pin.sym} 1320 620 0 1 {name=l1006 lab=vss}
+T {low gain} 1340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=M10 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 590 0 1 {name=l1007 lab=att}
+C {devices/lab_pin.sym} 1480 620 0 0 {name=l1008 lab=enb}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l1009 lab=vss}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l1010 lab=vss}
+T {power-down} 1540 640 0 0 0.2 0.2 {}

@@ -129,52 +129,61 @@ puts "hg_top_over_p1db_db = [format %.2f [expr {$top - [dict get $p1db hg]}]]"
 
 # device and junction voltages up to each mode's limit; 0.05 dB covers the
 # rounding of a hold that is meant to sit at 0 dBm
-set limits [dict create hg [dict get $p1db hg] lg 0.05 off 0.05]
+set limits [dict create hg [dict get $p1db hg] lg 0.0 off 0.0]
 set worst_device {}
 set worst_junction {}
+# every hold's peaks, then the worst over the holds up to each mode's limit
+# and, where the limit falls between two holds, the peak interpolated there
+proc worst_at_limit {holds limit index sense} {
+    set kept {}
+    set powers {}
+    set levels {}
+    foreach hold $holds {
+        set power [lindex $hold 0]
+        set peak [lindex $hold $index]
+        lappend powers $power
+        lappend levels [lindex $peak 0]
+        if {$power <= $limit + 0.05} {
+            lappend kept $peak
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "strong: no hold up to the limit $limit dBm"
+    }
+    set worst [lindex [lsort -real -index 0 -$sense $kept] 0]
+    if {$limit < [tcl::mathfunc::max {*}$powers] - 0.05} {
+        set level [measure::level_at $powers $levels $limit]
+        if {($sense eq "decreasing" && $level > [lindex $worst 0])
+                || ($sense eq "increasing" && $level < [lindex $worst 0])} {
+            set worst [lreplace $worst 0 0 $level]
+        }
+    }
+    return $worst
+}
+
 foreach mode {hg lg off} {
-    set device_peak {}
-    set reverse_peak {}
-    set junction_low {}
-    foreach part [lsort -unique [lmap step [dict get $steps $mode] {lindex $step 4}]] {
-        set windows {}
-        foreach step [dict get $steps $mode] {
-            lassign $step power gain t0 t1 from
-            if {$from eq $part && $power <= [dict get $limits $mode]} {
-                lappend windows [list $t0 $t1]
-            }
-        }
-        if {[llength $windows] == 0} {
-            continue
-        }
+    set holds {}
+    foreach step [dict get $steps $mode] {
+        lassign $step power gain t0 t1 part
         set data [dict get $datasets $part]
         set time [dict get $data time]
-        set peak [measure::terminal_voltage_peak $time $data $devices $windows]
-        if {$device_peak eq "" || [lindex $peak 0] > [lindex $device_peak 0]} {
-            set device_peak $peak
-        }
-        set peak [measure::terminal_voltage_peak $time $data $reverse $windows]
-        if {$reverse_peak eq "" || [lindex $peak 0] > [lindex $reverse_peak 0]} {
-            set reverse_peak $peak
-        }
-        set low [measure::junction_voltage_low $time $data $junctions $windows]
-        if {$junction_low eq "" || [lindex $low 0] < [lindex $junction_low 0]} {
-            set junction_low $low
-        }
+        set window [list [list $t0 $t1]]
+        lappend holds [list $power \
+            [measure::terminal_voltage_peak $time $data $devices $window] \
+            [measure::terminal_voltage_peak $time $data $reverse $window] \
+            [measure::junction_voltage_low $time $data $junctions $window]]
     }
-    if {$device_peak eq ""} {
-        error "strong: no hold in mode $mode up to its limit"
-    }
+    set limit [dict get $limits $mode]
 
-    lassign $device_peak volts device high low at
+    lassign [worst_at_limit $holds $limit 1 decreasing] volts device high low
     puts "max_device_${mode}_v = [format %.4f $volts]"
     puts "max_device_${mode}_${device}_[dict get $nets $high]_[dict get $nets $low]_v = [format %.4f $volts]"
     if {$worst_device eq "" || $volts > $worst_device} {
         set worst_device $volts
     }
-    puts "max_junction_reverse_${mode}_v = [format %.4f [lindex $reverse_peak 0]]"
+    puts "max_junction_reverse_${mode}_v = [format %.4f [lindex [worst_at_limit $holds $limit 2 decreasing] 0]]"
 
-    lassign $junction_low volts junction node at
+    lassign [worst_at_limit $holds $limit 3 increasing] volts junction node
     puts "min_junction_${mode}_v = [format %.4f $volts]"
     puts "min_junction_${mode}_${junction}_[dict get $nets $node]_v = [format %.4f $volts]"
     if {$worst_junction eq "" || $volts < $worst_junction} {

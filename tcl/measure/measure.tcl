@@ -7,7 +7,7 @@ namespace eval ::measure {
         noise_groups noise_factor_terms detrended_peak_to_peak \
         ring_decay read_value series_resonance parallel_resonance \
         intercept_dbm compression_point_dbm cubic_coefficient two_tone \
-        extreme holds terminal_voltage_peak junction_voltage_low
+        extreme holds terminal_voltage_peak junction_voltage_low level_at
 }
 
 # shared checks
@@ -933,6 +933,33 @@ proc ::measure::holds {times values tolerance minimum} {
         Fail holds "no level held for $minimum"
     }
     return $found
+}
+
+# value at one power, linear between the two points that bracket it; the
+# points may come in any order
+
+proc ::measure::level_at {powers values power} {
+    CheckSeries level_at $powers $values
+    CheckNumbers level_at power $power
+    set points {}
+    foreach p $powers v $values {
+        CheckNumbers level_at power $p value $v
+        lappend points [list $p $v]
+    }
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points 0] low
+    lassign [lindex $points end] high
+    if {$power < $low || $power > $high} {
+        Fail level_at "power $power is outside $low to $high"
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a p0 v0
+        lassign $b p1 v1
+        if {$power >= $p0 && $power <= $p1} {
+            return [Interpolate $p0 $v0 $p1 $v1 $power]
+        }
+    }
+    return [lindex $points end 1]
 }
 
 # device terminal voltages
