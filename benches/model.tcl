@@ -110,15 +110,36 @@ set parameters {}
 set emf_small 6.325e-3
 foreach mode {hg lg} {
     set input [measure::read_wrdata [file join $folder input_$mode.txt]]
-    set freqs [dict get $input frequency]
-    set s11 [dict get $input s11]
-    set fit [measure::series_resonance $freqs [real_parts $s11] [imaginary_parts $s11] 50 $f_ref]
-    set c_gate [expr {[magnitude [at_frequency $input iin $f_ref]]
-        / (2 * $pi * $f_ref * [magnitude [at_frequency $input vgs $f_ref]])}]
-    dict set parameters f_in_$mode [dict get $fit f0]
-    dict set parameters q_in_$mode [dict get $fit q]
-    dict set parameters r_in_$mode [dict get $fit r]
-    dict set parameters share_$mode [expr {[dict get $fit c] / $c_gate}]
+    if {$mode eq "hg"} {
+        set freqs [dict get $input frequency]
+        set s11 [dict get $input s11]
+        set fit [measure::series_resonance $freqs [real_parts $s11] [imaginary_parts $s11] 50 $f_ref]
+        set c_gate [expr {[magnitude [at_frequency $input iin $f_ref]]
+            / (2 * $pi * $f_ref * [magnitude [at_frequency $input vgs $f_ref]])}]
+        set loop [list [dict get $fit f0] [dict get $fit q] [dict get $fit r] [expr {[dict get $fit c] / $c_gate}]]
+    } else {
+        # the low-gain input is the high-gain loop with the attenuator across
+        # its capacitance; its conductance is what the loop leaves of the
+        # input admittance at f_ref
+        lassign [at_frequency $input s11 $f_ref] a b
+        set scale [expr {50.0 / ((1 - $a) * (1 - $a) + $b * $b)}]
+        set z_real [expr {$scale * (1 - $a * $a - $b * $b)}]
+        set z_imag [expr {$scale * 2 * $b}]
+        lassign $loop f0 q r
+        set w [expr {2 * $pi * $f_ref}]
+        set rest_real [expr {$z_real - $r}]
+        set rest_imag [expr {$z_imag - $w * $q * $r / (2 * $pi * $f0)}]
+        set conductance [expr {$rest_real / ($rest_real * $rest_real + $rest_imag * $rest_imag)}]
+        if {$conductance <= 0} {
+            fail "low-gain input leaves no attenuator conductance ($conductance S)"
+        }
+        dict set parameters r_att_lg [expr {1.0 / $conductance}]
+    }
+    lassign $loop f0 q r share
+    dict set parameters f_in_$mode $f0
+    dict set parameters q_in_$mode $q
+    dict set parameters r_in_$mode $r
+    dict set parameters share_$mode $share
 
     set short [measure::read_wrdata [file join $folder gm_$mode.txt]]
     dict set parameters gm_$mode [magnitude [at_frequency $short gm $f_ref]]

@@ -17,6 +17,7 @@ module amethyst_gate_va(rfin, out, lg, vss);
     parameter real r_in_lg = 40 from (0:inf);
     parameter real share_hg = 0.7 from (0:1);
     parameter real share_lg = 0.7 from (0:1);
+    parameter real r_att_lg = 1e9 from (0:inf);
 
     // transconductance referred to the vg voltage, and its cubic term
     parameter real gm_hg = 0.04 from (0:inf);
@@ -78,6 +79,9 @@ module amethyst_gate_va(rfin, out, lg, vss);
         V(rfin, loop) <+ r_in * I(rfin, loop) + ddt(l_in * I(rfin, loop));
         I(loop, vg) <+ ddt(c_rest * V(loop, vg));
         I(vg, vss) <+ ddt(c_gate * V(vg, vss));
+
+        // input attenuator of the low-gain mode across the loop
+        I(loop, vss) <+ low * V(loop, vss) / r_att_lg;
 
         // the gate node has no dc path of its own
         I(vg, vss) <+ 1e-12 * V(vg, vss);

@@ -16,6 +16,7 @@ set groups {
     bias {\.xbias\.|\.xcore\.xm3|\.xcore\.xr[123]\.}
     gain_switch {\.xcore\.xm4\.|\.xcore\.xr[569]\.|\.xcore\.xr10}
     power_down {\.xcore\.xm[5-8]\.}
+    attenuator {\.xcore\.xm(9|10)\.|\.xcore\.xr11\.}
     output {\.xcore\.xr7\.}
     mixer {\.xmix\.}
     supply {\.xwire\.|\.xreturn\.|\.xcore\.xr8\.}

@@ -10,6 +10,8 @@ set strong_devices {
     core_m6   nmos {enb en vss vss}
     core_m7   pmos {vcgfeed enb vdd vdd}
     core_m8   nmos {vcg enb vss vss}
+    core_m9   nmos {att lgf vss vss}
+    core_m10  nmos {att enb vss vss}
     bias_m1   nmos {nbias nbias vss vss}
     bias_m2   nmos {pbias nbias degen vss}
     bias_m3   pmos {nbias pbias vdd vdd}
