@@ -7,9 +7,11 @@ low-gain mode. Its plan was reviewed before design work by readers who had
 no part in it and saw only the requirements and the plan, and each finding
 below is a failing case that they worked through by hand. A second reading of
 the plan added SR1 and SR2, and a second round, held on the first circuit
-before the core was drawn, added DR10 to DR17. The last column names the test
-or run that covers each finding, with its result, or says that it has not
-been done yet.
+before the core was drawn, added DR10 to DR17. A third round, held on the
+signed-off design before the work beyond the specification (strong inputs,
+power-down, tolerances, area, the drawn bias and the differential variant),
+added DR18 to DR29. The last column names the test or run that covers each
+finding, with its result, or says that it has not been done yet.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +225,105 @@ been done yet.
        single-finger rf devices.
      - ``make extraction`` counts 32 single 3 um rfmode=1 fingers on g1 in
        the extracted netlist and no other transistor gate there.
+   * - DR18
+     - serious
+     - In high gain with a strong input the off switch's drain ls2, held at
+       vss by an rhigh alone, followed the drain swing through Cs, so M4's
+       drain junction conducted on each negative peak (-0.60 V at ss_hot,
+       -0.71 V at ff_cold at -10 dBm) and the lg pin carried RF.
+     - ls2 is held at 0.8 of ibias by R6 (50 kohm) and R10 (four 50 kohm
+       units to vss), a level that powers down with the bias. M4's gate is
+       fed through R9 (5 kohm) with C9 (0.5 pF). A switched input attenuator
+       (a 120 ohm rppd and two 20 um switches from rf to vss, on in low gain
+       and with en low) holds M1's source junction at 0 dBm in low gain.
+     - The strong bench at every corner, extracted core: @@STRONG@@. The
+       first cut of the bench on the unrepaired core read -0.587 V at tt and
+       -0.583 V at ss_hot on ls2 and failed the junction row there (*Design
+       notes*, Strong inputs). At ff_cold ls2 spans more than the 1.8 V
+       between the two bounds, a listed miss.
+   * - DR19
+     - serious
+     - The gain step read 11.0 dB at ss_hot, and 9.99 dB with Ld 5 % high,
+       because the wcs MIM corner pulled the tank below the band.
+     - Tank units of 20.56 um put its resonance in the middle of its MIM
+       corners, and Rs (118 ohm with the attenuator) sets the step.
+     - gain at every corner, extracted core: @@STEP@@. ``make tolerances``
+       (*Tolerances*): @@TOL@@. ``make crossings``: @@CROSSSTEP@@.
+   * - DR20
+     - serious
+     - bias_current failed in 2 of 16 ss_cold samples, and at fast NMOS with
+       wcs passives, -40 C and 1.08 V, a point that no corner held.
+     - The replica has four fingers in M1's row (M1 / 8). The crossings grid
+       runs every process, passive corner, supply end and temperature end,
+       and its worst point for M1's current (fs, wcs, 1.08 V, -40 C) is a
+       corner of the project's configuration. bias_current_mismatch holds the
+       floor over 16 samples at every corner.
+     - signoff run: @@BIAS@@.
+   * - DR21
+     - moderate
+     - 42,000 um2 of the core is MIM used for decoupling and filtering.
+     - Supply decoupling as MOS capacitors, core at most 40,000 um2.
+     - Not done yet. The core is still 300 um by 210 um.
+   * - DR22
+     - serious
+     - M1 kept 45 mV of saturation margin at ss_hot, M3c ran in triode at
+       ff_cold and the mirror's output kept 64 mV at ss_hot.
+     - The cascode M2 is twice as wide (192 um), which lifts M1's drain. The
+       gain bench prints Vds - Vdsat of M1, M2, M3, M3c and the mirror's
+       output at every corner from probe copies driven by the amplifier's
+       nodes.
+     - gain at every corner, extracted core: @@VSAT@@. M3c runs in triode
+       at tt and ff_cold by construction, as recorded in *Design notes*,
+       Saturation margins.
+   * - DR23
+     - minor
+     - The DC block's bottom plates sat on g1, and g1's bus was fed from one
+       end.
+     - C1's top plates are on g1 and its bottom plates on rf, and g1 is fed
+       from both ends of the finger row.
+     - ``make extraction`` (*Schematic against extraction*): @@EXTR@@.
+   * - DR24
+     - serious
+     - Pulling the mirror's gates to vdd and the gate line to vss fires the
+       start-up injector (0.28 mA through M8, 2.85 uA from M6), and a divider
+       from vdd for the switch-node hold draws current with lg high.
+     - M16 cuts M8's leg and M15 M6's source, and M17 holds start low. M13
+       and M14 take the mirror's gates to vdd and the gate line to vss, and
+       M18 to M20 hold ibias, ibias2 and imix at vss. In lna_core M8 takes
+       vcg to vss and M7 opens R3's feed. The switch-node hold comes from
+       ibias, which powers down.
+     - standby at every corner and standby_tt: @@STANDBY@@.
+   * - DR25
+     - serious
+     - Thin-oxide NMOS decoupling leaks over the standby budget, and a long
+       cell's loss is not seen by the quasi-static model.
+     - PMOS cells at most 2 um long, checked once with rfmode=1.
+     - Not done yet. The decoupling is still MIM.
+   * - DR26
+     - serious
+     - A 1 us wake-up is spent by the bias filter alone at ss_cold.
+     - Rb is 12 kohm. The first wake-up runs showed that the cascode-gate
+       filter (R3 with 5 pF) set the tail, not Rb, so R3 is 25 kohm.
+     - wakeup at every corner, wakeup_mismatch at ss_cold, the stretch row
+       wakeup_time: @@WAKE@@.
+   * - DR27
+     - serious
+     - Four replica fingers and the bias floor at every point cost power.
+     - Power budget 8.5 mW at tt.
+     - power at tt: @@POWER@@.
+   * - DR28
+     - serious
+     - With en low and a strong input M2 conducted, so 0 dBm drew 1.31 mA
+       and put 1.42 V from gate to drain.
+     - en low takes vcg to vss and opens R3's feed, and turns the input
+       attenuator on.
+     - The strong bench with en low at 0 dBm, every corner: @@OFF@@.
+   * - DR29
+     - minor
+     - The 1 to 10 mA bias check would void a standby bench, and the
+       differential variant's balun secondary has no dc path.
+     - The powerdown bench reads M1 before the first power-down and again
+       after the last wake-up, and the strong bench's en-low staircase runs
+       as a deck of its own with no bias check.
+     - powerdown and strong at every corner. The differential variant is
+       not done yet.
