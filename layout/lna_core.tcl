@@ -8,7 +8,7 @@ set core_height 210
 set tank_side 20.56
 set cex_side 21.9
 set rs_width 5
-set rs_length 0.81
+set rs_length 2.0
 set rb_length 3.7
 set hold_length 16.9
 set filter_length 8.5
@@ -345,8 +345,9 @@ tie_ring [expr {$switch_x - 6.9}] 3.0 [expr {$switch_x + 6.9}] 14.2
 rect metal1 [expr {$ring_right - 0.55}] 1.05 [expr {$switch_x - 6.4}] 1.55
 rect metal1 [expr {$switch_x - 6.85}] 1.05 [expr {$switch_x - 6.4}] 3.55
 
-# Rs on ls2 to the ls1 plates
-set rs_y 16.5
+# Rs on ls2 to the ls1 plates, kept clear of the M4 ring's diffusion (Act.b)
+# as its length grows
+set rs_y 16.8
 resistor rppd R5 $switch_x $rs_y $rs_width $rs_length
 lassign [terminal_bottom $rs_y $rs_length] t1 t2
 rect metal2 [expr {$switch_x - 0.5}] 11.1 [expr {$switch_x + 0.5}] $t2
@@ -390,6 +391,67 @@ rect metal2 168.3 $b1 [expr {[lindex $divider_x 0] + 0.18}] $b2
 rect metal1 180.2 5.5 180.6 $b2
 rect metal2 180.15 $b1 180.65 $b2
 rect metal1 166.9 5.5 180.6 5.8
+
+# input attenuator under the C1 plates
+set attenuator_y 22.5
+set lgf_x 48.0
+set enb_x 51.8
+set r11_x 56.6
+fet M9 $lgf_x $attenuator_y 5 4
+fet M10 $enb_x $attenuator_y 5 4
+resistor rppd R11 $r11_x $attenuator_y 2 0.65
+tie_ring 45.2 17.4 54.6 28.0
+
+# gates joined on Metal1 at both ends, taken up from the top bar
+foreach x [list $lgf_x $enb_x] {
+    foreach {y1 y2} [list [expr {$attenuator_y + 2.64}] [expr {$attenuator_y + 3.0}] \
+                         [expr {$attenuator_y - 3.0}] [expr {$attenuator_y - 2.64}]] {
+        rect metal1 [expr {$x - 0.895}] $y1 [expr {$x + 0.895}] $y2
+    }
+    rect metal1 [expr {$x - 0.2}] [expr {$attenuator_y + 2.64}] [expr {$x + 0.2}] 26.35
+}
+stack $lgf_x 26.15 1 4 0.3
+stack $enb_x 26.15 1 3 0.3
+
+# drains to att on Metal3, sources down to the ring
+rect metal3 [expr {$lgf_x - 0.66}] 21.55 [expr {$r11_x + 0.25}] 22.35
+foreach x [list $lgf_x $enb_x] {
+    for {set strip 0} {$strip <= 4} {incr strip} {
+        set strip_x [expr {$x - 1.02 + 0.51 * $strip}]
+        if {$strip % 2} {
+            rect via2 [expr {$strip_x - 0.1}] 21.65 [expr {$strip_x + 0.1}] 22.25
+        } else {
+            rect metal2 [expr {$strip_x - 0.1}] 17.45 [expr {$strip_x + 0.1}] 20.1
+        }
+    }
+}
+rect metal2 [expr {$lgf_x - 1.12}] 17.45 [expr {$enb_x + 1.12}] 17.95
+via 1 [expr {$lgf_x - 1.0}] 17.6 [expr {$enb_x + 1.0}] 17.8
+
+# R11, att below and rf above into the C1 plate
+lassign [terminal_bottom $attenuator_y 0.65] t1 t2
+via 2 [expr {$r11_x - 0.1}] [expr {$t1 + 0.085}] [expr {$r11_x + 0.1}] [expr {$t2 - 0.085}]
+lassign [terminal_top $attenuator_y 0.65] t1 t2
+rect metal2 [expr {$r11_x - 0.5}] $t1 [expr {$r11_x + 0.5}] 24.25
+stack $r11_x 23.9 2 5
+
+# ring to vss at the C4 plate above, across the column gap
+stack 54.3 27.7 1 2 0.3
+rect metal2 54.1 27.5 54.5 32.7
+rect metal2 54.1 32.3 62.85 32.7
+stack 62.5 32.5 2 5
+
+# lgf from the R9 line over Metal4
+via 3 178.7 29.9 178.9 30.1
+rect metal4 [expr {$lgf_x - 0.3}] 29.7 179.1 30.3
+rect metal4 [expr {$lgf_x - 0.3}] 26.0 [expr {$lgf_x + 0.3}] 30.3
+
+# enb from the inverter over Metal4, down the column gap on Metal3
+stack 102.4 66.2 2 4 0.3
+rect metal4 59.85 66.05 102.6 66.35
+via 3 59.9 66.1 60.1 66.3
+rect metal3 59.85 25.95 60.15 66.35
+rect metal3 [expr {$enb_x - 0.2}] 25.95 60.15 26.35
 
 # drn up to TopMetal2 and over to the switch capacitors
 rect metal7 [expr {$m2_x - $m2_half}] 24.0 188.05 26.1
