@@ -49,7 +49,12 @@ Pins
      - mixer gate, ac coupled; dc is set by the mixer's own bias
    * - lg
      - digital input
-     - high (vdd) selects the low-gain mode, low (0 V) the high-gain mode
+     - high (vdd) selects the low-gain mode, low (0 V) the high-gain mode;
+       filtered on the core (5 kohm, 0.5 pF), so it carries no RF
+   * - en
+     - digital input
+     - high (vdd) enables the amplifier, low (0 V) powers it down; the
+       benches drive it through 1 kohm with 1 ns edges
    * - vdd
      - supply
      - 1.08 to 1.32 V, through a supply wire of up to 1 nH with 0.5 ohm
@@ -102,33 +107,95 @@ Modes
    :header-rows: 1
 
    * - Mode
+     - en
      - lg
      - Gain at tt
      - Noise figure at tt
-     - P1dB at tt (model)
-     - IIP3 at tt
+     - Supply current at tt
    * - High gain
+     - vdd
      - 0 V
-     - 22.19 dB
-     - 2.14 dB
-     - -13.15 dBm
-     - -4.04 dBm (model), 2.2 to 2.4 dBm (transistors)
+     - @@HGGAIN@@
+     - @@HGNF@@
+     - @@ITT@@
    * - Low gain
      - vdd
-     - 9.51 dB
-     - 3.79 dB
-     - -3.70 dBm
-     - 5.36 dBm (model), 5.2 to 5.3 dBm (transistors)
+     - vdd
+     - @@LGGAIN@@
+     - not specified
+     - @@ITT@@
+   * - Power-down
+     - 0 V
+     - either
+     - -31 dB (isolation, strong bench, schematic)
+     - none
+     - @@STANDBY_TT@@
 
 Gain is the voltage at the mixer gate over the voltage incident from the
-50 ohm port. The gains and both noise figures come from the transistors with
-lna_core extracted (the low-gain noise figure from the .noise run of the model
-bench at tt). The model IIP3 comes from the model bench at tt, and the P1dB
-and the transistor IIP3 points from the model sweeps record. The model's high-gain IIP3 is about 6 dB
-low, because the high-gain compression is not third order (see the model
-section below). In the whole-circuit bench the mode pin changes at 11.11 us
-through 1 kohm, and the low gain read from 20 ns later (9.49 dB at tt)
-agrees with the ac figure within 0.03 dB.
+50 ohm port, and comes from the transistors with lna_core extracted. In low
+gain the input attenuator (120 ohm to vss through two 20 um switches) and
+the drain branch (Cs and Rs) are switched in together. lg acts on its own
+with en low, and the modes can be changed in either order.
+
+Power-down
+----------
+
+With en low the bias cell holds its mirror's gates at vdd and its gate line
+at vss, cuts the start-up injector's leg and source and holds its start node
+low, and holds ibias, ibias2 and imix at vss. The core takes the cascode
+gate to vss, opens the cascode-gate filter's feed from vdd, and switches the
+input attenuator on. The switch node ls2 is held from ibias and so falls to
+vss. When en rises, the start-up branch starts the bias cell again and M1's
+current settles through the mirror, the cascode-gate filter and Rb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Worst corner
+     - Limit or budget
+   * - Supply current with en low
+     - @@STANDBY_TT@@
+     - @@STANDBY_WORST@@
+     - 1 uA at tt, 10 uA at every corner
+   * - M1's current 2 us after en rises, against final
+     - @@WAKE_TT@@
+     - @@WAKE_WORST@@
+     - 1 %
+   * - Time from en rising to 1 % of final
+     - @@WT_TT@@
+     - @@WT_WORST@@
+     - 1 us
+   * - High-gain gain after wake-up against before power-down
+     - @@WG_TT@@
+     - @@WG_WORST@@
+     - 0.1 dB
+
+The figures come from the powerdown bench of the signoff run named under
+Results, with lna_core extracted. The standby current is read 3.3 us after
+each edge and includes the decoupling, which is MIM and leaks nothing.
+
+Strong inputs
+-------------
+
+The strong bench steps a 2.44 GHz tone through the 50 ohm port in each mode
+and reads the largest voltage between two terminals of every sg13_lv device
+of lna_core and lna_bias and the lowest n-diffusion junction voltage, up to
+the high-gain 1 dB point, and up to 0 dBm in low gain and with en low. The
+project holds these at 1.5 V and -0.3 V: 1.5 V is 0.18 V above the highest
+supply and inside the 1.65 V gate rating of the kit's process specification
+(sections 2.1 and 2.2), and -0.3 V keeps a junction well short of
+conduction at 85 C.
+
+@@STRONGTABLE@@
+
+The largest input for which both bounds hold is the high-gain 1 dB point in
+high gain and 0 dBm in low gain and with en low, at every corner but
+ff_cold. At ff_cold (1.32 V, -40 C, fast) the switch node in high gain spans
+more than the 1.8 V between the bounds near the 1 dB point, and with en low
+at 0 dBm the cascode's drain to source reaches 1.56 V; these are listed
+misses of the project's own rows (see *Design notes*, Strong inputs).
 
 Results
 -------

@@ -2,10 +2,11 @@ Design notes
 ============
 
 Amethyst-Gate is a single-ended cascode with inductive source degeneration.
-M1 is 32 single 3 um fingers at 0.13 um, biased through a 20 kohm rhigh from
-a diode-connected replica (M1 / 16 under its own cascode), which a
+M1 is 32 single 3 um fingers at 0.13 um, biased through a 12 kohm rhigh from
+a diode-connected replica (M1 / 8 under its own cascode), which a
 threshold-difference beta multiplier feeds. The low-gain mode switches an
-rppd and MIM branch across the drain load. The notes below record the
+rppd and MIM branch across the drain load and an attenuator across the
+input, and the enable pin powers the amplifier and its bias down. The notes below record the
 failures met while the design was brought up, with cause and fix, and the
 once-off runs of the design review.
 
@@ -442,6 +443,140 @@ of the high-gain mode was left at -15 dBm, which holds P1dB and the gain
 curve up to it. In the low-gain mode the model's IIP3 (5.36 dBm from the model
 bench, 5.33 dBm in the sweeps record) agrees with the transistors (5.16 to
 5.29 dBm), which is the mode of the stretch row.
+
+Strong inputs (DR18)
+--------------------
+
+The strong bench steps a 2.44 GHz tone through the 50 ohm port in four
+staircases that run side by side, one ngspice thread each: high gain from
+-30 to -7 dBm, low gain from -30 to 0 dBm, low gain at +5 dBm, and en low at
+0 dBm. Each power is held 25 ns. The gain read 5 ns into a hold and in its
+last 10 ns differs by at most 0.035 dB over the corners (the printed
+hold_drift figures), so the bias has settled within a hold. The device and
+junction figures are read at each hold and, where the 1 dB point falls
+between two holds, interpolated there. Gate, drain and source are judged
+against each other and the gate against the body; drain and source against
+the body are junctions, held forward by min_junction_v and printed in
+reverse (at most 2.4 V, against the 12 V junction breakdown of the kit's
+process specification).
+
+The bench costs about 1.4 s of processor time per simulated nanosecond at
+0 dBm on the extracted core, because the step falls to about 3 ps. One run
+of all four staircases at the corner's reltol of 1e-4 took over 12 minutes.
+The staircases therefore run at reltol 1e-3 on trap with a breakpoint every
+20 ps and 1 nS from every node to ground, which keeps the gain at -30 dBm
+within 0.01 dB of the reltol 1e-4 run (22.840 against 22.846 dB, tt). Gear
+at reltol 1e-3 without breakpoints read the same gain 1.4 dB low. The +5 dBm
+hold stops on a too small step at reltol 1e-3 and runs with gear at the
+corner's reltol. A run at one corner takes @@STRONGTIME@@.
+
+A first cut of the bench, with 30 to 40 ns holds and no en-low segment, was
+run once on the unrepaired core (ls2 held at vss by an rhigh alone). It read
+-0.587 V at tt and -0.583 V at ss_hot on ls2, M4's drain, and failed the
+junction row, as the review found. That run covered tt and ss_hot only.
+
+The first fix held ls2 at ibias (0.74 V at tt). In high gain ls2 spans about
+1.8 V at the 1 dB point, so its peak reached 1.571 V at tt and 1.668 V at
+ff_cold, over the 1.5 V bound. R10 (four 50 kohm units to vss) now makes the
+hold 0.8 of ibias. In low gain at 0 dBm M1's source swung to -0.386 V at tt
+and -0.443 V at ff_cold. That swing is the input loop's current and M1's
+drain current through Ls (about 0.34 V at tt), and no bias level moves it.
+The attenuator, a 120 ohm rppd (R11) from rf to two 20 um switches, one on
+lgf and one on enb, takes part of the input away from M1 in low gain and
+with en low. It costs the low-gain mode about 4 dB of gain, which the larger
+Rs (118 ohm) returns, and moves the low-gain 1 dB point up by about 3 dB.
+
+Three attempts at each row that still misses at ff_cold are recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - max_device_v at ff_cold
+     - min_junction_v at ff_cold
+   * - ls2 held at ibias
+     - strong, extracted core, holds up to the 1 dB point
+     - 1.668 V (ls2)
+     - -0.443 V (M1's source, low gain)
+   * - ls2 held at 0.8 of ibias
+     - strong, extracted core, read at the 1 dB point
+     - 1.654 V (ls2)
+     - -0.443 V (M1's source, low gain), -0.393 V (ls2)
+   * - ls2 held at 0.73 of ibias (R6 at 75 kohm)
+     - strong, extracted core, read at the 1 dB point
+     - 1.625 V (ls2)
+     - -0.422 V (ls2)
+   * - Cex 1.0 pF in place of 0.72 pF
+     - strong, schematic, tt
+     - 1.614 V
+     - -0.315 V (M1's source, low gain), at a cost of 2.8 dB of high-gain
+       gain and 5 dB of S11
+   * - input attenuator, as built
+     - strong, extracted core
+     - @@FFDEV@@
+     - @@FFJUNC@@
+
+At ff_cold ls2 spans more than the 1.8 V between the two bounds at the high-
+gain 1 dB point, because the supply of 1.32 V leaves the drain the widest
+swing before the cascode compresses, so no hold level meets both. A smaller
+Cs or added capacitance on ls2 would load the tank in high gain by about
+4 dB. A stack of two switches with the upper gate held near mid-supply in
+high gain would share the swing, but needs a switched gate bias. With en low
+at ff_cold M1 still conducts on the input's positive peaks and pulls x below
+ground while drn stays at vdd, which puts 1.56 V from M2's drain to its
+source. Both stay listed misses.
+
+Step control and the power-down bench
+-------------------------------------
+
+A PULSE source sets no breakpoints in ngspice 45 even with a non-zero
+amplitude: an RC with a 2.44 GHz sine ran 54,740 points with a 20 ps PULSE
+and 898,720 with the repeating PWL. The repeating PWL cannot be stopped, so
+the whole bench, whose breakpoints run from 10.96 us to its end, could not
+go on for the 25 us of the power-down cycles. Those run in their own bench,
+powerdown, from the supply ramp: en falls in high gain, lg rises while en is
+low, en rises into low gain, en falls again, lg falls, and en rises into
+high gain. Both gain windows (before the first power-down and after the last
+wake-up) run with no breakpoint train, so they see the same step control.
+
+Power-down (DR24, DR26, DR28)
+-----------------------------
+
+The standby current is read 3.3 us after each edge, because ls2 falls
+through its hold (0.32 us with Cs) and charges Cs from the supply. Read
+1.3 us after the edge it showed 0.36 uA at tt, read 3.3 us after 0.04 uA.
+
+The first wake-up runs read 1.41 us to 1 % at ss_cold with Rb at 20 kohm and
+1.31 us with 12 kohm. The waveform showed the multiplier running 0.3 us
+after en rose and M1's current overshooting until vcg had climbed through R3
+(50 kohm) into its 5 pF, about 0.29 us at ss_cold. M6 at four times its
+width changed nothing (1.35 us) and was put back. R3 at 25 kohm brought the
+time to 0.84 us at ss_cold, and the ringdown and idle ripple rows did not
+move.
+
+Gain step, tank and replica (DR19, DR20, DR22, DR27)
+----------------------------------------------------
+
+The model bench's tank fit on the first extraction of this round put the
+drain tank at 2.374 GHz (tt), 2.286 GHz (ss) and 2.473 GHz (ff_cold), 2.6 %
+low at its centre. The tank units went from 21.24 to 20.56 um, which puts
+2.44 GHz between the MIM corners. The step then read 13.81 dB at tt and
+12.24 dB at ss_hot with Rs at 56 ohm. The input attenuator took about 4 dB
+from the low-gain mode, and Rs at 118 ohm restores the step.
+
+The replica has four fingers (M1 / 8), its cascode M3c four 6 um fingers
+(M2 / 8) and its source rppd 11 ohm. The mirror's ibias output is 13 units
+of its reference, which puts M1 at 6.18 mA at tt, 4.59 mA at the grid's
+worst point, and the supply power at @@POWERTT@@ mW at tt.
+
+On the schematic with M2 at 96 um, M1 kept 29 mV of saturation margin at
+ss_hot. M2 at 192 um lowers its gate-source voltage and lifts x, which gives
+M1 118 mV there. M3c sits between the replica's gate and x3, so its
+drain-source voltage is Vgs(M3) minus Vds(M3), about Vgs(M1) minus Vds(M1):
+whatever margin M1 gains, M3c loses, and it runs in triode at tt and ff_cold.
+What it must hold is M3's drain voltage near x, and the replica ratio stays
+within @@RATIO@@ of 1 at every corner.
 
 Release run
 -----------

@@ -8,7 +8,7 @@ if {$run eq "" || [llength $documents] == 0} {
     puts stderr "usage: tclsh sweep/results_table.tcl RUN_FOLDER DOCUMENT..."
     exit 2
 }
-set corners {tt ss_hot ss_cold ff_cold}
+set corners {tt ss_hot ss_cold ff_cold fs_wcs_lv_cold}
 
 proc fail {message} {
     puts stderr "results_table: $message"

@@ -1,26 +1,26 @@
 # Amethyst-Gate
 
-Amethyst-Gate is a 2.44 GHz low-noise amplifier for the receive path of an ISM-band transceiver on IHP SG13G2. It is a single-ended cascode with inductive source degeneration in sg13_lv NMOS, matched to a 50 ohm port through an on-core MIM DC block, with a pin-selected low-gain mode that keeps strong nearby transmitters from compressing the chain. It runs from 1.08 to 1.32 V over -40 to 85 C and drives the gate of the mixer's transconductor pair.
+Amethyst-Gate is a 2.44 GHz low-noise amplifier for the receive path of an ISM-band transceiver on IHP SG13G2. It is a single-ended cascode with inductive source degeneration in sg13_lv NMOS, matched to a 50 ohm port through an on-core MIM DC block, with a pin-selected low-gain mode that keeps strong nearby transmitters from compressing the chain and an enable pin that powers it down. It runs from 1.08 to 1.32 V over -40 to 85 C and drives the gate of the mixer's transconductor pair.
 
 ```
  rfin --Lg-- rf --Cdc--+-- M1 (32 single fingers) --x-- M2 --+-- drn --Ld || Rload-- vdd
-                       |   |                                 |
-                  Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
-                       |                                     |
+              |        |   |                                 |
+        Ratt -+   Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
+   (lg or en low)      |                                     |
                   Rb from the replica (M3, M3c)              +-- Cs -- Rs -- switch (lg) -- vss
-                       |
-                  lna_bias: beta multiplier, start-up, PMOS mirror
+                       |                                                  ls2 held at 0.8 ibias
+                  lna_bias: beta multiplier, start-up, PMOS mirror (ibias, ibias2, imix), en
 ```
 
-The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the series loss of Q = 10 at 2.44 GHz) sit outside the core. A beta multiplier sources 0.35 mA into a diode-connected replica of M1 (M1 / 16 under its own cascode), which biases M1 through a 20 kohm rhigh. The low-gain mode switches an rppd and MIM branch across the drain load. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, modes, curves and limits of use.
+The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the series loss of Q = 10 at 2.44 GHz) sit outside the core. A beta multiplier and its mirror source 0.76 mA into a diode-connected replica of M1 (M1 / 8 under its own cascode), which biases M1 through a 12 kohm rhigh. The low-gain mode switches an rppd and MIM branch across the drain load and a 120 ohm attenuator across the input. With en low the bias cell's mirror, gate line, start-up branch and outputs are switched off, the cascode gate goes to vss and the input attenuator is switched on, and the amplifier draws well under 1 uA at tt (standby_tt in the table below). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, modes, curves and limits of use.
 
 ## Views
 
 | View | Source | Content |
 |---|---|---|
-| lna_core schematic | xschem/lna_core.sch | M1, cascode M2, replica M3 and M3c, Rb, Cdc, Cex, load, tank and decoupling, cascode-gate filter, gain step, output coupling |
+| lna_core schematic | xschem/lna_core.sch | M1, cascode M2, replica M3 and M3c, Rb, Cdc, Cex, load, tank and decoupling, cascode-gate filter with its power-down switches, gain step with its switch-node hold and gate filter, input attenuator, output coupling |
 | lna_core layout | layout/lna_core.tcl | Magic Tcl script with the kit's device generators; `make layout` writes and mends build/layout/lna_core.gds |
-| lna_bias schematic | xschem/lna_bias.sch | threshold-difference beta multiplier with an rppd, start-up branch, PMOS output mirror |
+| lna_bias schematic | xschem/lna_bias.sch | threshold-difference beta multiplier with an rppd, start-up branch, PMOS output mirror with three outputs (ibias, ibias2, imix), power-down switches and the enable inverter |
 | mixer_gm schematic | xschem/mixer_gm.sch | the mixer's transconductor pair with its own bias, used as the load |
 | coil | ip/coil.sp | lumped coil with Q = 10 at 2.44 GHz, hand-written SPICE |
 | amethyst_gate | ip/amethyst_gate.sp | the assembled amplifier, hand-written SPICE |
@@ -29,7 +29,7 @@ The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the serie
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The drawn core measures 300 um by 210 um (63000 um2, its bounding box in the release run of `signoff run signoff/lna_core.toml --release`). M1's 32 single fingers and the replica's two sit in one common-centroid row, and the MIM units fill a 30 um grid around it.
+The drawn core measures 300 um by 210 um (63000 um2, its bounding box in the release run of `signoff run signoff/lna_core.toml --release`). M1's 32 single fingers and the replica's four sit in one common-centroid row (D, 4, R, 8, R, 8, R, 8, R, 4, D), and the MIM units fill a 30 um grid around it.
 
 ## Results
 
