@@ -362,15 +362,19 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is 19.55 dB (ss_hot), the largest supply power
-7.80 mW at tt and the worst start-up error 0.025 % at ss_cold. The replica and the bias mirror set M1's current, so mismatch acts
-on the gain through the bias.
+row names. The worst gain is @@MMGAIN@@, the largest supply power
+@@MMPOWER@@ at tt and the worst start-up error @@MMSTART@@ at ss_cold. M1's current
+over the samples stays at 4.3 mA or more at the four corners of the lock,
+and at the grid's worst point (fs_wcs_lv_cold) @@BIASOUT@@ of 16 samples fall under it
+(least @@BIASLEAST@@ mA), a listed miss. The replica and the bias mirror set M1's
+current, so mismatch acts on the gain through the bias.
 
 Model
 -----
 
-The Verilog-A model (model/amethyst_gate.va, compiled by OpenVAF) carries per
-mode an input series resonance, the transconductance referred to M1's gate
+The Verilog-A model (model/amethyst_gate.va, compiled by OpenVAF) carries an
+input series resonance fitted in high gain, the low-gain attenuator as a
+shunt across it fitted from the low-gain input at 2.44 GHz, and per mode the transconductance referred to M1's gate
 voltage with a cubic term, the drain tank, the coupling to the mixer gate and
 the noise figure. The model bench fits it at every corner from runs of the
 transistors that each see one part of the amplifier, computes the high-gain
@@ -406,12 +410,15 @@ tt, 2026-12-24).
 Power and area
 --------------
 
-The amplifier and its bias draw 7.43 mW from 1.2 V at tt, and at most
-7.80 mW over the mismatch samples. The mixer pair is fed from its own supply
-and is not counted. The drawn core measures 300 um by 210 um
-(63000 um2, the bounding box in the release run of lna_core). M1's 32 single fingers and the replica's two sit in one
-common-centroid row with dummies at both ends, inside a ptap ring, and the
-MIM units fill a 30 um grid around it.
+The amplifier and its bias draw @@POWERTT@@ mW from 1.2 V at tt (M1 at @@IDTT@@ mA and
+the replica at one eighth of it), and at most @@MMPOWER@@ over the mismatch
+samples. The mixer pair is fed from its own supply and is not counted. The
+drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
+in the signoff run named under Results). M1's 32 single fingers and the
+replica's four sit in one common-centroid row with dummies at both ends
+(D, 4, R, 8, R, 8, R, 8, R, 4, D), inside a ptap ring, and the MIM units
+fill a 30 um grid around it. The input attenuator lies under the DC block's
+plates.
 
 .. figure:: lna_core_layout.png
 
@@ -424,7 +431,9 @@ Not covered
   coupling and self-resonance are not modelled.
 - Extraction is capacitance only. Wiring resistance in the src rail and g1's
   bus is not extracted.
-- lna_bias and mixer_gm are simulated as schematics.
+- lna_bias and mixer_gm are simulated as schematics. lna_bias's ibias2 and
+  imix outputs serve the differential variant and are left open here.
+- The model has no power-down state; it covers high and low gain.
 - Pads, ESD protection and the package are not modelled, apart from the
   supply wire and the ground return above.
 - The noise of the amplifier in transient runs is not simulated, because

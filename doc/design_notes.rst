@@ -578,6 +578,49 @@ whatever margin M1 gains, M3c loses, and it runs in triode at tt and ff_cold.
 What it must hold is M3's drain voltage near x, and the replica ratio stays
 within @@RATIO@@ of 1 at every corner.
 
+Bias floor at the grid's worst point (DR20, DR27)
+-------------------------------------------------
+
+The crossings grid puts the least M1 current at fast NMOS and slow PMOS with
+wcs passives, 1.08 V and -40 C (fs_wcs_lv_cold), which is now a corner of the
+project's configuration. The bias_current_mismatch row holds 4.3 mA there
+over 16 samples only with about 4 % more current than the 8.5 mW budget at tt
+allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Least sample at fs_wcs_lv_cold
+     - Power at tt
+   * - Two-finger replica, six mirror units (the released design)
+     - ``make crossings``, extracted core, before this round
+     - 4.016 mA
+     - 7.43 mW
+   * - Four-finger replica, 13 mirror units (as built)
+     - signoff run, extracted core
+     - @@BIASLEAST@@ mA, @@BIASOUT@@ of 16 under 4.3 mA
+     - @@POWERTT@@ mW
+   * - Four-finger replica, 14 mirror units
+     - ``signoff sim`` gain and power, extracted core
+     - 4.539 mA
+     - 9.07 mW
+
+The least sample sits about 8 % under the nominal 4.59 mA, more than the
+spread that the review expected from the replica and the multiplier. The
+design keeps 13 units and the 8.5 mW budget, and the row stays a listed
+miss at that corner. A lower spread needs a larger multiplier diode or a
+replica of more fingers, and the bias cell is drawn next.
+
+The attenuator's switches add about 80 fF behind R11 at rf in high gain,
+which detunes the input most at ss_hot: S11 there went from -13.79 to
+@@S11HOT@@ dB, the noise figure from 2.91 to @@NFHOT@@ dB and the gain from 20.69 to
+@@GAINHOT@@ dB. A wider, shorter R11 (60 ohm) gave nothing back on the
+schematic (0.01 dB of gain), so the capacitance, not R11's loss, is the
+cost. Narrower switches would return part of it at the price of a weaker
+attenuator.
+
 Release run
 -----------
 

@@ -7,7 +7,10 @@ supply power by M1's current. The plan gave each of these a first-cut budget,
 held at the typical corner unless a corner is named. The measured values come
 from ``signoff run signoff/amethyst_gate.toml`` of 2026-12-24, in which
 lna_core is extracted from its drawn layout and lna_bias and mixer_gm are
-schematics, except where a row names another run.
+schematics, except where a row names another run. That run is of the
+design released before the enable pin, the input attenuator, the four-finger
+replica and the wider cascode were added. This budget has not been renewed
+for them; the present figures are in the datasheet's results table.
 
 Budgets
 -------

@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 500 270 0 1 {name=l55 lab=pbias}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l56 lab=vdd}
 T {2 pF holds pbias to vdd} 450 360 0 0 0.2 0.2 {}
 T {start-up} 2060 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M6 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M6 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -330 0 1 {name=l57 lab=m6s}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l58 lab=nbias}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=l59 lab=start}
 C {devices/lab_pin.sym} 2120 -300 0 1 {name=l60 lab=vdd}
-T {sourced from pbias, idle once running} 2040 -400 0 0 0.2 0.2 {}
+T {sourced from pbias, idle once running, 0.6 um starts the cell within 0.3 us of en} 2040 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2350 -300 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2350 -330 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 2350 -270 0 1 {name=l62 lab=start}
