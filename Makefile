@@ -1,5 +1,5 @@
 CELLS := lna_core lna_bias mixer_gm
-BENCHES := gain noise s11 compression power startup whole rollett
+BENCHES := gain noise s11 compression power startup whole rollett powerdown strong
 CONFIG := signoff/amethyst_gate.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -8,8 +8,9 @@ through an on-core MIM DC block, and it drives the gate of the mixer's
 transconductor pair through a MIM coupling capacitor. A pin-selected
 low-gain mode switches an rppd and MIM branch across the drain load, so
 that a strong nearby transmitter does not compress the chain. The amplifier
-runs from 1.08 to 1.32 V over -40 to 85 C and draws 6.2 mA at 1.2 V (7.43 mW
-at tt in the release run, with lna_core extracted).
+runs from 1.08 to 1.32 V over -40 to 85 C and draws 7.04 mA at 1.2 V
+(8.45 mW at tt in the signoff run named under Results, with lna_core
+extracted). An enable pin powers it down to 0.039 uA at tt.
 
 Block diagram
 -------------
@@ -17,20 +18,24 @@ Block diagram
 ::
 
     rfin --Lg-- rf --Cdc--+-- M1 (32 single fingers) --x-- M2 --+-- drn --Ld || Rload-- vdd
-                          |   |                                 |
-                     Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
-                          |                                     |
+                 |        |   |                                 |
+           Ratt -+   Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
+      (lg or en low)      |                                     |
                      Rb from the replica (M3, M3c)              +-- Cs -- Rs -- switch (lg) -- vss
-                          |
-                     lna_bias: beta multiplier, start-up, PMOS mirror
+                          |                                                ls2 held at 0.8 ibias
+                     lna_bias: beta multiplier, start-up, PMOS mirror (ibias, ibias2, imix), en
 
 The gate, source and drain coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH) are
 lumped inductors with the series loss of Q = 10 at 2.44 GHz and sit outside
 the drawn core. The core (lna_core) holds M1, the cascode M2, the replica
-M3 with its cascode M3c, the bias resistor Rb, the DC block, Cex, the drain
-load and tank capacitor, the supply decoupling with its damping rppd, the
-gain switch and the output coupling. A threshold-difference beta multiplier
-with a start-up branch (lna_bias) sources 0.35 mA into the replica.
+M3 (four fingers, M1 / 8) with its cascode M3c, the bias resistor Rb
+(12 kohm), the DC block, Cex, the drain load and tank capacitor, the supply
+decoupling with its damping rppd, the cascode-gate filter with its
+power-down switches, the gain switch with its switch-node hold and gate
+filter, the input attenuator and the output coupling. A threshold-difference
+beta multiplier with a start-up branch (lna_bias) sources 0.76 mA into the
+replica through 13 units of its mirror, and has two more matched outputs
+(ibias2 and imix) that are left open in this product.
 
 Pins
 ----
@@ -115,21 +120,21 @@ Modes
    * - High gain
      - vdd
      - 0 V
-     - @@HGGAIN@@
-     - @@HGNF@@
-     - @@ITT@@
+     - 22.35 dB
+     - 2.25 dB
+     - 7.04 mA
    * - Low gain
      - vdd
      - vdd
-     - @@LGGAIN@@
+     - 8.40 dB
      - not specified
-     - @@ITT@@
+     - 7.04 mA
    * - Power-down
      - 0 V
      - either
      - -31 dB (isolation, strong bench, schematic)
      - none
-     - @@STANDBY_TT@@
+     - 0.039 uA
 
 Gain is the voltage at the mixer gate over the voltage incident from the
 50 ohm port, and comes from the transistors with lna_core extracted. In low
@@ -156,20 +161,20 @@ current settles through the mirror, the cascode-gate filter and Rb.
      - Worst corner
      - Limit or budget
    * - Supply current with en low
-     - @@STANDBY_TT@@
-     - @@STANDBY_WORST@@
+     - 0.039 uA
+     - 0.123 uA (ss_hot)
      - 1 uA at tt, 10 uA at every corner
    * - M1's current 2 us after en rises, against final
-     - @@WAKE_TT@@
-     - @@WAKE_WORST@@
+     - 0.010 %
+     - 0.067 % (ss_cold), 0.074 % over 16 samples at ss_cold
      - 1 %
    * - Time from en rising to 1 % of final
-     - @@WT_TT@@
-     - @@WT_WORST@@
+     - 0.49 us
+     - 0.81 us (ss_cold)
      - 1 us
    * - High-gain gain after wake-up against before power-down
-     - @@WG_TT@@
-     - @@WG_WORST@@
+     - -0.0021 dB
+     - -0.0076 dB (fs_wcs_lv_cold)
      - 0.1 dB
 
 The figures come from the powerdown bench of the signoff run named under
@@ -188,7 +193,42 @@ supply and inside the 1.65 V gate rating of the kit's process specification
 (sections 2.1 and 2.2), and -0.3 V keeps a junction well short of
 conduction at 85 C.
 
-@@STRONGTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB high gain
+     - P1dB low gain
+     - Largest device voltage (high gain, low gain, en low)
+     - Lowest junction voltage (high gain, low gain, en low)
+   * - tt
+     - -12.7 dBm
+     - -0.4 dBm
+     - 1.46, 1.28, 1.34 V
+     - -0.25, -0.20, -0.14 V
+   * - ss_hot
+     - -11.4 dBm
+     - -2.1 dBm
+     - 1.40, 1.17, 1.22 V
+     - -0.17, -0.17, -0.15 V
+   * - ss_cold
+     - -11.4 dBm
+     - -2.1 dBm
+     - 1.46, 1.16, 1.21 V
+     - -0.20, -0.20, -0.13 V
+   * - ff_cold
+     - -11.6 dBm
+     - 0.7 dBm
+     - 1.62, 1.39, 1.47 V
+     - -0.37, -0.21, -0.14 V
+   * - fs_wcs_lv_cold
+     - -11.6 dBm
+     - -1.0 dBm
+     - 1.36, 1.16, 1.23 V
+     - -0.23, -0.20, -0.15 V
+
+The table comes from the strong bench of the signoff run named under Results,
+with lna_core extracted; the 1 dB points are input powers.
 
 The largest input for which both bounds hold is the high-gain 1 dB point in
 high gain and 0 dBm in low gain and with en low, at every corner but
@@ -200,15 +240,21 @@ misses of the project's own rows (see *Design notes*, Strong inputs).
 Results
 -------
 
-Every row of the specification is simulated at the four corners of the
-sign-off (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -40 C, ff_cold
-1.32 V -40 C, with the resistors and capacitors at their worst case for ss
-and best case for ff) with lna_core extracted from its drawn layout
-(capacitance only) and lna_bias and mixer_gm as schematics. The table is
-written by sweep/results_table.tcl from the spec folder of the release run,
-``signoff run signoff/amethyst_gate.toml --release`` of 2026-12-24. A row with
-mismatch shows its worst sample at each corner; the area is the bounding box
-of the drawn core.
+Every row of the specification and of the project is simulated at the four
+corners of the sign-off (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V
+-40 C, ff_cold 1.32 V -40 C, with the resistors and capacitors at their worst
+case for ss and best case for ff) and at the crossings grid's point of least
+M1 current (fs_wcs_lv_cold: fast NMOS, slow PMOS, wcs passives, 1.08 V,
+-40 C), with lna_core extracted from its drawn layout (capacitance only) and
+lna_bias and mixer_gm as schematics. The table is written by
+sweep/results_table.tcl from the spec folder of ``signoff run
+signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF OPEN: every
+row of the specification is met, and three of the project's own rows miss at
+one corner each and stand on the pending list (device_voltage and
+junction_voltage at ff_cold, bias_current_mismatch at fs_wcs_lv_cold). No
+release run was made of this design, because a release allows no open row. A
+row with mismatch shows its worst sample at each corner; the area is the
+bounding box of the drawn core.
 
 .. results table, written by sweep/results_table.tcl
 
@@ -221,101 +267,116 @@ of the drawn core.
      - ss_hot
      - ss_cold
      - ff_cold
+     - fs_wcs_lv_cold
      - State
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz
      - at least 15 dB
-     - 22.19
-     - 19.63
-     - 20.26
-     - 22.06
+     - 22.35
+     - 20.13
+     - 20.66
+     - 22.31
+     - 20.56
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz
      - at most 4 dB
-     - 2.141
-     - 3.076
-     - 2.029
-     - 1.532
+     - 2.246
+     - 3.126
+     - 2.092
+     - 1.609
+     - 2.077
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode
      - at most -9 dB
-     - -15.33
-     - -12.56
-     - -13.55
-     - -14.22
+     - -14.06
+     - -11.66
+     - -12.28
+     - -14.45
+     - -12.13
      - met
    * - Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode
      - at least -1, at most 1 dB
-     - -0.0173
-     - -0.0216
-     - -0.0081
-     - -0.0077
+     - -0.0034
+     - 0.004
+     - 0.0133
+     - -0.0047
+     - 0.018
      - met
    * - Gain step between modes at 2.44 GHz
      - at least 10, at most 16 dB
-     - 12.68
-     - 11.00
-     - 11.22
-     - 12.25
+     - 13.95
+     - 11.75
+     - 12.06
+     - 14.34
+     - 12.12
      - met
    * - Supply power of amplifier and bias, excluding the mixer pair
      - at most 9.6 mW
-     - 7.426
+     - 8.450
+     -
      -
      -
      -
      - met
    * - Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp
      - at most 1 %
-     - 0.0007
-     - 0.0037
-     - 0.0203
+     - 0.0005
+     - 0.0012
+     - 0.0045
      - 0.0001
+     - 0.0052
      - met
    * - Low-gain-mode IIP3 from the model
      - at least 0 dBm
-     - 5.359
-     - 2.443
-     - 2.471
-     - 8.348
+     - 10.07
+     - 7.562
+     - 7.665
+     - 11.58
+     - 9.763
      - met (stretch)
    * - Rollett K from 0.5 to 10 GHz, on transistors
      - at least 1
-     - 7.689
-     - 8.725
-     - 8.518
-     - 6.816
+     - 6.989
+     - 7.868
+     - 7.905
+     - 6.226
+     - 7.791
      - met (stretch)
    * - Whole circuit from a supply ramp, high-gain transient gain to the mixer gate
      - at least 15 dB
-     - 22.13
+     - 22.29
+     -
      -
      -
      -
      - met
    * - Whole circuit from a supply ramp, transient gain step after the mode pin changes
      - at least 10, at most 16 dB
-     - 12.64
-     - 10.96
-     - 11.18
-     - 12.24
+     - 13.88
+     - 11.69
+     - 11.98
+     - 14.30
+     - 12.04
      - met
    * - Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate
      - at most 1 mV
-     - 0.00153
-     - 0.00197
-     - 0.00227
-     - 0.00569
+     - 0.00403
+     - 0.00366
+     - 0.00011
+     - 0.00482
+     - 0.00198
      - met
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch
      - at least 15 dB
-     - 22.08 (worst of 16)
-     - 19.55 (worst of 16)
-     - 20.14 (worst of 16)
+     - 22.21 (worst of 16)
+     - 20.03 (worst of 16)
+     - 20.49 (worst of 16)
+     -
      -
      - met
    * - Supply power of amplifier and bias, with mismatch
      - at most 9.6 mW
-     - 7.798 (worst of 16)
+     - 8.817 (worst of 16)
+     -
      -
      -
      -
@@ -324,15 +385,17 @@ of the drawn core.
      - at most 1 %
      -
      -
-     - 0.0253 (worst of 16)
+     - 0.0051 (worst of 16)
+     -
      -
      - met
    * - Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz
      - at most 1 dB
-     - 0.18
-     - 0.0544
-     - 0.0547
-     - 0.348
+     - 0.132
+     - 0.0041
+     - 0.0016
+     - 0.346
+     - 0.0249
      - met
    * - Drawn core area
      - no limit um2
@@ -340,21 +403,96 @@ of the drawn core.
      -
      -
      -
+     -
      - measured (stretch)
    * - Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain
      - at most 1.5 ns
-     - 0.835
-     - 0.87
-     - 0.887
-     - 0.798
+     - 0.836
+     - 0.876
+     - 0.893
+     - 0.796
+     - 0.891
      - met
-   * - Input-device drain current from the bias, at least 0.75 of its 5.72 mA at tt, so that the input match keeps its margin
+   * - Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin
      - at least 4.3 mA
-     - 5.716
-     - 5.509
-     - 4.518
-     - 5.866
+     - 6.158
+     - 5.928
+     - 4.867
+     - 6.326
+     - 4.575
      - met
+   * - Input-device drain current from the bias, with mismatch
+     - at least 4.3 mA
+     - 5.816 (worst of 16)
+     - 5.632 (worst of 16)
+     - 4.557 (worst of 16)
+     - 5.952 (worst of 16)
+     - 4.268 (worst of 16)
+     - missed
+   * - Supply current of amplifier and bias with en low, lg high and low, from a transient after settling
+     - at most 1 uA
+     - 0.0391
+     -
+     -
+     -
+     -
+     - met
+   * - Supply current of amplifier and bias with en low, at every corner
+     - at most 10 uA
+     - 0.0391
+     - 0.123
+     - 0.0179
+     - 0.0125
+     - 0.0188
+     - met
+   * - M1's drain current 2 us after en rises against its final value, waking into either mode
+     - at most 1 %
+     - 0.0097
+     - 0.0257
+     - 0.0672
+     - 0.0024
+     - 0.0585
+     - met
+   * - M1's drain current 2 us after en rises, with mismatch
+     - at most 1 %
+     -
+     -
+     - 0.074 (worst of 16)
+     -
+     -
+     - met
+   * - Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget
+     - at most 1 us
+     - 0.494
+     - 0.633
+     - 0.812
+     - 0.392
+     - 0.743
+     - met (stretch)
+   * - High-gain gain after the last wake-up against the gain before the first power-down
+     - at least -0.1, at most 0.1 dB
+     - -0.0021
+     - 0.0007
+     - -0.0038
+     - 0.0001
+     - -0.0076
+     - met
+   * - Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm
+     - at most 1.5 V
+     - 1.463
+     - 1.397
+     - 1.458
+     - 1.624
+     - 1.358
+     - missed
+   * - Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs
+     - at least -0.3 V
+     - -0.251
+     - -0.173
+     - -0.198
+     - -0.374
+     - -0.234
+     - missed
 
 .. end of results table
 
@@ -362,11 +500,11 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is @@MMGAIN@@, the largest supply power
-@@MMPOWER@@ at tt and the worst start-up error @@MMSTART@@ at ss_cold. M1's current
+row names. The worst gain is 20.03 dB (ss_hot), the largest supply power
+8.82 mW at tt and the worst start-up error 0.0051 % at ss_cold. M1's current
 over the samples stays at 4.3 mA or more at the four corners of the lock,
-and at the grid's worst point (fs_wcs_lv_cold) @@BIASOUT@@ of 16 samples fall under it
-(least @@BIASLEAST@@ mA), a listed miss. The replica and the bias mirror set M1's
+and at the grid's worst point (fs_wcs_lv_cold) 1 of 16 samples fall under it
+(least 4.268 mA), a listed miss. The replica and the bias mirror set M1's
 current, so mismatch acts on the gain through the bias.
 
 Model
@@ -410,8 +548,8 @@ tt, 2026-12-24).
 Power and area
 --------------
 
-The amplifier and its bias draw @@POWERTT@@ mW from 1.2 V at tt (M1 at @@IDTT@@ mA and
-the replica at one eighth of it), and at most @@MMPOWER@@ over the mismatch
+The amplifier and its bias draw 8.45 mW from 1.2 V at tt (M1 at 6.16 mA and
+the replica at one eighth of it), and at most 8.82 mW over the mismatch
 samples. The mixer pair is fed from its own supply and is not counted. The
 drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
 in the signoff run named under Results). M1's 32 single fingers and the

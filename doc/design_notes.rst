@@ -468,7 +468,11 @@ The staircases therefore run at reltol 1e-3 on trap with a breakpoint every
 within 0.01 dB of the reltol 1e-4 run (22.840 against 22.846 dB, tt). Gear
 at reltol 1e-3 without breakpoints read the same gain 1.4 dB low. The +5 dBm
 hold stops on a too small step at reltol 1e-3 and runs with gear at the
-corner's reltol. A run at one corner takes @@STRONGTIME@@.
+corner's reltol. Inside the signoff run of 2026-12-24, where the other
+benches share the eight cores, a corner's four staircases took 3.5 to
+4.0 minutes of wall time (the high-gain one the longest), over the 3 minute
+budget for one bench; alone on the machine a corner took 3 min 11 s with a
+high-gain staircase that went 5 dB further.
 
 A first cut of the bench, with 30 to 40 ns holds and no en-low segment, was
 run once on the unrepaired core (ls2 held at vss by an rhigh alone). It read
@@ -484,7 +488,7 @@ drain current through Ls (about 0.34 V at tt), and no bias level moves it.
 The attenuator, a 120 ohm rppd (R11) from rf to two 20 um switches, one on
 lgf and one on enb, takes part of the input away from M1 in low gain and
 with en low. It costs the low-gain mode about 4 dB of gain, which the larger
-Rs (118 ohm) returns, and moves the low-gain 1 dB point up by about 3 dB.
+Rs (100 ohm) returns, and moves the low-gain 1 dB point up by about 3 dB.
 
 Three attempts at each row that still misses at ff_cold are recorded.
 
@@ -514,8 +518,8 @@ Three attempts at each row that still misses at ff_cold are recorded.
        gain and 5 dB of S11
    * - input attenuator, as built
      - strong, extracted core
-     - @@FFDEV@@
-     - @@FFJUNC@@
+     - 1.624 V (ls2); 1.463 V at worst elsewhere
+     - -0.374 V (ls2); low gain -0.206 V
 
 At ff_cold ls2 spans more than the 1.8 V between the two bounds at the high-
 gain 1 dB point, because the supply of 1.32 V leaves the drain the widest
@@ -548,12 +552,17 @@ through its hold (0.32 us with Cs) and charges Cs from the supply. Read
 1.3 us after the edge it showed 0.36 uA at tt, read 3.3 us after 0.04 uA.
 
 The first wake-up runs read 1.41 us to 1 % at ss_cold with Rb at 20 kohm and
-1.31 us with 12 kohm. The waveform showed the multiplier running 0.3 us
+1.31 us with 12 kohm. The waveform showed the multiplier running 0.5 us
 after en rose and M1's current overshooting until vcg had climbed through R3
-(50 kohm) into its 5 pF, about 0.29 us at ss_cold. M6 at four times its
-width changed nothing (1.35 us) and was put back. R3 at 25 kohm brought the
-time to 0.84 us at ss_cold, and the ringdown and idle ripple rows did not
-move.
+(50 kohm) into its 5 pF, about 0.29 us at ss_cold. M6, the start-up
+injector's source, at four times its width read 1.35 us while R3 set the
+tail, and R3 at 25 kohm with that M6 read 0.84 us. M6 was then put back to
+0.15 um on the reading that it had not helped, and the signoff run that
+followed read 1.11 us at ss_cold, with 0.5 us of dead time before the
+multiplier started; R3 at 20 kohm read 1.14 us. M6 at 0.6 um starts the
+cell within 0.3 us and reads 0.81 us at ss_cold. Its source is
+cut with en low, so it adds nothing to the standby current, and the
+ringdown and idle ripple rows did not move with R3.
 
 Gain step, tank and replica (DR19, DR20, DR22, DR27)
 ----------------------------------------------------
@@ -563,12 +572,12 @@ drain tank at 2.374 GHz (tt), 2.286 GHz (ss) and 2.473 GHz (ff_cold), 2.6 %
 low at its centre. The tank units went from 21.24 to 20.56 um, which puts
 2.44 GHz between the MIM corners. The step then read 13.81 dB at tt and
 12.24 dB at ss_hot with Rs at 56 ohm. The input attenuator took about 4 dB
-from the low-gain mode, and Rs at 118 ohm restores the step.
+from the low-gain mode, and Rs at 100 ohm restores the step.
 
 The replica has four fingers (M1 / 8), its cascode M3c four 6 um fingers
 (M2 / 8) and its source rppd 11 ohm. The mirror's ibias output is 13 units
 of its reference, which puts M1 at 6.18 mA at tt, 4.59 mA at the grid's
-worst point, and the supply power at @@POWERTT@@ mW at tt.
+worst point, and the supply power at 8.45 mW at tt.
 
 On the schematic with M2 at 96 um, M1 kept 29 mV of saturation margin at
 ss_hot. M2 at 192 um lowers its gate-source voltage and lifts x, which gives
@@ -576,7 +585,7 @@ M1 118 mV there. M3c sits between the replica's gate and x3, so its
 drain-source voltage is Vgs(M3) minus Vds(M3), about Vgs(M1) minus Vds(M1):
 whatever margin M1 gains, M3c loses, and it runs in triode at tt and ff_cold.
 What it must hold is M3's drain voltage near x, and the replica ratio stays
-within @@RATIO@@ of 1 at every corner.
+within 1.1 % of 1 at every corner.
 
 Bias floor at the grid's worst point (DR20, DR27)
 -------------------------------------------------
@@ -584,7 +593,7 @@ Bias floor at the grid's worst point (DR20, DR27)
 The crossings grid puts the least M1 current at fast NMOS and slow PMOS with
 wcs passives, 1.08 V and -40 C (fs_wcs_lv_cold), which is now a corner of the
 project's configuration. The bias_current_mismatch row holds 4.3 mA there
-over 16 samples only with about 4 % more current than the 8.5 mW budget at tt
+over 16 samples only with about 1 % more current than the 8.5 mW budget at tt
 allows.
 
 .. list-table::
@@ -600,14 +609,14 @@ allows.
      - 7.43 mW
    * - Four-finger replica, 13 mirror units (as built)
      - signoff run, extracted core
-     - @@BIASLEAST@@ mA, @@BIASOUT@@ of 16 under 4.3 mA
-     - @@POWERTT@@ mW
+     - 4.268 mA, 1 of 16 under 4.3 mA
+     - 8.45 mW
    * - Four-finger replica, 14 mirror units
      - ``signoff sim`` gain and power, extracted core
      - 4.539 mA
      - 9.07 mW
 
-The least sample sits about 8 % under the nominal 4.59 mA, more than the
+The least sample sits about 7 % under the nominal 4.58 mA, more than the
 spread that the review expected from the replica and the multiplier. The
 design keeps 13 units and the 8.5 mW budget, and the row stays a listed
 miss at that corner. A lower spread needs a larger multiplier diode or a
@@ -615,8 +624,8 @@ replica of more fingers, and the bias cell is drawn next.
 
 The attenuator's switches add about 80 fF behind R11 at rf in high gain,
 which detunes the input most at ss_hot: S11 there went from -13.79 to
-@@S11HOT@@ dB, the noise figure from 2.91 to @@NFHOT@@ dB and the gain from 20.69 to
-@@GAINHOT@@ dB. A wider, shorter R11 (60 ohm) gave nothing back on the
+-11.66 dB, the noise figure from 2.91 to 3.13 dB and the gain from 20.69 to
+20.13 dB. A wider, shorter R11 (60 ohm) gave nothing back on the
 schematic (0.01 dB of gain), so the capacitance, not R11's loss, is the
 cost. Narrower switches would return part of it at the price of a weaker
 attenuator.

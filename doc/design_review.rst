@@ -11,7 +11,11 @@ before the core was drawn, added DR10 to DR17. A third round, held on the
 signed-off design before the work beyond the specification (strong inputs,
 power-down, tolerances, area, the drawn bias and the differential variant),
 added DR18 to DR29. The last column names the test or run that covers each
-finding, with its result, or says that it has not been done yet.
+finding, with its result, or says that it has not been done yet. The runs
+named in DR1 to DR17 are of the design released before the third round;
+DR18 to DR29 name runs of the present design, from ``signoff run
+signoff/amethyst_gate.toml`` of 2026-12-24 with lna_core extracted unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +240,7 @@ finding, with its result, or says that it has not been done yet.
        fed through R9 (5 kohm) with C9 (0.5 pF). A switched input attenuator
        (a 120 ohm rppd and two 20 um switches from rf to vss, on in low gain
        and with en low) holds M1's source junction at 0 dBm in low gain.
-     - The strong bench at every corner, extracted core: @@STRONG@@. The
+     - The strong bench at every corner, extracted core: max_device_v 1.463 V (tt), 1.397 V (ss_hot), 1.458 V (ss_cold), 1.624 V (ff_cold), 1.358 V (fs_wcs_lv_cold); min_junction_v -0.251 V (tt), -0.173 V (ss_hot), -0.198 V (ss_cold), -0.374 V (ff_cold), -0.234 V (fs_wcs_lv_cold). The
        first cut of the bench on the unrepaired core read -0.587 V at tt and
        -0.583 V at ss_hot on ls2 and failed the junction row there (*Design
        notes*, Strong inputs). At ff_cold ls2 spans more than the 1.8 V
@@ -246,9 +250,9 @@ finding, with its result, or says that it has not been done yet.
      - The gain step read 11.0 dB at ss_hot, and 9.99 dB with Ld 5 % high,
        because the wcs MIM corner pulled the tank below the band.
      - Tank units of 20.56 um put its resonance in the middle of its MIM
-       corners, and Rs (118 ohm with the attenuator) sets the step.
-     - gain at every corner, extracted core: @@STEP@@. ``make tolerances``
-       (*Tolerances*): @@TOL@@. ``make crossings``: @@CROSSSTEP@@.
+       corners, and Rs (100 ohm with the attenuator) sets the step.
+     - gain at every corner, extracted core: step 13.95 dB (tt), 11.75 dB (ss_hot), 12.06 dB (ss_cold), 14.34 dB (ff_cold), 12.12 dB (fs_wcs_lv_cold). ``make tolerances``
+       (*Tolerances*): every coil case at every corner meets its bar, the least step being 10.75 dB with Ld 5 % high at ss_hot (bar 10.5 dB) and the largest 15.12 dB with Ld 5 % high at ff_cold. ``make crossings``: the step is at least 11.81 dB at the six crossings (ff_wcs_hot) and 11.75 dB over the 60 grid points (ss, wcs, 1.08 V, 85 C).
    * - DR20
      - serious
      - bias_current failed in 2 of 16 ss_cold samples, and at fast NMOS with
@@ -256,9 +260,9 @@ finding, with its result, or says that it has not been done yet.
      - The replica has four fingers in M1's row (M1 / 8). The crossings grid
        runs every process, passive corner, supply end and temperature end,
        and its worst point for M1's current (fs, wcs, 1.08 V, -40 C) is a
-       corner of the project's configuration. bias_current_mismatch holds the
-       floor over 16 samples at every corner.
-     - signoff run: @@BIAS@@.
+       corner of the project's configuration. bias_current_mismatch judges
+       the floor over 16 samples at every corner.
+     - signoff run: bias_current at least 4.57 mA (fs_wcs_lv_cold); over 16 samples the least is 5.82 mA (tt), 5.63 mA (ss_hot), 4.56 mA (ss_cold), 5.95 mA (ff_cold), 4.27 mA (fs_wcs_lv_cold); the last is a listed miss.
    * - DR21
      - moderate
      - 42,000 um2 of the core is MIM used for decoupling and filtering.
@@ -272,7 +276,7 @@ finding, with its result, or says that it has not been done yet.
        gain bench prints Vds - Vdsat of M1, M2, M3, M3c and the mirror's
        output at every corner from probe copies driven by the amplifier's
        nodes.
-     - gain at every corner, extracted core: @@VSAT@@. M3c runs in triode
+     - gain at every corner, extracted core: Vds - Vdsat at the worst corner: M1 115 mV, M2 439 mV, M3 100 mV, mirror output 58 mV (ss_hot), M3c -128 mV (ff_cold). M3c runs in triode
        at tt and ff_cold by construction, as recorded in *Design notes*,
        Saturation margins.
    * - DR23
@@ -281,7 +285,7 @@ finding, with its result, or says that it has not been done yet.
        end.
      - C1's top plates are on g1 and its bottom plates on rf, and g1 is fed
        from both ends of the finger row.
-     - ``make extraction`` (*Schematic against extraction*): @@EXTR@@.
+     - ``make extraction`` (*Schematic against extraction*): noise figure +0.12 dB at tt and +0.16 dB at ss_cold, within 0.2 dB; S11 +2.22 dB at tt, over the 2 dB of DR1 and listed as a miss in that record, and +1.25 dB at ss_cold, because the bottom plates' 30 fF now sit on rf, where the schematic carries no wire load.
    * - DR24
      - serious
      - Pulling the mirror's gates to vdd and the gate line to vss fires the
@@ -292,7 +296,7 @@ finding, with its result, or says that it has not been done yet.
        M18 to M20 hold ibias, ibias2 and imix at vss. In lna_core M8 takes
        vcg to vss and M7 opens R3's feed. The switch-node hold comes from
        ibias, which powers down.
-     - standby at every corner and standby_tt: @@STANDBY@@.
+     - standby at every corner and standby_tt: 0.039 uA (tt), 0.123 uA (ss_hot), 0.018 uA (ss_cold), 0.013 uA (ff_cold), 0.019 uA (fs_wcs_lv_cold).
    * - DR25
      - serious
      - Thin-oxide NMOS decoupling leaks over the standby budget, and a long
@@ -303,21 +307,22 @@ finding, with its result, or says that it has not been done yet.
      - serious
      - A 1 us wake-up is spent by the bias filter alone at ss_cold.
      - Rb is 12 kohm. The first wake-up runs showed that the cascode-gate
-       filter (R3 with 5 pF) set the tail, not Rb, so R3 is 25 kohm.
+       filter (R3 with 5 pF) and the start-up injector's delay set the time,
+       not Rb, so R3 is 25 kohm and M6 is 0.6 um wide.
      - wakeup at every corner, wakeup_mismatch at ss_cold, the stretch row
-       wakeup_time: @@WAKE@@.
+       wakeup_time: error at most 0.067 %, 0.074 % over 16 samples at ss_cold, time to 1 % at most 0.81 us (ss_cold).
    * - DR27
      - serious
      - Four replica fingers and the bias floor at every point cost power.
      - Power budget 8.5 mW at tt.
-     - power at tt: @@POWER@@.
+     - power at tt: 8.45 mW, at most 8.82 mW over 16 samples.
    * - DR28
      - serious
      - With en low and a strong input M2 conducted, so 0 dBm drew 1.31 mA
        and put 1.42 V from gate to drain.
      - en low takes vcg to vss and opens R3's feed, and turns the input
        attenuator on.
-     - The strong bench with en low at 0 dBm, every corner: @@OFF@@.
+     - The strong bench with en low at 0 dBm, every corner: largest device voltage 1.345 V (tt), 1.224 V (ss_hot), 1.209 V (ss_cold), 1.467 V (ff_cold), 1.230 V (fs_wcs_lv_cold); lowest junction -0.154 V.
    * - DR29
      - minor
      - The 1 to 10 mA bias check would void a standby bench, and the

@@ -3,43 +3,40 @@ Coil tolerances
 
 Written by ``make tolerances`` (sweep/tolerances.tcl) on 2026-12-24,
 outside CI, from ``signoff sim signoff/amethyst_gate.toml BENCH --corner CORNER --samples 0 --at tol_COIL=SCALE``.
-The design is commit dc8d5de with lna_core extracted from its drawn layout, at the
+The design is commit 0305e1d with uncommitted changes with lna_core extracted from its drawn layout, at the
 four corners of the sign-off, with one coil at a time 5 % above or below its value.
 
 =======  =======  ========  =======  ============  ======
 Coils    Corner   Gain dB   Step dB  Worst S11 dB  NF dB
 =======  =======  ========  =======  ============  ======
-nominal  tt       22.18989  12.6778  -15.33        2.1413
-nominal  ss_hot   19.62635  11.0031  -12.557       3.0765
-nominal  ss_cold  20.25997  11.2236  -13.555       2.0291
-nominal  ff_cold  22.05545  12.2535  -14.216       1.5325
-Lg +5 %  tt       22.15073  12.6666  -16.012       2.1794
-Lg +5 %  ss_hot   19.54935  10.9927  -11.941       3.1438
-Lg +5 %  ss_cold  20.18648  11.2139  -12.808       2.0786
-Lg +5 %  ff_cold  22.0571   12.2514  -15.877       1.5516
-Lg -5 %  tt       22.21345  12.688   -14.31        2.1108
-Lg -5 %  ss_hot   19.68691  11.0136  -12.621       3.0199
-Lg -5 %  ss_cold  20.31768  11.2334  -13.712       1.9872
-Lg -5 %  ff_cold  22.03945  12.2541  -12.771       1.5186
-Ls +5 %  tt       22.03869  12.6787  -16.334       2.155
-Ls +5 %  ss_hot   19.50775  11.0063  -13.182       3.0908
-Ls +5 %  ss_cold  20.12949  11.2257  -14.271       2.042
-Ls +5 %  ff_cold  21.87872  12.2492  -14.698       1.5443
-Ls -5 %  tt       22.34386  12.6769  -14.381       2.1279
-Ls -5 %  ss_hot   19.74663  10.9998  -11.951       3.0625
-Ls -5 %  ss_cold  20.39253  11.2214  -12.862       2.0164
-Ls -5 %  ff_cold  22.23589  12.2578  -13.66        1.521
-Ld +5 %  tt       21.99643  12.4453  -16.039       2.1289
-Ld +5 %  ss_hot   18.57823  9.98516  -12.828       3.0863
-Ld +5 %  ss_cold  19.18597  10.1789  -13.838       2.0361
-Ld +5 %  ff_cold  23.08751  13.1947  -14.624       1.5104
-Ld -5 %  tt       21.53098  12.1131  -14.98        2.1682
-Ld -5 %  ss_hot   20.27965  11.681   -12.166       3.0842
-Ld -5 %  ss_cold  20.92148  11.91    -13.144       2.0354
-Ld -5 %  ff_cold  20.5662   10.9087  -14.05        1.5662
+nominal  tt       22.34545  13.9482  -14.062       2.246
+nominal  ss_hot   20.12723  11.7523  -11.665       3.1261
+nominal  ss_cold  20.66356  12.0641  -12.284       2.0919
+nominal  ff_cold  22.31362  14.3405  -14.445       1.6086
+Lg +5 %  tt       22.28315  14.0035  -13.703       2.2967
+Lg +5 %  ss_hot   20.03223  11.7818  -10.97        3.2059
+Lg +5 %  ss_cold  20.57167  12.0976  -11.505       2.1512
+Lg +5 %  ff_cold  22.29273  14.4327  -15.611       1.6381
+Lg -5 %  tt       22.39173  13.8841  -13.672       2.2031
+Lg -5 %  ss_hot   20.20644  11.7152  -12.089       3.0566
+Lg -5 %  ss_cold  20.74008  12.023   -12.817       2.0402
+Lg -5 %  ff_cold  22.3187   14.239   -13.209       1.5847
+Ls +5 %  tt       22.19956  13.9389  -14.956       2.2583
+Ls +5 %  ss_hot   20.00928  11.7488  -12.189       3.1393
+Ls +5 %  ss_cold  20.53652  12.06    -12.86        2.1036
+Ls +5 %  ff_cold  22.14138  14.3205  -15.16        1.6193
+Ls -5 %  tt       22.49395  13.9592  -13.22        2.2339
+Ls -5 %  ss_hot   20.24684  11.7571  -11.15        3.1133
+Ls -5 %  ss_cold  20.79258  12.0693  -11.721       2.0804
+Ls -5 %  ff_cold  22.48944  14.3627  -13.706       1.5981
+Ld +5 %  tt       22.17058  13.6594  -14.734       2.2342
+Ld +5 %  ss_hot   19.10737  10.7488  -12.023       3.1336
+Ld +5 %  ss_cold  19.61919  11.0333  -12.66        2.0973
+Ld +5 %  ff_cold  23.30296  15.1231  -14.84        1.5883
+Ld -5 %  tt       21.66505  13.4847  -13.837       2.2716
+Ld -5 %  ss_hot   20.6966   12.4123  -11.187       3.1351
+Ld -5 %  ss_cold  21.23559  12.7286  -11.788       2.0993
+Ld -5 %  ff_cold  20.83744  13.1625  -14.375       1.6399
 =======  =======  ========  =======  ============  ======
 
-Misses:
-
-- gain step at ss_hot with Ld +5 % reads 9.98516 dB, under 10.5 dB
-- gain step at ss_cold with Ld +5 % reads 10.1789 dB, under 10.5 dB
+Every figure meets its bar with every coil case at every corner.

@@ -29,39 +29,48 @@ The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the serie
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The drawn core measures 300 um by 210 um (63000 um2, its bounding box in the release run of `signoff run signoff/lna_core.toml --release`). M1's 32 single fingers and the replica's four sit in one common-centroid row (D, 4, R, 8, R, 8, R, 8, R, 4, D), and the MIM units fill a 30 um grid around it.
+The drawn core measures 300 um by 210 um (63000 um2, its bounding box in `signoff run signoff/lna_core.toml` of 2026-12-24). M1's 32 single fingers and the replica's four sit in one common-centroid row (D, 4, R, 8, R, 8, R, 8, R, 4, D), and the MIM units fill a 30 um grid around it.
 
 ## Results
 
-The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows miss at one corner each and stand on the pending list (device_voltage and junction_voltage at ff_cold, bias_current_mismatch at fs_wcs_lv_cold). No release run was made of this design. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
-|---|---|---|---|---|---|---|
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.19 | 19.63 | 20.26 | 22.06 | met |
-| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.141 | 3.076 | 2.029 | 1.532 | met |
-| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -15.33 | -12.56 | -13.55 | -14.22 | met |
-| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0173 | -0.0216 | -0.0081 | -0.0077 | met |
-| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 12.68 | 11.00 | 11.22 | 12.25 | met |
-| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 7.426 |  |  |  | met |
-| Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0007 | 0.0037 | 0.0203 | 0.0001 | met |
-| Low-gain-mode IIP3 from the model | at least 0 dBm | 5.359 | 2.443 | 2.471 | 8.348 | met (stretch) |
-| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.689 | 8.725 | 8.518 | 6.816 | met (stretch) |
-| Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.13 |  |  |  | met |
-| Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 12.64 | 10.96 | 11.18 | 12.24 | met |
-| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00153 | 0.00197 | 0.00227 | 0.00569 | met |
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.08 (worst of 16) | 19.55 (worst of 16) | 20.14 (worst of 16) |  | met |
-| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 7.798 (worst of 16) |  |  |  | met |
-| Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.0253 (worst of 16) |  | met |
-| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.18 | 0.0544 | 0.0547 | 0.348 | met |
-| Drawn core area | no limit um2 | 63000 |  |  |  | measured (stretch) |
-| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.835 | 0.87 | 0.887 | 0.798 | met |
-| Input-device drain current from the bias, at least 0.75 of its 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 5.716 | 5.509 | 4.518 | 5.866 | met |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | fs_wcs_lv_cold | State |
+|---|---|---|---|---|---|---|---|
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.35 | 20.13 | 20.66 | 22.31 | 20.56 | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.246 | 3.126 | 2.092 | 1.609 | 2.077 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -14.06 | -11.66 | -12.28 | -14.45 | -12.13 | met |
+| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0034 | 0.004 | 0.0133 | -0.0047 | 0.018 | met |
+| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 13.95 | 11.75 | 12.06 | 14.34 | 12.12 | met |
+| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 8.450 |  |  |  |  | met |
+| Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0005 | 0.0012 | 0.0045 | 0.0001 | 0.0052 | met |
+| Low-gain-mode IIP3 from the model | at least 0 dBm | 10.07 | 7.562 | 7.665 | 11.58 | 9.763 | met (stretch) |
+| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 6.989 | 7.868 | 7.905 | 6.226 | 7.791 | met (stretch) |
+| Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.29 |  |  |  |  | met |
+| Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 13.88 | 11.69 | 11.98 | 14.30 | 12.04 | met |
+| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00403 | 0.00366 | 0.00011 | 0.00482 | 0.00198 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.21 (worst of 16) | 20.03 (worst of 16) | 20.49 (worst of 16) |  |  | met |
+| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.817 (worst of 16) |  |  |  |  | met |
+| Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.0051 (worst of 16) |  |  | met |
+| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.132 | 0.0041 | 0.0016 | 0.346 | 0.0249 | met |
+| Drawn core area | no limit um2 | 63000 |  |  |  |  | measured (stretch) |
+| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.836 | 0.876 | 0.893 | 0.796 | 0.891 | met |
+| Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 6.158 | 5.928 | 4.867 | 6.326 | 4.575 | met |
+| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 5.816 (worst of 16) | 5.632 (worst of 16) | 4.557 (worst of 16) | 5.952 (worst of 16) | 4.268 (worst of 16) | missed |
+| Supply current of amplifier and bias with en low, lg high and low, from a transient after settling | at most 1 uA | 0.0391 |  |  |  |  | met |
+| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.0391 | 0.123 | 0.0179 | 0.0125 | 0.0188 | met |
+| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0097 | 0.0257 | 0.0672 | 0.0024 | 0.0585 | met |
+| M1's drain current 2 us after en rises, with mismatch | at most 1 % |  |  | 0.074 (worst of 16) |  |  | met |
+| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.494 | 0.633 | 0.812 | 0.392 | 0.743 | met (stretch) |
+| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | -0.0021 | 0.0007 | -0.0038 | 0.0001 | -0.0076 | met |
+| Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm | at most 1.5 V | 1.463 | 1.397 | 1.458 | 1.624 | 1.358 | missed |
+| Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs | at least -0.3 V | -0.251 | -0.173 | -0.198 | -0.374 | -0.234 | missed |
 
 <!-- end of results table -->
 
-`signoff run signoff/lna_core.toml --release` of the same day checks the drawn core alone: DRC, LVS, extraction and the core_gain row, and the planted layout fault.
+`signoff run signoff/lna_core.toml` of the same day checks the drawn core alone and ends in SIGNOFF PASS: DRC, LVS, extraction and the core_gain row, and the planted layout fault.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which `make test` prints.
 
@@ -90,5 +99,5 @@ The project needs `signoff`, the project's sign-off command, on the PATH. It als
 - doc/datasheet.rst: the datasheet
 - doc/design_review.rst: the review of the plan, with the test or run covering each finding
 - doc/error_budget.rst: the budgets with measured values, noise and gain terms, and the finger count
-- doc/design_notes.rst: design failures with cause and fix, once-off runs, and the release run
+- doc/design_notes.rst: design failures with cause and fix, once-off runs, the recorded attempts at the listed misses, and the release run of the design before the power-down round
 - doc/finger_sweep.rst, doc/crossings.rst, doc/tolerances.rst, doc/extraction.rst, doc/model_sweeps.rst: records generated by `make sweep`, `make crossings`, `make tolerances`, `make extraction` and `make model-sweeps`
