@@ -132,7 +132,7 @@ Modes
    * - Power-down
      - 0 V
      - either
-     - -31 dB (isolation, strong bench, schematic)
+     - -26.4 dB at 0 dBm (-26.1 dB at worst)
      - none
      - 0.039 uA
 
@@ -232,10 +232,12 @@ with lna_core extracted; the 1 dB points are input powers.
 
 The largest input for which both bounds hold is the high-gain 1 dB point in
 high gain and 0 dBm in low gain and with en low, at every corner but
-ff_cold. At ff_cold (1.32 V, -40 C, fast) the switch node in high gain spans
-more than the 1.8 V between the bounds near the 1 dB point, and with en low
-at 0 dBm the cascode's drain to source reaches 1.56 V; these are listed
-misses of the project's own rows (see *Design notes*, Strong inputs).
+ff_cold. At ff_cold (1.32 V, -40 C, fast) the gain switch's drain in high
+gain spans more than the 1.8 V between the bounds near the 1 dB point, so the
+high-gain figures miss there; low gain and en low hold at ff_cold too. These
+are listed misses of the project's own rows (see *Design notes*, Strong
+inputs). The power-down gain above is the strong bench's 0 dBm tone at the
+mixer gate with en low.
 
 Results
 -------

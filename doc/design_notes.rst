@@ -526,10 +526,11 @@ gain 1 dB point, because the supply of 1.32 V leaves the drain the widest
 swing before the cascode compresses, so no hold level meets both. A smaller
 Cs or added capacitance on ls2 would load the tank in high gain by about
 4 dB. A stack of two switches with the upper gate held near mid-supply in
-high gain would share the swing, but needs a switched gate bias. With en low
-at ff_cold M1 still conducts on the input's positive peaks and pulls x below
-ground while drn stays at vdd, which puts 1.56 V from M2's drain to its
-source. Both stay listed misses.
+high gain would share the swing, but needs a switched gate bias. Before the attenuator was drawn, en low at 0 dBm at ff_cold put 1.56 V
+from M2's drain to its source, because M1 still conducted on the input's
+positive peaks and pulled x below ground while drn stayed at vdd; with the
+attenuator switched on by en low it reads 1.467 V there. The high-gain
+figures at ff_cold stay listed misses.
 
 Step control and the power-down bench
 -------------------------------------
@@ -634,8 +635,9 @@ Release run
 -----------
 
 ``signoff run signoff/lna_core.toml --release`` and ``signoff run
-signoff/amethyst_gate.toml --release`` were run on 2026-12-24 and both ended
-in SIGNOFF PASS.
+signoff/amethyst_gate.toml --release`` were run on 2026-12-24 on the design
+before the enable pin, the input attenuator and the four-finger replica, and
+both ended in SIGNOFF PASS.
 
 - lna_core: DRC, LVS and extraction of the drawn core pass, the core_gain row
   holds at the four corners, and the replica-source layout fault is caught by
@@ -653,3 +655,19 @@ in SIGNOFF PASS.
 The pending list holds one listed miss, the once-off copy with the output
 rppd shorted (see Ring-down after a kick), which no bench with the mixer gate as the
 only load can make ring.
+
+Signoff run of the present design
+---------------------------------
+
+``signoff run signoff/amethyst_gate.toml`` of 2026-12-24, with lna_core
+extracted and lna_bias and mixer_gm as schematics, ends in SIGNOFF OPEN:
+21 of its 24 spec items hold at the four corners of the lock and at
+fs_wcs_lv_cold (672 s), the three planted faults are caught (71 s), and the
+lock matches. The three open items are the listed misses on the pending
+list, device_voltage and junction_voltage at ff_cold and
+bias_current_mismatch at fs_wcs_lv_cold. ``signoff run
+signoff/lna_core.toml`` of the same day ends in SIGNOFF PASS. No release run
+was made, because a release allows no open row. The bias cell is not drawn
+yet, and its locked limits are copied unchanged with its drawing and
+configuration on the pending list.
+
