@@ -530,7 +530,10 @@ figure at 2.44 GHz, so it reads the noise figure far too low away from the
 band (2.25 dB at 0.5 GHz, where the transistors give 9.41 dB). It is
 unilateral, so the feedback from drn to g1 that the transistors show is left
 out. These figures come from the model sweeps record (`make model-sweeps`,
-tt, 2026-12-24).
+tt, 2026-12-24). That record and the three curves below are of the design
+released before the enable pin and the input attenuator were added, and
+have not been renewed; the model's error against the present transistors
+is the model_agree row of the results table.
 
 .. figure:: sweep_gain_s11.png
 

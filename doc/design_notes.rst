@@ -213,12 +213,16 @@ A vss return of 0 to 0.4 nH therefore kept every row on that schematic, with
 CI time
 -------
 
-``bash .ci/run`` on a clean clone, with an empty HOME, took 3 min 39 s on
-8 cores on 2026-12-24 (24 min of processor time), with lna_core drawn and
-extracted. The spec check of the models configuration took 171 s of it and
-its faults check 7 s, and the analog configuration of the core about 15 s.
-The kit-rule unit tests take 26 s. The slowest single runs are the whole and
-compression benches, each about 2 minutes at one corner.
+``bash .ci/run`` on a clean clone, with an empty HOME, took 13 min 26 s on
+8 cores on 2026-12-24 (93 min of processor time), with lna_core drawn and
+extracted and the design of this round. The spec check of the models
+configuration took 693 s of it and its faults check 69 s; the analog
+configuration of the core, the tcltest suite and the kit-rule tests take
+under a minute together. The spec check grew from 171 s with the strong
+bench (four ngspice threads a corner, 3.5 to 4 minutes each), the powerdown
+bench, the fifth corner (fs_wcs_lv_cold) and the 16-sample rows for the
+bias floor and the wake-up. The earlier figure, 3 min 39 s, was of the
+design before this round.
 
 Noise figure at 290 K (DR14)
 ----------------------------
