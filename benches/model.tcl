@@ -1,33 +1,9 @@
 source tcl/setup.tcl
 
-proc fail {message} {
-    puts stderr "model bench: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
+source tcl/command_bench.tcl
 set root [pwd]
-set folder $env(SIGNOFF_DIR)
 set model [file join $root build model amethyst_gate.osdi]
-if {![file exists $model]} {
-    fail "$model is missing (make model)"
-}
-set kit_osdi [lsort [glob -nocomplain [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]]
-if {[llength $kit_osdi] == 0} {
-    fail "no compiled device models under PDK_ROOT"
-}
-
-# spiceinit
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach path [concat $kit_osdi [list $model]] {
-    puts $channel "osdi $path"
-}
-close $channel
+set folder [command_bench "model bench" [list $model]]
 
 # one ngspice run of the cells, the given includes and the corner's
 # header; returns its "name = number" lines as a dict

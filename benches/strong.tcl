@@ -1,27 +1,7 @@
 source tcl/setup.tcl
 
-proc fail {message} {
-    puts stderr "strong bench: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set kit_osdi [lsort [glob -nocomplain [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]]
-if {[llength $kit_osdi] == 0} {
-    fail "no compiled device models under PDK_ROOT"
-}
-
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach path $kit_osdi {
-    puts $channel "osdi $path"
-}
-close $channel
+source tcl/command_bench.tcl
+set folder [command_bench "strong bench"]
 
 # the staircases run side by side, one ngspice thread each, because one run
 # of them all takes several times the bench's three minutes; reltol 1e-3

@@ -128,7 +128,7 @@ Modes
      - vdd
      - 8.40 dB
      - not specified
-     - 7.04 mA
+     - not measured
    * - Power-down
      - 0 V
      - either
@@ -137,7 +137,8 @@ Modes
      - 0.039 uA
 
 Gain is the voltage at the mixer gate over the voltage incident from the
-50 ohm port, and comes from the transistors with lna_core extracted. In low
+50 ohm port, and comes from the transistors with lna_core extracted. The
+supply current comes from the power bench, which runs in high gain alone. In low
 gain the input attenuator (120 ohm to vss through two 20 um switches) and
 the drain branch (Cs and Rs) are switched in together. lg acts on its own
 with en low, and the modes can be changed in either order.

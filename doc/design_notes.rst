@@ -455,7 +455,7 @@ The strong bench steps a 2.44 GHz tone through the 50 ohm port in four
 staircases that run side by side, one ngspice thread each: high gain from
 -30 to -7 dBm, low gain from -30 to 0 dBm, low gain at +5 dBm, and en low at
 0 dBm. Each power is held 25 ns. The gain read 5 ns into a hold and in its
-last 10 ns differs by at most 0.035 dB over the corners (the printed
+last 10 ns differs by at most 0.023 dB over the corners in the signoff run (the printed
 hold_drift figures), so the bias has settled within a hold. The device and
 junction figures are read at each hold and, where the 1 dB point falls
 between two holds, interpolated there. Gate, drain and source are judged

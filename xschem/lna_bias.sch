@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 2120 -330 0 1 {name=l57 lab=m6s}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l58 lab=nbias}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=l59 lab=start}
 C {devices/lab_pin.sym} 2120 -300 0 1 {name=l60 lab=vdd}
-T {sourced from pbias, idle once running, 0.6 um starts the cell within 0.3 us of en} 2040 -400 0 0 0.2 0.2 {}
+T {sourced from pbias, 0.6 um restarts the cell in 0.3 us} 2040 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2350 -300 0 0 {name=C2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2350 -330 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 2350 -270 0 1 {name=l62 lab=start}

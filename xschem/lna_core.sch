@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=w9 lab=vdd}
 T {1 kohm across ld} 260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=20.56e-6 l=20.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 0 0 0 {name=w10 lab=vdd}
-T {tunes ld with the wiring} 380 -20 0 0 0.2 0.2 {}
+T {centres the tank across the mim corners} 380 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 T {1 pF into the mixer gate} 400 100 0 0 0.2 0.2 {}
 N 520 120 520 135 {lab=outc}

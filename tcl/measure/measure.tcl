@@ -1009,6 +1009,16 @@ proc ::measure::WindowIndices {procedure times windows} {
     return [lsort -integer -unique $indices]
 }
 
+# two waveforms' samples at one index, both numbers or a failure
+proc ::measure::PairAt {procedure times a b first second index} {
+    set va [lindex $a $index]
+    set vb [lindex $b $index]
+    if {![IsNumber $va] || ![IsNumber $vb]} {
+        return -code error -level 2 "measure::$procedure: $first or $second at [lindex $times $index] is not a number"
+    }
+    return [list $va $vb]
+}
+
 # largest voltage between any two terminals of any device, as
 # {volts device high low time} with the high terminal's node first
 proc ::measure::terminal_voltage_peak {times waveforms devices windows} {
@@ -1039,11 +1049,7 @@ proc ::measure::terminal_voltage_peak {times waveforms devices windows} {
                 set a [dict get $waveforms $first]
                 set b [dict get $waveforms $second]
                 foreach index $indices {
-                    set va [lindex $a $index]
-                    set vb [lindex $b $index]
-                    if {![IsNumber $va] || ![IsNumber $vb]} {
-                        Fail terminal_voltage_peak "$first or $second at [lindex $times $index] is not a number"
-                    }
+                    lassign [PairAt terminal_voltage_peak $times $a $b $first $second $index] va vb
                     set difference [expr {abs($va - $vb)}]
                     if {$worst eq "" || $difference > [lindex $worst 0]} {
                         if {$va >= $vb} {
@@ -1081,11 +1087,7 @@ proc ::measure::junction_voltage_low {times waveforms junctions windows} {
         set a [dict get $waveforms $node]
         set b [dict get $waveforms $substrate]
         foreach index $indices {
-            set va [lindex $a $index]
-            set vb [lindex $b $index]
-            if {![IsNumber $va] || ![IsNumber $vb]} {
-                Fail junction_voltage_low "$node or $substrate at [lindex $times $index] is not a number"
-            }
+            lassign [PairAt junction_voltage_low $times $a $b $node $substrate $index] va vb
             set voltage [expr {$va - $vb}]
             if {$worst eq "" || $voltage < [lindex $worst 0]} {
                 set worst [list $voltage $name $node [lindex $times $index]]
