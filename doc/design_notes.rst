@@ -213,10 +213,10 @@ A vss return of 0 to 0.4 nH therefore kept every row on that schematic, with
 CI time
 -------
 
-``bash .ci/run`` on a clean clone, with an empty HOME, took 13 min 26 s on
-8 cores on 2026-12-24 (93 min of processor time), with lna_core drawn and
+``bash .ci/run`` on a clean clone, with an empty HOME, took 12 min 12 s on
+8 cores on 2026-12-24 (83 min of processor time), with lna_core drawn and
 extracted and the design of this round. The spec check of the models
-configuration took 693 s of it and its faults check 69 s; the analog
+configuration took 622 s of it and its faults check 67 s; the analog
 configuration of the core, the tcltest suite and the kit-rule tests take
 under a minute together. The spec check grew from 171 s with the strong
 bench (four ngspice threads a corner, 3.5 to 4 minutes each), the powerdown
@@ -485,14 +485,16 @@ junction row, as the review found. That run covered tt and ss_hot only.
 
 The first fix held ls2 at ibias (0.74 V at tt). In high gain ls2 spans about
 1.8 V at the 1 dB point, so its peak reached 1.571 V at tt and 1.668 V at
-ff_cold, over the 1.5 V bound. R10 (four 50 kohm units to vss) now makes the
+ff_cold, over the 1.5 V bound (``signoff sim`` strong, extracted core). R10 (four 50 kohm units to vss) now makes the
 hold 0.8 of ibias. In low gain at 0 dBm M1's source swung to -0.386 V at tt
 and -0.443 V at ff_cold. That swing is the input loop's current and M1's
 drain current through Ls (about 0.34 V at tt), and no bias level moves it.
 The attenuator, a 120 ohm rppd (R11) from rf to two 20 um switches, one on
 lgf and one on enb, takes part of the input away from M1 in low gain and
-with en low. It costs the low-gain mode about 4 dB of gain, which the larger
-Rs (100 ohm) returns, and moves the low-gain 1 dB point up by about 3 dB.
+with en low. It costs the low-gain mode about 4 dB of gain (``signoff sim`` gain,
+schematic, tt), which the larger Rs (100 ohm) returns, and moves the
+low-gain 1 dB point up by about 3 dB (strong bench, -3.0 dBm before and
+-0.4 dBm after at tt, extracted core).
 
 Three attempts at each row that still misses at ff_cold are recorded.
 
@@ -554,9 +556,11 @@ Power-down (DR24, DR26, DR28)
 
 The standby current is read 3.3 us after each edge, because ls2 falls
 through its hold (0.32 us with Cs) and charges Cs from the supply. Read
-1.3 us after the edge it showed 0.36 uA at tt, read 3.3 us after 0.04 uA.
+1.3 us after the edge it showed 0.36 uA at tt, read 3.3 us after 0.04 uA
+(``signoff sim`` powerdown, schematic).
 
-The first wake-up runs read 1.41 us to 1 % at ss_cold with Rb at 20 kohm and
+The first wake-up runs (``signoff sim`` powerdown, extracted core) read
+1.41 us to 1 % at ss_cold with Rb at 20 kohm and
 1.31 us with 12 kohm. The waveform showed the multiplier running 0.5 us
 after en rose and M1's current overshooting until vcg had climbed through R3
 (50 kohm) into its 5 pF, about 0.29 us at ss_cold. M6, the start-up
@@ -576,13 +580,13 @@ The model bench's tank fit on the first extraction of this round put the
 drain tank at 2.374 GHz (tt), 2.286 GHz (ss) and 2.473 GHz (ff_cold), 2.6 %
 low at its centre. The tank units went from 21.24 to 20.56 um, which puts
 2.44 GHz between the MIM corners. The step then read 13.81 dB at tt and
-12.24 dB at ss_hot with Rs at 56 ohm. The input attenuator took about 4 dB
+12.24 dB at ss_hot with Rs at 56 ohm (``signoff sim`` gain, extracted core). The input attenuator took about 4 dB
 from the low-gain mode, and Rs at 100 ohm restores the step.
 
 The replica has four fingers (M1 / 8), its cascode M3c four 6 um fingers
 (M2 / 8) and its source rppd 11 ohm. The mirror's ibias output is 13 units
-of its reference, which puts M1 at 6.18 mA at tt, 4.59 mA at the grid's
-worst point, and the supply power at 8.45 mW at tt.
+of its reference, which puts M1 at 6.16 mA at tt and 4.57 mA at the grid's
+worst point in the signoff run, and the supply power at 8.45 mW at tt.
 
 On the schematic with M2 at 96 um, M1 kept 29 mV of saturation margin at
 ss_hot. M2 at 192 um lowers its gate-source voltage and lifts x, which gives
