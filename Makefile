@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CELLS := lna_core lna_bias mixer_gm
 BENCHES := gain noise s11 compression power startup whole rollett powerdown strong
 CONFIG := signoff/amethyst_gate.toml
@@ -45,7 +46,8 @@ signoff: netlists layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  TIMEFORMAT="$$config took %R s wall, %U s user and %S s system processor time"; \
+	  time signoff run $$config || exit 1; \
 	done
 
 # a leftover .mag would be read back, so the folder starts empty

@@ -1,4 +1,4 @@
-amethyst-gate noise figure in high gain from .noise
+amethyst-gate noise figure in both modes from .noise
 
 * noiseless source, whose 290 K noise the figure adds back, because a
 * resistor with temp= is given 300.15 K plus that value in ngspice 45
@@ -18,5 +18,16 @@ let id_m1 = i(l.xdut.xls.lcoil)
 noise v(out,vssc) vport lin 1 2.44g 2.44g 1
 setplot noise1
 print all > noise_terms.txt
+
+* low gain, its figure alone
+alterparam mode=1
+reset
+op
+let id_m1_lg = i(l.xdut.xls.lcoil)
+if id_m1_lg < 1e-3 or id_m1_lg > 10e-3
+  echo Error: M1 drain current is outside 1 to 10 mA in low gain
+end
+noise v(out,vssc) vport lin 1 2.44g 2.44g 1
+print inoise_spectrum > noise_lg.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-amethyst-gate input reflection across the band in high gain
+amethyst-gate input reflection across the band in both modes
 
 vport rfin 0 dc 0 ac 1 portnum 1 z0 50
 * ngspice needs a second port, so it terminates a resistor of its own
@@ -17,5 +17,16 @@ let id_m1 = i(l.xdut.xls.lcoil)
 
 sp lin 17 2.40g 2.48g
 wrdata s11.txt s_1_1
+
+* low gain
+alterparam mode=1
+reset
+op
+let id_m1_lg = i(l.xdut.xls.lcoil)
+if id_m1_lg < 1e-3 or id_m1_lg > 10e-3
+  echo Error: M1 drain current is outside 1 to 10 mA in low gain
+end
+sp lin 17 2.40g 2.48g
+wrdata s11_lg.txt s_1_1
 .endc
 .end

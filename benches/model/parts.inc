@@ -5,7 +5,7 @@
 * the amplifier of amethyst_gate.sp with its drain brought out
 vport port 0 dc 0 ac 1
 rport port rfin 50 noisy=0
-xlg rfin rf coil l=4.8n
+xlg rfin rf coil l=4.5n
 xls src vssc coil l=0.9n
 xld drn vddc coil l=2.5n
 xcore rf src drn out lg en vddc vssc ibias lna_core

@@ -4,6 +4,8 @@ set pairs [measure::read_print [run_file noise_terms.txt]]
 set inoise [dict get $pairs inoise_spectrum]
 set onoise [dict get $pairs onoise_spectrum]
 puts "nf_hg_db = [format %.4f [measure::nf_db $inoise 50]]"
+set low [measure::read_print [run_file noise_lg.txt]]
+puts "nf_lg_db = [format %.4f [measure::nf_db [dict get $low inoise_spectrum] 50]]"
 
 # noise factor by group, the source being 1
 # the extracted core renames its devices, so there they fall into other
