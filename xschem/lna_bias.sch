@@ -23,32 +23,32 @@ C {devices/lab_pin.sym} 230 -300 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 270 -270 0 1 {name=l7 lab=pbias}
 C {devices/lab_pin.sym} 270 -300 0 1 {name=l8 lab=vdd}
 T {unit pmos, l of 1 um keeps pbias light} -40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-T {short diode, halo raises its threshold} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2a l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four 6 um fingers, halo raises threshold} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2a l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l15 lab=degen}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2b l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2b l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l19 lab=degen}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2c l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2c l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 1 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l23 lab=degen}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l24 lab=vss}
-T {three 2 um units, lower threshold than m1} 200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R1 w=2e-6 l=17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {three 16-finger 2 um units, lower threshold} 200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R1 w=2e-6 l=13.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l29 lab=degen}
 C {devices/lab_pin.sym} 250 330 0 1 {name=l30 lab=vss}
-T {2.2 kohm sets 60 uA per branch} 190 360 0 0 0.2 0.2 {}
+T {1.8 kohm sets 60 uA per branch} 190 360 0 0 0.2 0.2 {}
 T {output mirror} 460 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5 l=1u w=416u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l1001 lab=vdd}
