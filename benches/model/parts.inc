@@ -5,8 +5,8 @@
 * the amplifier of amethyst_gate.sp with its drain brought out
 vport port 0 dc 0 ac 1
 rport port rfin 50 noisy=0
-xlg rfin rf coil l=4.5n
-xls src vssc coil l=0.9n
+xlg rfin rf coil l=4.4n
+xls src vssc coil l=0.95n
 xld drn vddc coil l=2.5n
 xcore rf src drn out lg en vddc vssc ibias lna_core
 xbias ibias ibias2 imix en vddc vssc lna_bias
