@@ -79,7 +79,7 @@ foreach {corner setting} $corners {
     set settle [figure $folder/startup_$corner startup $corner]
     lappend rows [list $corner $process $vdd $temp $passives $id $gain $step $nf $s11 $s11_schematic $settle]
     foreach {name value unit min max} [list "M1 current" $id mA 4.3 {} gain $gain dB 15 {} \
-            "gain step" $step dB 11.0 16 "noise figure" $nf dB {} 4.0 S11 $s11 dB {} -9 \
+            "gain step" $step dB 11.0 16 "noise figure" $nf dB {} 3.1 S11 $s11 dB {} -12 \
             "S11 on the schematic" $s11_schematic dB {} -12 "settling error" $settle % {} 1.0] {
         set miss [judge "$name at $corner" $value $unit $min $max]
         if {$miss ne ""} {
