@@ -15,6 +15,13 @@ xreturn vssc 0 ground_return l={l_return}
 rlg drive lg 1k
 ren drive_en en 1k
 
+* every op starts from gmin stepping rather than a plain newton step
+* rb is the only dc path of m1's gate g1, and its current stops growing above
+* about 10 kV, so a newton step that throws g1 that far can leave it there,
+* where the op passes it as converged because its tolerance grows with the
+* node voltage
+.options noopiter
+
 * op, ac, noise and sp take the dc values, and tran starts from a 10 us ramp
 * a bench with its own vsup, vmix, vlg and ven sets own_sources=1 after this
 * include, because the last .param wins

@@ -66,10 +66,9 @@ meas ac coupling_term_db find coupling_term at=2.44g
 alterparam mode=1
 reset
 op
-let id_m1_lg = i(l.xdut.xls.lcoil)
-if id_m1_lg < 1e-3
-  echo Error: M1 drain current is below 1 mA in low gain
-end
+let id_m1 = i(l.xdut.xls.lcoil)
+set point = _lg
+.include bias_check.inc
 ac lin 3 2.43g 2.45g
 let gain = db(v(out) - v(vssc))
 meas ac gain_lg_db find gain at=2.44g

@@ -29,13 +29,16 @@ tran 10p 37.6u 10u 10n
 meas tran id_m1 find l.xdut.xls.lcoil#branch at=10.45u
 .include bias_check.inc
 
-* en low voids the bias check, so it is taken again after the last wake-up
+* en low leaves m1 off, so the check is taken again after each wake-up
+meas tran id_m1_lg find l.xdut.xls.lcoil#branch at=27.5u
+let id_m1 = id_m1_lg
+set point = _lg
+.include bias_check.inc
+
 meas tran id_m1_wake find l.xdut.xls.lcoil#branch at=37.4u
-let id_wake_ma = id_m1_wake * 1000
-echo "id_m1_wake_ma = $&id_wake_ma"
-if id_m1_wake < 1e-3
-  echo Error: M1 drain current is below 1 mA after wake-up
-end
+let id_m1 = id_m1_wake
+set point = _wake
+.include bias_check.inc
 
 let vgate = v(out) - v(vssc)
 let vsource = v(port)

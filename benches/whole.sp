@@ -37,6 +37,12 @@ tran 10p 11.15u 10.5u 10n
 meas tran id_m1 find l.xdut.xls.lcoil#branch at=10.95u
 .include bias_check.inc
 
+* low gain, over the gain window
+meas tran id_m1_lg avg l.xdut.xls.lcoil#branch from=11.13u to=11.15u
+let id_m1 = id_m1_lg
+set point = _lg
+.include bias_check.inc
+
 let vgate = v(out) - v(vssc)
 let vsource = v(port)
 let id = l.xdut.xls.lcoil#branch

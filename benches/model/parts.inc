@@ -29,6 +29,9 @@ rlg drive lg 1k
 ven drive_en 0 {vdd}
 ren drive_en en 1k
 
+* op start as in the fixture
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,6 +45,7 @@ foreach level 0 1
     set name = hg
   else
     set name = lg
+    set point = _lg
   end
 
   op

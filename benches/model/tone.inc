@@ -17,12 +17,14 @@ ven drive_en 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vssc) v(port) v(xdut.xcore.g1) v(xdut.src)
+save v(out) v(vssc) v(port) v(xdut.xcore.g1) v(xdut.src) l.xdut.xls.lcoil#branch
 
 * high gain, large step 1.6 dB short of the 1 dB point at tt; the cubic
 * term then holds that point, and the model's high-gain iip3 reads about
 * 6 dB low, because high-gain compression is not third order
 tran 5p 12n 0 5p
+meas tran id_m1 find l.xdut.xls.lcoil#branch at=0
+.include ../bias_check.inc
 let vgate = v(out) - v(vssc)
 let vgs = v(xdut.xcore.g1) - v(xdut.src)
 let vsource = v(port)
@@ -33,6 +35,10 @@ alterparam mode=1
 alterparam emf_large=200m
 reset
 tran 5p 12n 0 5p
+meas tran id_m1_lg find l.xdut.xls.lcoil#branch at=0
+let id_m1 = id_m1_lg
+set point = _lg
+.include ../bias_check.inc
 let vgate = v(out) - v(vssc)
 let vgs = v(xdut.xcore.g1) - v(xdut.src)
 let vsource = v(port)

@@ -14,6 +14,7 @@ set wr_vecnames
 save $probes l.xdut.xls.lcoil#branch
 tran 20p 160n 0 20p
 meas tran id_m1 find l.xdut.xls.lcoil#branch at=9n
+set point = _lg
 .include ../bias_check.inc
 wrdata strong_lg.txt $probes
 .endc

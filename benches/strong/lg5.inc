@@ -12,6 +12,7 @@ set wr_vecnames
 save $probes l.xdut.xls.lcoil#branch
 tran 20p 40n 0 20p
 meas tran id_m1 find l.xdut.xls.lcoil#branch at=9n
+set point = _lg
 .include ../bias_check.inc
 wrdata strong_lg5.txt $probes
 .endc
