@@ -23,10 +23,9 @@ print all > noise_terms.txt
 alterparam mode=1
 reset
 op
-let id_m1_lg = i(l.xdut.xls.lcoil)
-if id_m1_lg < 1e-3 or id_m1_lg > 10e-3
-  echo Error: M1 drain current is outside 1 to 10 mA in low gain
-end
+let id_m1 = i(l.xdut.xls.lcoil)
+set point = _lg
+.include bias_check.inc
 noise v(out,vssc) vport lin 1 2.44g 2.44g 1
 print inoise_spectrum > noise_lg.txt
 .endc

@@ -22,10 +22,9 @@ wrdata s11.txt s_1_1
 alterparam mode=1
 reset
 op
-let id_m1_lg = i(l.xdut.xls.lcoil)
-if id_m1_lg < 1e-3 or id_m1_lg > 10e-3
-  echo Error: M1 drain current is outside 1 to 10 mA in low gain
-end
+let id_m1 = i(l.xdut.xls.lcoil)
+set point = _lg
+.include bias_check.inc
 sp lin 17 2.40g 2.48g
 wrdata s11_lg.txt s_1_1
 .endc
