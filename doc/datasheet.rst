@@ -8,9 +8,9 @@ through an on-core MIM DC block, and it drives the gate of the mixer's
 transconductor pair through a MIM coupling capacitor. A pin-selected
 low-gain mode switches an rppd and MIM branch across the drain load, so
 that a strong nearby transmitter does not compress the chain. The amplifier
-runs from 1.08 to 1.32 V over -40 to 85 C and draws 7.04 mA at 1.2 V
-(8.45 mW at tt in the signoff run named under Results, with lna_core
-extracted). An enable pin powers it down to 0.039 uA at tt.
+runs from 1.08 to 1.32 V over -40 to 85 C and draws 7.02 mA at 1.2 V
+(8.43 mW at tt in the signoff run named under Results, with lna_core
+extracted). An enable pin powers it down to 0.14 uA at tt.
 
 Block diagram
 -------------
@@ -25,9 +25,8 @@ Block diagram
                           |                                                ls2 held at 0.8 ibias
                      lna_bias: beta multiplier, start-up, PMOS mirror (ibias, ibias2, imix), en
 
-The gate, source and drain coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH) are
-lumped inductors with the series loss of Q = 10 at 2.44 GHz and sit outside
-the drawn core. The core (lna_core) holds M1, the cascode M2, the replica
+The gate, source and drain coils (table below) are lumped inductors with
+the series loss of Q = 10 at 2.44 GHz and sit outside the drawn core. The core (lna_core) holds M1, the cascode M2, the replica
 M3 (four fingers, M1 / 8) with its cascode M3c, the bias resistor Rb
 (12 kohm), the DC block, Cex, the drain load and tank capacitor, the supply
 decoupling with its damping rppd, the cascode-gate filter with its
@@ -36,6 +35,42 @@ filter, the input attenuator and the output coupling. A threshold-difference
 beta multiplier with a start-up branch (lna_bias) sources 0.76 mA into the
 replica through 13 units of its mirror, and has two more matched outputs
 (ibias2 and imix) that are left open in this product.
+
+External coils
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Between
+     - Inductance
+     - Q at 2.44 GHz
+     - Series loss
+     - Sets
+   * - Lg
+     - rfin and rf
+     - 4.5 nH
+     - 10
+     - 6.9 ohm
+     - the input resonance with Cdc, Cex and M1's gate
+   * - Ls
+     - src and vss
+     - 0.9 nH
+     - 10
+     - 1.38 ohm
+     - the 50 ohm real part of the input
+   * - Ld
+     - drn and vdd
+     - 2.5 nH
+     - 10
+     - 3.83 ohm
+     - the drain tank with the on-core tank capacitor
+
+Lg was 4.8 nH before the input attenuator was added. Its off switches add
+about 80 fF at rf, and 4.5 nH re-centres the input for them. Each coil was
+run at plus and minus 5 % of its value at the four corners of the sign-off
+(*Coil tolerances* record).
 
 Pins
 ----
@@ -98,12 +133,15 @@ Operating conditions
      - 0 V or vdd
      - through 1 kohm
 
-The ground return was checked on the extracted core at the four corners
-with 1 pH and 0.4 nH in place of 0.2 nH (`signoff sim` of the gain, noise and
-s11 benches with ``--at l_return=1p,0.4n``, 2026-12-24). The worst figures
-were a gain of 19.56 dB and a step of 10.98 dB (ss_hot, 1 pH), a noise figure
-of 3.10 dB and an S11 of -11.96 dB (ss_hot, 0.4 nH). The Rollett factor at
-ff_cold stayed at 4.06 or above from 0.5 to 10 GHz (0.4 nH).
+The ground return was checked on the extracted core at the five corners of
+the results table with 0 and 0.4 nH in place of 0.2 nH (`signoff sim` of the
+gain, noise and s11 benches with ``--at l_return=0,0.2n,0.4n``, 2026-12-24,
+the design of the results table). The worst figures were a gain of 20.02 dB
+and a step of 11.57 dB (ss_hot, 0 nH), a noise figure of 3.04 dB (ss_hot,
+0.4 nH), and an S11 of -12.22 dB in high gain (ss_hot, 0.4 nH) and -10.84 dB
+in low gain (fs_wcs_lv_cold, 0.4 nH). The Rollett factor was last run over
+the return range on the design before the input attenuator (4.06 or above
+at ff_cold with 0.4 nH), and not on this one.
 
 Modes
 -----
@@ -116,29 +154,38 @@ Modes
      - lg
      - Gain at tt
      - Noise figure at tt
+     - S11 at tt, worst in band
      - Supply current at tt
    * - High gain
      - vdd
      - 0 V
-     - 22.35 dB
-     - 2.25 dB
-     - 7.04 mA
+     - 22.25 dB
+     - 2.19 dB
+     - -14.08 dB
+     - 7.02 mA
    * - Low gain
      - vdd
      - vdd
-     - 8.40 dB
-     - not specified
+     - 8.43 dB
+     - 6.60 dB
+     - -11.73 dB
      - not measured
    * - Power-down
      - 0 V
      - either
-     - -26.4 dB at 0 dBm (-26.1 dB at worst)
+     - -26.3 dB at 0 dBm (-26.0 dB at worst)
      - none
-     - 0.039 uA
+     - not run
+     - 0.14 uA
 
 Gain is the voltage at the mixer gate over the voltage incident from the
 50 ohm port, and comes from the transistors with lna_core extracted. The
-supply current comes from the power bench, which runs in high gain alone. In low
+supply current comes from the power bench, which runs in high gain alone.
+The noise figure and S11 of both modes come from the noise and s11 benches.
+Over the five corners of the results table the low-gain noise figure reads
+5.70 dB (ss_cold) to 7.30 dB (ss_hot), and the low-gain S11 -11.36 dB at
+worst (ff_cold), which the project's row s11_lg holds at -9 dB so that one
+port match serves both modes. In low
 gain the input attenuator (120 ohm to vss through two 20 um switches) and
 the drain branch (Cs and Rs) are switched in together. lg acts on its own
 with en low, and the modes can be changed in either order.
@@ -162,20 +209,20 @@ current settles through the mirror, the cascode-gate filter and Rb.
      - Worst corner
      - Limit or budget
    * - Supply current with en low
-     - 0.039 uA
-     - 0.123 uA (ss_hot)
+     - 0.135 uA
+     - 0.425 uA (ss_hot)
      - 1 uA at tt, 10 uA at every corner
    * - M1's current 2 us after en rises, against final
-     - 0.010 %
-     - 0.067 % (ss_cold), 0.074 % over 16 samples at ss_cold
+     - 0.008 %
+     - 0.055 % (ss_cold), 0.059 % over 16 samples at ss_cold
      - 1 %
    * - Time from en rising to 1 % of final
-     - 0.49 us
-     - 0.81 us (ss_cold)
+     - 0.40 us
+     - 0.79 us (ss_cold)
      - 1 us
    * - High-gain gain after wake-up against before power-down
      - -0.0021 dB
-     - -0.0076 dB (fs_wcs_lv_cold)
+     - -0.0078 dB (fs_wcs_lv_cold)
      - 0.1 dB
 
 The figures come from the powerdown bench of the signoff run named under
@@ -203,30 +250,30 @@ conduction at 85 C.
      - Largest device voltage (high gain, low gain, en low)
      - Lowest junction voltage (high gain, low gain, en low)
    * - tt
-     - -12.7 dBm
+     - -12.6 dBm
      - -0.4 dBm
-     - 1.46, 1.28, 1.34 V
-     - -0.25, -0.20, -0.14 V
+     - 1.47, 1.28, 1.35 V
+     - -0.26, -0.21, -0.15 V
    * - ss_hot
      - -11.4 dBm
      - -2.1 dBm
-     - 1.40, 1.17, 1.22 V
-     - -0.17, -0.17, -0.15 V
+     - 1.41, 1.17, 1.23 V
+     - -0.17, -0.18, -0.15 V
    * - ss_cold
-     - -11.4 dBm
-     - -2.1 dBm
-     - 1.46, 1.16, 1.21 V
-     - -0.20, -0.20, -0.13 V
+     - -11.3 dBm
+     - -2.2 dBm
+     - 1.47, 1.17, 1.23 V
+     - -0.20, -0.21, -0.15 V
    * - ff_cold
-     - -11.6 dBm
-     - 0.7 dBm
-     - 1.62, 1.39, 1.47 V
-     - -0.37, -0.21, -0.14 V
+     - -11.2 dBm
+     - 0.8 dBm
+     - 1.64, 1.39, 1.47 V
+     - -0.38, -0.22, -0.14 V
    * - fs_wcs_lv_cold
-     - -11.6 dBm
-     - -1.0 dBm
-     - 1.36, 1.16, 1.23 V
-     - -0.23, -0.20, -0.15 V
+     - -11.5 dBm
+     - -1.1 dBm
+     - 1.36, 1.16, 1.24 V
+     - -0.24, -0.21, -0.16 V
 
 The table comes from the strong bench of the signoff run named under Results,
 with lna_core extracted; the 1 dB points are input powers.
@@ -252,10 +299,10 @@ M1 current (fs_wcs_lv_cold: fast NMOS, slow PMOS, wcs passives, 1.08 V,
 lna_bias and mixer_gm as schematics. The table is written by
 sweep/results_table.tcl from the spec folder of ``signoff run
 signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF OPEN: every
-row of the specification is met, and three of the project's own rows miss at
-one corner each and stand on the pending list (device_voltage and
-junction_voltage at ff_cold, bias_current_mismatch at fs_wcs_lv_cold). No
-release run was made of this design, because a release allows no open row. A
+row of the specification is met, the three planted faults are caught, and two
+of the project's own rows miss at ff_cold alone and stand on the pending list
+(device_voltage and junction_voltage, in high gain). No release run was made
+of this design, because a release allows no open row. A
 row with mismatch shows its worst sample at each corner; the area is the
 bounding box of the drawn core.
 
@@ -274,47 +321,47 @@ bounding box of the drawn core.
      - State
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz
      - at least 15 dB
-     - 22.35
-     - 20.13
-     - 20.66
-     - 22.31
-     - 20.56
+     - 22.25
+     - 20.14
+     - 20.69
+     - 22.07
+     - 20.57
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz
      - at most 4 dB
-     - 2.246
-     - 3.126
-     - 2.092
-     - 1.609
-     - 2.077
+     - 2.191
+     - 3.025
+     - 2.013
+     - 1.592
+     - 2.002
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode
      - at most -9 dB
-     - -14.06
-     - -11.66
-     - -12.28
-     - -14.45
-     - -12.13
+     - -14.08
+     - -12.87
+     - -13.78
+     - -12.89
+     - -13.58
      - met
    * - Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode
      - at least -1, at most 1 dB
-     - -0.0034
-     - 0.004
-     - 0.0133
-     - -0.0047
-     - 0.018
+     - -0.0013
+     - 0.0042
+     - 0.013
+     - -0.003
+     - 0.0174
      - met
    * - Gain step between modes at 2.44 GHz
      - at least 10, at most 16 dB
-     - 13.95
-     - 11.75
-     - 12.06
-     - 14.34
-     - 12.12
+     - 13.82
+     - 11.68
+     - 11.98
+     - 14.14
+     - 12.04
      - met
    * - Supply power of amplifier and bias, excluding the mixer pair
      - at most 9.6 mW
-     - 8.450
+     - 8.429
      -
      -
      -
@@ -326,27 +373,27 @@ bounding box of the drawn core.
      - 0.0012
      - 0.0045
      - 0.0001
-     - 0.0052
+     - 0.0051
      - met
    * - Low-gain-mode IIP3 from the model
      - at least 0 dBm
-     - 10.07
-     - 7.562
-     - 7.665
-     - 11.58
-     - 9.763
+     - 10.08
+     - 7.565
+     - 7.598
+     - 11.53
+     - 9.628
      - met (stretch)
    * - Rollett K from 0.5 to 10 GHz, on transistors
      - at least 1
-     - 6.989
-     - 7.868
-     - 7.905
-     - 6.226
-     - 7.791
+     - 7.139
+     - 7.970
+     - 8.022
+     - 6.395
+     - 7.921
      - met (stretch)
    * - Whole circuit from a supply ramp, high-gain transient gain to the mixer gate
      - at least 15 dB
-     - 22.29
+     - 22.19
      -
      -
      -
@@ -354,31 +401,31 @@ bounding box of the drawn core.
      - met
    * - Whole circuit from a supply ramp, transient gain step after the mode pin changes
      - at least 10, at most 16 dB
-     - 13.88
-     - 11.69
-     - 11.98
-     - 14.30
-     - 12.04
+     - 13.76
+     - 11.62
+     - 11.90
+     - 14.10
+     - 11.96
      - met
    * - Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate
      - at most 1 mV
-     - 0.00403
-     - 0.00366
-     - 0.00011
-     - 0.00482
-     - 0.00198
+     - 0.00412
+     - 0.00233
+     - 0.00193
+     - 0.00528
+     - 0.00108
      - met
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch
      - at least 15 dB
-     - 22.21 (worst of 16)
-     - 20.03 (worst of 16)
-     - 20.49 (worst of 16)
+     - 22.17 (worst of 16)
+     - 20.08 (worst of 16)
+     - 20.60 (worst of 16)
      -
      -
      - met
    * - Supply power of amplifier and bias, with mismatch
      - at most 9.6 mW
-     - 8.817 (worst of 16)
+     - 8.672 (worst of 16)
      -
      -
      -
@@ -388,17 +435,17 @@ bounding box of the drawn core.
      - at most 1 %
      -
      -
-     - 0.0051 (worst of 16)
+     - 0.005 (worst of 16)
      -
      -
      - met
    * - Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz
      - at most 1 dB
-     - 0.132
-     - 0.0041
+     - 0.158
+     - 0.0243
+     - 0.0246
+     - 0.353
      - 0.0016
-     - 0.346
-     - 0.0249
      - met
    * - Drawn core area
      - no limit um2
@@ -410,31 +457,63 @@ bounding box of the drawn core.
      - measured (stretch)
    * - Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain
      - at most 1.5 ns
-     - 0.836
-     - 0.876
-     - 0.893
-     - 0.796
-     - 0.891
+     - 0.841
+     - 0.88
+     - 0.897
+     - 0.804
+     - 0.896
      - met
    * - Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin
      - at least 4.3 mA
-     - 6.158
-     - 5.928
-     - 4.867
-     - 6.326
-     - 4.575
+     - 6.140
+     - 5.966
+     - 4.943
+     - 6.188
+     - 4.598
      - met
    * - Input-device drain current from the bias, with mismatch
      - at least 4.3 mA
-     - 5.816 (worst of 16)
-     - 5.632 (worst of 16)
-     - 4.557 (worst of 16)
-     - 5.952 (worst of 16)
-     - 4.268 (worst of 16)
-     - missed
+     - 5.926 (worst of 16)
+     - 5.773 (worst of 16)
+     - 4.753 (worst of 16)
+     - 5.972 (worst of 16)
+     - 4.416 (worst of 16)
+     - met
+   * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner
+     - at most 2.2 dB
+     - 2.191
+     -
+     -
+     -
+     -
+     - met
+   * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner
+     - at most 3.1 dB
+     - 2.191
+     - 3.025
+     - 2.013
+     - 1.592
+     - 2.002
+     - met
+   * - S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget
+     - at most -12 dB
+     - -14.08
+     - -12.87
+     - -13.78
+     - -12.89
+     - -13.58
+     - met
+   * - S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes
+     - at most -9 dB
+     - -11.73
+     - -11.81
+     - -11.56
+     - -11.36
+     - -11.39
+     - met
    * - Supply current of amplifier and bias with en low, lg high and low, from a transient after settling
      - at most 1 uA
-     - 0.0391
+     - 0.135
      -
      -
      -
@@ -442,59 +521,59 @@ bounding box of the drawn core.
      - met
    * - Supply current of amplifier and bias with en low, at every corner
      - at most 10 uA
-     - 0.0391
-     - 0.123
-     - 0.0179
-     - 0.0125
-     - 0.0188
+     - 0.135
+     - 0.425
+     - 0.0184
+     - 0.0243
+     - 0.0238
      - met
    * - M1's drain current 2 us after en rises against its final value, waking into either mode
      - at most 1 %
-     - 0.0097
-     - 0.0257
-     - 0.0672
-     - 0.0024
-     - 0.0585
+     - 0.0084
+     - 0.0221
+     - 0.0545
+     - 0.0021
+     - 0.0481
      - met
    * - M1's drain current 2 us after en rises, with mismatch
      - at most 1 %
      -
      -
-     - 0.074 (worst of 16)
+     - 0.0588 (worst of 16)
      -
      -
      - met
    * - Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget
      - at most 1 us
-     - 0.494
-     - 0.633
-     - 0.812
-     - 0.392
-     - 0.743
+     - 0.402
+     - 0.511
+     - 0.785
+     - 0.297
+     - 0.782
      - met (stretch)
    * - High-gain gain after the last wake-up against the gain before the first power-down
      - at least -0.1, at most 0.1 dB
      - -0.0021
-     - 0.0007
+     - -0.002
      - -0.0038
-     - 0.0001
-     - -0.0076
+     - -0.001
+     - -0.0078
      - met
    * - Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm
      - at most 1.5 V
-     - 1.463
-     - 1.397
-     - 1.458
-     - 1.624
-     - 1.358
+     - 1.470
+     - 1.405
+     - 1.466
+     - 1.644
+     - 1.365
      - missed
    * - Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs
      - at least -0.3 V
-     - -0.251
-     - -0.173
-     - -0.198
-     - -0.374
-     - -0.234
+     - -0.256
+     - -0.183
+     - -0.209
+     - -0.385
+     - -0.238
      - missed
 
 .. end of results table
@@ -503,12 +582,11 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is 20.03 dB (ss_hot), the largest supply power
-8.82 mW at tt and the worst start-up error 0.0051 % at ss_cold. M1's current
-over the samples stays at 4.3 mA or more at the four corners of the lock,
-and at the grid's worst point (fs_wcs_lv_cold) 1 of 16 samples fall under it
-(least 4.268 mA), a listed miss. The replica and the bias mirror set M1's
-current, so mismatch acts on the gain through the bias.
+row names. The worst gain is 20.08 dB (ss_hot), the largest supply power
+8.67 mW at tt and the worst start-up error 0.005 % at ss_cold. M1's current
+over the samples stays at 4.3 mA or more at every corner, the least being
+4.416 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
+bias mirror set M1's current, so mismatch acts on the gain through the bias.
 
 Model
 -----
@@ -521,7 +599,7 @@ the noise figure. The model bench fits it at every corner from runs of the
 transistors that each see one part of the amplifier, computes the high-gain
 gain and compares it with the transistors. The error is at most 0.35 dB
 (ff_cold, row model_agree in the results table). A copy of the model with its input Q
-doubled reads 6.01 to 6.19 dB of error and is caught.
+doubled reads 6.00 to 6.15 dB of error and is caught.
 
 The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
 2 dB from 0.5 to 10 GHz in high gain, and the noise figure within 0.5 dB
@@ -554,8 +632,8 @@ is the model_agree row of the results table.
 Power and area
 --------------
 
-The amplifier and its bias draw 8.45 mW from 1.2 V at tt (M1 at 6.16 mA and
-the replica at one eighth of it), and at most 8.82 mW over the mismatch
+The amplifier and its bias draw 8.43 mW from 1.2 V at tt (M1 at 6.14 mA and
+the replica at one eighth of it), and at most 8.67 mW over the mismatch
 samples. The mixer pair is fed from its own supply and is not counted. The
 drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
 in the signoff run named under Results). M1's 32 single fingers and the

@@ -592,18 +592,18 @@ On the schematic with M2 at 96 um, M1 kept 29 mV of saturation margin at
 ss_hot. M2 at 192 um lowers its gate-source voltage and lifts x, which gives
 M1 118 mV there. M3c sits between the replica's gate and x3, so its
 drain-source voltage is Vgs(M3) minus Vds(M3), about Vgs(M1) minus Vds(M1):
-whatever margin M1 gains, M3c loses, and it runs in triode at tt and ff_cold.
-What it must hold is M3's drain voltage near x, and the replica ratio stays
-within 1.1 % of 1 at every corner.
+whatever margin M1 gains, M3c loses. It keeps 20 mV at tt and runs in triode
+at ff_cold and at most 1.32 V points (*Replica cascode in triode at high
+supply*). What it must hold is M3's drain voltage near x, and the replica
+ratio stays within 1.1 % of 1 at every corner of the sign-off.
 
-Bias floor at the grid's worst point (DR20, DR27)
--------------------------------------------------
+Bias floor at the grid's worst point (DR20, DR27, DR35)
+-------------------------------------------------------
 
-The crossings grid puts the least M1 current at fast NMOS and slow PMOS with
-wcs passives, 1.08 V and -40 C (fs_wcs_lv_cold), which is now a corner of the
+The crossings grid put the least M1 current at fast NMOS and slow PMOS with
+wcs passives, 1.08 V and -40 C (fs_wcs_lv_cold), which is a corner of the
 project's configuration. The bias_current_mismatch row holds 4.3 mA there
-over 16 samples only with about 1 % more current than the 8.5 mW budget at tt
-allows.
+over 16 samples.
 
 .. list-table::
    :header-rows: 1
@@ -613,23 +613,60 @@ allows.
      - Least sample at fs_wcs_lv_cold
      - Power at tt
    * - Two-finger replica, six mirror units (the released design)
-     - ``make crossings``, extracted core, before this round
+     - ``make crossings``, extracted core, before the four-finger replica
      - 4.016 mA
      - 7.43 mW
-   * - Four-finger replica, 13 mirror units (as built)
-     - signoff run, extracted core
+   * - Four-finger replica, 13 mirror units
+     - signoff run, extracted core, before this round
      - 4.268 mA, 1 of 16 under 4.3 mA
      - 8.45 mW
    * - Four-finger replica, 14 mirror units
      - ``signoff sim`` gain and power, extracted core
      - 4.539 mA
      - 9.07 mW
+   * - 13 mirror units, multiplier diode as four 6 um fingers and units four
+       times as wide (as built)
+     - ``signoff sim`` gain and power with 16 samples, extracted core, Lg at
+       4.8 nH
+     - 4.429 mA
+     - 8.45 mW
 
-The least sample sits about 7 % under the nominal 4.58 mA, more than the
-spread that the review expected from the replica and the multiplier. The
-design keeps 13 units and the 8.5 mW budget, and the row stays a listed
-miss at that corner. A lower spread needs a larger multiplier diode or a
-replica of more fingers, and the bias cell is drawn next.
+The least sample of the second attempt sat about 7 % under the nominal
+4.58 mA, more than the plan had expected. Runs with mismatch on one group at
+a time put the short multiplier diode (6 um by 0.5 um) at 2.2 % of M1's
+current, as much as the replica against M1, because the kit's per-instance
+dl and dw do not shrink with area. The diode is now four 6 um by 0.5 um
+fingers (24 um, ng = 4) and each of the three units 96 um by 2 um in 16
+fingers, so every W/L is kept. The wider devices run at a lower overdrive,
+the short diode most of all since it carries three times the units' current
+density, so the drop across R1 fell to about 105 mV and R1 was shortened
+from 17 um to 13.45 um (about 1.77 kohm) to restore the current. Swept at tt,
+M1 read 6.384, 6.185, 6.161 and 6.137 mA at 13.0, 13.4, 13.45 and 13.5 um,
+about R to the power -1.1.
+
+Over 16 samples at fs_wcs_lv_cold the spread of M1's current fell from
+0.165 to 0.111 mA (3.6 % to 2.4 % of the mean), and what is left is mostly
+the replica against M1. Power at tt stays at 8.45 mW and reads 8.19 to
+8.70 mW over the samples. The larger cell starts about 0.1 us sooner after
+en rises. Its gate lines settle cleanly by 0.45 us, but M1's current then
+runs ahead of the cascode-gate filter (R3 with 5 pF), overshoots by 1 to
+2.2 % and decays at that filter's rate, so the wake-up time over 16 samples
+at ss_cold falls into two groups, 0.59 to 0.65 us and 0.80 to 0.90 us (worst
+0.901 us against 0.872 us before, nominal 0.784 us against 0.812 us). The
+stretch row wakeup_time stays inside its 1 us budget, and the filter in
+lna_core was left as it is. With en low the larger devices leak more, and
+standby at ss_hot rose from 0.12 to 0.43 uA, inside the 10 uA bound.
+
+With the diode, the units and R1 changed, the double-length rppd fault now
+draws R1 at 26.9 um. It leaves M1 at 2.24 to 3.15 mA over the five corners
+and fails bias_current at each. The start-up sense fault moves the settling
+error to 5.51 % at tt and 11.41 % at fs_wcs_lv_cold (``signoff sim``
+startup on a patched copy, schematic bias).
+
+With the coils of this round the grid's least nominal current moved to
+ff_wcs_lv_cold, 15 uA under fs_wcs_lv_cold, and its least sample over 16
+reads 4.400 mA (*Crossings*). The configuration keeps fs_wcs_lv_cold as its
+added corner, since the two points differ by 0.3 %.
 
 The attenuator's switches add about 80 fF behind R11 at rf in high gain,
 which detunes the input most at ss_hot: S11 there went from -13.79 to
@@ -638,6 +675,234 @@ which detunes the input most at ss_hot: S11 there went from -13.79 to
 schematic (0.01 dB of gain), so the capacitance, not R11's loss, is the
 cost. Narrower switches would return part of it at the price of a weaker
 attenuator.
+
+Noise and match with the attenuator (DR36)
+------------------------------------------
+
+With Lg at 4.8 nH the attenuator's off switches detuned the input, and the
+noise figure read 2.246 dB at tt and 3.126 dB at ss_hot, and S11 -11.66 dB at
+ss_hot, each outside its budget of 2.2 dB, 3.1 dB and -12 dB. Lg was scaled
+by 0.92, 0.94 and 0.96 on the design of that signoff run (``signoff sim``
+gain, noise and s11 with ``--at tol_lg=...``, extracted core, five corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg scale
+     - NF tt
+     - NF ss_hot
+     - S11 tt
+     - S11 ss_hot
+     - S11 ff_cold
+     - Gain ss_hot
+   * - 0.92
+     - 2.181 dB
+     - 3.020 dB
+     - -13.29 dB
+     - -12.11 dB
+     - -12.49 dB
+     - 20.25 dB
+   * - 0.94
+     - 2.196 dB
+     - 3.044 dB
+     - -13.55 dB
+     - -12.11 dB
+     - -12.97 dB
+     - 20.22 dB
+   * - 0.96
+     - 2.211 dB
+     - 3.070 dB
+     - -13.78 dB
+     - -12.06 dB
+     - -13.46 dB
+     - 20.19 dB
+
+A smaller Lg lowers the noise figure and moves the input resonance up, so
+the worst S11 moves to 2.40 GHz at every corner. At ss_hot the two band
+edges are almost equal and S11 stays near -12.1 dB whatever the scale, while
+ff_cold loses margin as Lg falls.
+
+Lg at 4.5 nH met both budgets at the five corners, but the crossings record
+then read S11 of -11.27 dB at ss_bcs_hot (ss, bcs, 1.08 V, 85 C), -11.93 dB
+at ff_hot_lv and -12.07 dB at ss_bcs_cold on the extracted core, against
+-12.32 dB at ss_bcs_hot with the old Lg. The bcs MIM corner puts the input's
+resonance above the band, and a smaller Lg moves it further up. A larger Ls
+raises the input's real part and lowers its resonance, at a small cost in
+noise, so Lg and Ls were scaled together (``signoff sim sweep/crossings.toml``
+gain, noise and s11 with ``--at tol_lg=... --at tol_ls=...``, extracted core,
+bias cell of this round).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg, Ls
+     - NF tt
+     - NF ss_hot
+     - S11 ss_hot
+     - S11 ff_cold
+     - S11 ss_bcs_hot
+     - S11 ff_hot_lv
+     - S11 ss_bcs_cold
+   * - 4.5 nH, 0.9 nH
+     - 2.193 dB
+     - 3.037 dB
+     - -12.14 dB
+     - -12.85 dB
+     - -11.27 dB
+     - -11.93 dB
+     - -12.07 dB
+   * - 4.5 nH, 0.99 nH
+     - 2.217 dB
+     - 3.062 dB
+     - -13.48 dB
+     - -13.85 dB
+     - -12.28 dB
+     - -12.95 dB
+     - -13.10 dB
+   * - 4.32 nH, 1.035 nH
+     - 2.202 dB
+     - 3.029 dB
+     - -14.18 dB
+     - -13.15 dB
+     - -11.91 dB
+     - -12.48 dB
+     - -12.59 dB
+   * - 4.4 nH, 0.95 nH (as built)
+     - 2.191 dB
+     - 3.025 dB
+     - -12.87 dB
+     - -12.89 dB
+     - -11.43 dB
+     - -12.05 dB
+     - -12.18 dB
+
+Every pair tried that brings ss_bcs_hot under -12 dB takes the noise figure at tt
+over 2.2 dB, because the coils' own loss grows with their inductance. Lg is
+4.4 nH and Ls 0.95 nH, which is better than 4.5 nH and 0.9 nH on every figure
+above and costs 0.15 dB of high-gain gain at tt. ss_bcs_hot stays 0.57 dB
+outside the S11 budget, a listed miss of the crossings, and inside the
+specification's -9 dB. The project's rows nf_budget_tt, nf_budget and
+s11_budget hold the budgets at the corners of the sign-off. The coil
+tolerances and the crossings were run again with these coils (*Tolerances*,
+*Crossings*).
+
+Low-gain input (DR37)
+---------------------
+
+The s11 bench reads the low-gain input across the band after its high-gain
+sweep, and the noise bench prints the low-gain noise figure (nf_lg_db). With
+Lg at 4.8 nH the low-gain S11 read -10.25 dB (tt) to -9.90 dB
+(fs_wcs_lv_cold), worst at 2.48 GHz, because the attenuator's 120 ohm and the
+switches' on-capacitance lower the input's resonance. The smaller Lg moves it
+up. The project's row s11_lg holds it at -9 dB at every corner.
+
+The ground return was run once at 0 and 0.4 nH beside the nominal 0.2 nH on
+the design of this round (``signoff sim`` gain, noise and s11 with ``--at
+l_return=0,0.2n,0.4n``, extracted core, five corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return
+     - S11 low gain, worst corner
+     - S11 high gain, worst corner
+     - NF tt
+     - NF ss_hot
+     - Step, least
+   * - 0 nH
+     - -12.06 dB (ff_cold)
+     - -13.07 dB (ff_cold)
+     - 2.205 dB
+     - 3.026 dB
+     - 11.57 dB (ss_hot)
+   * - 0.2 nH
+     - -11.36 dB (ff_cold)
+     - -12.87 dB (ss_hot)
+     - 2.191 dB
+     - 3.025 dB
+     - 11.68 dB (ss_hot)
+   * - 0.4 nH
+     - -10.84 dB (fs_wcs_lv_cold)
+     - -12.22 dB (ss_hot)
+     - 2.195 dB
+     - 3.037 dB
+     - 11.74 dB (ss_hot)
+
+The low-gain S11 holds -9 dB and the high-gain S11 holds its -12 dB budget
+over the whole return range. With no return inductance the noise figure at
+tt reads 2.205 dB, 0.005 dB over its budget, which holds at the nominal
+0.2 nH only, and well inside the specification's 4 dB.
+
+Non-physical operating points (DR38)
+------------------------------------
+
+One mismatch sample of the gain bench at ss_hot with Ld 5 % high (``signoff
+sim signoff/amethyst_gate.toml gain --corner ss_hot --at tol_ld=1.05
+--samples 16``, sample 13, extracted core, Lg at 4.8 nH) reported a
+converged low-gain operating point with g1 at -2.72e12 V, ibias at -1.36 V
+and 38.5 mA through M1, and the bench printed a gain step of 20.23 dB from
+it. The high-gain point of the same sample was physical (g1 at 0.791 V,
+6.10 mA). The low-gain check read M1's current against 1 mA only, so the run
+passed.
+
+The point is a stalled Newton iterate, not a solution. After ``reset`` the
+low-gain operating point ran plain Newton from zero, with no gmin or source
+stepping, and stopped after 83 iterations. ngspice accepts a node when its
+change is under reltol times its voltage plus vntol, which at -2.7e12 V is
+2.7e8 V a step, and the OSDI devices (PSP and r3_cmc) add no convergence
+test of their own, so no current balance is checked. Rb is g1's only dc
+path, and the rhigh model's current levels off far above its rating (a lone
+0.5 um by 3.7 um rhigh at ss_hot carries 6.8 mA at 100 V, 190 mA at 10 kV
+and 0.20 A from 100 kV to 1e13 V), so once an iterate throws g1 there only
+gmin pulls it back. reltol from 1e-3 to 1e-6 gave the same point. At 1e-7
+Newton failed, ngspice fell back to gmin stepping and reached g1 at 0.788 V
+and 6.02 mA. A nodeset on g1 or ibias, or ``.options noopiter``, also removed
+it, while a larger gmin or a looser reltol did not.
+
+A run of the gain bench's two operating points alone at the five corners
+and at ss_hot with Ld 5 % high, for seeds 1 to 300 (3,600 points), found
+three more, all in high gain: g1 at -5.3e12 V and 39.1 mA (ss_cold, seed
+209) and g1 near +1e13 V with M1 at 8.7 to 8.8 uA (ff_cold, seeds 106 and
+207). ``make crossings`` met a fifth at ff_wcs_lv_cold (sample 16, M1 at
+9.3 uA), where the bench's check voided the run. These were the only points
+with any node beyond 1.5 V.
+
+Every operating point now starts from gmin stepping (``.options noopiter``
+in the fixture and in the model bench's parts), which left no non-physical
+point in the 3,600 and cut the runs that print the rhigh model's vmax
+warning from 310 to 24. Each point of every bench is checked both ways, 1 to
+10 mA, in each mode it runs, by one include (benches/bias_check.inc), and a
+point outside that range voids the run. With the fix, sample 13 reads
+6.02 mA in low gain and a step of 10.70 dB, and at ff_wcs_lv_cold every one
+of the 16 samples carries 4.40 mA or more. Nominal figures at tt did not move
+(gain 22.345 dB, noise figure 2.246 dB, S11 -14.06 dB, on Lg at 4.8 nH).
+The vmax warning is not treated as an error, because it comes from about
+23 r3_cmc resistors on intermediate iterates and legitimate runs print it,
+the nominal tt model bench among them.
+
+Replica cascode in triode at high supply (DR39)
+-----------------------------------------------
+
+vcg follows vdd through R3, since it carries only gate current, so x3 sits
+one gate-source voltage of M3c below vdd and M3c's drain-source voltage is
+Vgs(M3) + Vgs(M3c) - vdd. M3c stays in saturation only while vdd is below
+Vgs(M3) + Vth(M3c), about 1.15 to 1.25 V over process and temperature. At
+1.32 V it leaves saturation wherever the NMOS threshold is low. The gain
+bench at the 30 points of 1.32 V in the crossings grid (``signoff sim
+sweep/grid.toml gain``, extracted core, the present design) reads M3c's
+vds - vdsat from -225 mV (ff, wcs, 85 C) to +87 mV (ss, bcs, -40 C). It is in triode at 23 of the 30 points: every tt, ff and
+fs point, the three hot sf points, sf with wcs passives at -40 C (by 3 mV)
+and ss with wcs passives at 85 C. It stays in saturation at the other five ss
+points and at sf with typ or bcs passives at -40 C. Heat and fast NMOS lower
+the threshold, and so the margin.
+
+In triode M3c needs more gate drive than M2 at the same current density,
+so x3 sits below x and M3 sees less drain voltage than M1. M1 then runs a
+little above eight times the replica: the replica ratio reads 0.995 to
+1.042 over the 30 points, the highest at ff, wcs, 85 C. The error raises M1's
+current, which the bias floor does not mind, and the power row is judged at
+tt and 1.2 V, where M3c keeps 20 mV of margin. The design keeps M3c as it
+is.
 
 Release run
 -----------
@@ -667,15 +932,16 @@ only load can make ring.
 Signoff run of the present design
 ---------------------------------
 
-``signoff run signoff/amethyst_gate.toml`` of 2026-12-24, with lna_core
-extracted and lna_bias and mixer_gm as schematics, ends in SIGNOFF OPEN:
-21 of its 24 spec items hold at the four corners of the lock and at
-fs_wcs_lv_cold (672 s), the three planted faults are caught (71 s), and the
-lock matches. The three open items are the listed misses on the pending
-list, device_voltage and junction_voltage at ff_cold and
-bias_current_mismatch at fs_wcs_lv_cold. ``signoff run
-signoff/lna_core.toml`` of the same day ends in SIGNOFF PASS. No release run
-was made, because a release allows no open row. The bias cell is not drawn
-yet, and its locked limits are copied unchanged with its drawing and
-configuration on the pending list.
-
+``signoff run signoff/amethyst_gate.toml`` of 2026-12-24 on the design with
+the larger multiplier, Lg at 4.4 nH and Ls at 0.95 nH, with lna_core
+extracted and lna_bias and mixer_gm as schematics, ends in SIGNOFF OPEN: 26
+of its 28 spec items hold at the four corners of the lock and at
+fs_wcs_lv_cold (836 s), the three planted faults are caught (104 s), and the
+lock matches. The two open items are the listed misses on the pending list,
+device_voltage (1.644 V) and junction_voltage (-0.385 V), both at ff_cold in
+high gain. The configuration took 940 s of wall time and 6,608 s of user
+processor time (``make signoff``). ``signoff run signoff/lna_core.toml`` of
+the same day ends in SIGNOFF PASS in 14 s. No release run was made, because a
+release allows no open row. The bias cell is not drawn yet, and its locked
+limits are copied unchanged with its drawing and configuration on the
+pending list.

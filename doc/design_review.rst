@@ -10,12 +10,15 @@ the plan added SR1 and SR2, and a second round, held on the first circuit
 before the core was drawn, added DR10 to DR17. A third round, held on the
 signed-off design before the work beyond the specification (strong inputs,
 power-down, tolerances, area, the drawn bias and the differential variant),
-added DR18 to DR29. The last column names the test or run that covers each
-finding, with its result, or says that it has not been done yet. The runs
-named in DR1 to DR17 are of the design released before the third round;
-DR18 to DR29 name runs of the present design, from ``signoff run
-signoff/amethyst_gate.toml`` of 2026-12-24 with lna_core extracted unless
-another run is named.
+added DR18 to DR29. A fourth round, held on the built circuits, added DR30
+to DR42. The last column names the test or run that covers each finding,
+with its result, or says that it has not been done yet. The runs named in
+DR1 to DR17 are of the design released before the third round, and DR18 to
+DR29 name runs of the design before the fourth round, from ``signoff run
+signoff/amethyst_gate.toml`` of 2026-12-24. DR35 to DR39 name runs of the
+present design, whose signoff run of the same day (lna_core extracted,
+lna_bias and mixer_gm as schematics) is the one under Results in the
+datasheet, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +335,123 @@ another run is named.
        as a deck of its own with no bias check.
      - powerdown and strong at every corner. The differential variant is
        not done yet.
+   * - DR30
+     - serious
+     - The strong rows fail at 1.32 V points that no configuration holds: M4
+       at 1.57 V and ls2 at -0.33 V (tt, 1.32 V, -40 C), 1.53 V and -0.30 V
+       (ff, bcs, 1.32 V, 85 C), 1.71 V and -0.42 V with Ld 5 % low at
+       ff_cold. At the 1 dB point ls2 spans about 2.05 V at ff_cold, more
+       than the 1.8 V between the bounds, and a stack with a static top gate
+       is worse.
+     - A two-device gain switch whose top gate follows about a third of ls2
+       through a MIM divider and takes its dc through an rhigh. The strong
+       rows move to a configuration of their own whose corners are tt and
+       the strong grid's worst points.
+     - Not done yet. device_voltage and junction_voltage stay listed misses
+       at ff_cold.
+   * - DR31
+     - serious
+     - Under a continuous -12 dBm tone at ff_cold, inside its 1 dB point, the
+       cascode M2 reaches 1.526 V from drain to x, and the strong bench shows
+       only the worst device (M4), which hides it.
+     - M2's stress reduced and judged by the Rollett, ring-down, gain and
+       noise rows, or its best figure kept with three recorded attempts. The
+       strong bench prints each device group's largest voltage.
+     - Not done yet.
+   * - DR32
+     - moderate
+     - The strong bench's 25 ns holds read ls2 before its dc settles: its mean
+       rises 12 mV at ff_cold under a continuous tone (about 0.2 us), and two
+       margins are 14 mV.
+     - The bench reads the steady state.
+     - Not done yet.
+   * - DR33
+     - moderate
+     - A change from low to high gain under a -15 dBm tone restarts ls2 from
+       vss, which stays below -0.3 V for 149 ns at ff_cold (-0.43 V) and
+       88 ns at ss_hot.
+     - The datasheet states the largest input at which lg may fall, and the
+       strong bench holds the junction bound through that change.
+     - Not done yet.
+   * - DR34
+     - serious
+     - The switch drain is held at 0.8 of the replica's gate voltage, not at
+       ground as the specification words it, and no document records the
+       departure. Held at ground, M4's drain junction conducts from a drain
+       amplitude of about 0.3 V.
+     - The departure, its reason and this failing case go in the design
+       review and in a datasheet section on departures from the
+       specification.
+     - Not done yet. DR18 above records the failing case and the hold.
+   * - DR35
+     - serious
+     - bias_current_mismatch missed at fs, wcs, 1.08 V, -40 C (4.268 mA in
+       1 of 16 samples). Split by group, the multiplier's 6 by 0.5 um diode
+       spread M1's current by 2.2 %, as much as the replica against M1,
+       where the plan had put it at 1.6 %.
+     - The multiplier's diode is four 6 um fingers and each unit four times
+       as wide, so every W/L is kept, and R1 is 13.45 um (about 1.77 kohm)
+       for the same current and power. Start-up and wake-up were judged
+       again.
+     - signoff run: bias_current_mismatch least 4.416 mA (fs_wcs_lv_cold) over 16 samples at every corner; power 8.43 mW at tt, at most 8.67 mW over 16 samples; startup and startup_mismatch at most 0.0051 %; wakeup at most 0.055 %, wakeup_mismatch 0.059 %, wakeup_time at most 0.79 us (*Design notes*, Bias floor at the grid's worst point).
+   * - DR36
+     - moderate
+     - The attenuator's off switches detuned the input: NF 2.246 dB at tt
+       and 3.126 dB at ss_hot, S11 -11.66 dB at ss_hot, each outside its
+       budget.
+     - Lg 4.4 nH and Ls 0.95 nH in place of 4.8 and 0.9 nH. The budgets are
+       rows of the project (nf_budget_tt, nf_budget, s11_budget).
+     - signoff run: NF 2.191 dB at tt and 3.025 dB at worst (ss_hot), S11 at most -12.87 dB (ss_hot). ``make tolerances``: every coil case meets its bar, least step 10.67 dB with Ld 5 % high at ss_hot. ``make crossings``: S11 reads -11.43 dB at ss_bcs_hot, a listed miss of the budget at that crossing (signoff/pending, s11_budget_crossings).
+   * - DR37
+     - moderate
+     - The low-gain input read S11 -10.0 to -11.4 dB and NF 5.9 to 7.6 dB,
+       and no row or datasheet line held either.
+     - The project's row s11_lg holds the low-gain S11 at -9 dB at every
+       corner, and the noise bench prints the low-gain noise figure, which
+       the datasheet gives.
+     - signoff run: s11_lg at most -11.36 dB (ff_cold); low-gain NF 5.70 to 7.30 dB. Ground return at 0 and 0.4 nH, once: low-gain S11 at most -10.84 dB (*Design notes*, Low-gain input).
+   * - DR38
+     - serious
+     - In one mismatch sample at ss, wcs, 1.08 V, 85 C with Ld 5 % high,
+       ngspice passed a low-gain operating point with g1 at -2.7e12 V and
+       38.5 mA, and the gain bench printed a step of 20.2 dB from it.
+     - Every operating point starts from gmin stepping (``.options
+       noopiter``), and every point of every bench is checked for M1 between
+       1 and 10 mA in each mode by one include. The cause, a stalled Newton
+       iterate that the voltage-relative tolerance lets through while Rb's
+       current saturates, is in *Design notes*, Non-physical operating
+       points.
+     - The gain bench at that point with that sample (sample 13): 6.02 mA and a step of 10.70 dB. 3,600 operating points (seeds 1 to 300, six settings), no non-physical point left against four before.
+   * - DR39
+     - minor
+     - M3c is in triode at most 1.32 V points, and the design notes gave the
+       reason at ff_cold alone.
+     - The reason for every supply is recorded. No change.
+     - ``signoff sim sweep/grid.toml gain`` at the 30 points of 1.32 V: M3c's margin -225 to +87 mV, in triode at 23, replica ratio 0.995 to 1.042 (*Design notes*, Replica cascode in triode at high supply).
+   * - DR40
+     - serious
+     - Waiting for the strong bench's steady state costs about 22 minutes a
+       thread at the 1 dB point, and the strong configuration alone would
+       take about 28 minutes at seven corners.
+     - Each binding hold settles by design or starts from its settled dc,
+       and the strong configuration's corners are tt and the strong grid's
+       worst points. make test prints each configuration's wall and
+       processor time.
+     - Not done yet, apart from the times, which make test now prints.
+   * - DR41
+     - serious
+     - A stacked gain switch loads the drain through Cs, Rs and ls2's
+       capacitance, 0.27 mS with two 100 um devices and 0.82 mS with 200 um
+       devices, which would take the least step with a coil 5 % off under
+       10 dB.
+     - ls2's capacitance within about 30 fF of today's, 100 um devices with
+       Rs trimmed, and the step re-centred to at least 11.0 dB with any coil
+       at plus or minus 5 %.
+     - Not done yet.
+   * - DR42
+     - serious
+     - The differential variant's balun adds its own loss, and with one half
+       at 3.04 dB at ss_hot the variant reaches 4.00 to 4.10 dB.
+     - The balun's windings serve as the halves' gate inductance, and its k
+       and Q are stated.
+     - Not done yet.

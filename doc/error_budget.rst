@@ -175,7 +175,9 @@ Input match
 -----------
 
 Cex of 0.72 pF (21.9 um square) and the drawn core's g1 wiring bring Ctot near
-0.97 pF, so Lg = 4.8 nH and Ls = 0.9 nH resonate with it and the 4 pF Cdc at
+0.97 pF, so Lg = 4.8 nH and Ls = 0.9 nH resonated with it and the 4 pF Cdc at
 2.44 GHz, with the 0.2 nH ground return of the benches in the loop. The
-loop's series loss is about 11 ohm (Lg 7.4, Ls 1.4, the gate 2.5 and Cdc
-0.06 ohm).
+loop's series loss was about 11 ohm (Lg 7.4, Ls 1.4, the gate 2.5 and Cdc
+0.06 ohm). The input attenuator's off switches later added about 80 fF at rf,
+and Lg is now 4.4 nH and Ls 0.95 nH (*Design notes*, Noise and match with the
+attenuator), which this budget has not been renewed for.

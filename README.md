@@ -12,7 +12,7 @@ Amethyst-Gate is a 2.44 GHz low-noise amplifier for the receive path of an ISM-b
                   lna_bias: beta multiplier, start-up, PMOS mirror (ibias, ibias2, imix), en
 ```
 
-The three coils (Lg 4.8 nH, Ls 0.9 nH, Ld 2.5 nH, each a lumped L with the series loss of Q = 10 at 2.44 GHz) sit outside the core. A beta multiplier and its mirror source 0.76 mA into a diode-connected replica of M1 (M1 / 8 under its own cascode), which biases M1 through a 12 kohm rhigh. The low-gain mode switches an rppd and MIM branch across the drain load and a 120 ohm attenuator across the input. With en low the bias cell's mirror, gate line, start-up branch and outputs are switched off, the cascode gate goes to vss and the input attenuator is switched on, and the amplifier draws well under 1 uA at tt (standby_tt in the table below). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, modes, curves and limits of use.
+The three coils (Lg 4.4 nH, Ls 0.95 nH, Ld 2.5 nH, each a lumped L with the series loss of Q = 10 at 2.44 GHz) sit outside the core. A beta multiplier and its mirror source 0.76 mA into a diode-connected replica of M1 (M1 / 8 under its own cascode), which biases M1 through a 12 kohm rhigh. The low-gain mode switches an rppd and MIM branch across the drain load and a 120 ohm attenuator across the input. With en low the bias cell's mirror, gate line, start-up branch and outputs are switched off, the cascode gate goes to vss and the input attenuator is switched on, and the amplifier draws well under 1 uA at tt (standby_tt in the table below). Every operating point of every bench starts from gmin stepping and is checked for M1 between 1 and 10 mA in each mode, because ngspice can pass a stalled iterate as converged (doc/design_notes.rst, Non-physical operating points). The datasheet (doc/datasheet.rst) gives the pins, operating conditions, modes, curves and limits of use.
 
 ## Views
 
@@ -33,40 +33,44 @@ The drawn core measures 300 um by 210 um (63000 um2, its bounding box in `signof
 
 ## Results
 
-The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF OPEN: every row of the specification is met, and three of the project's own rows miss at one corner each and stand on the pending list (device_voltage and junction_voltage at ff_cold, bias_current_mismatch at fs_wcs_lv_cold). No release run was made of this design. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught, and two of the project's own rows miss at ff_cold alone and stand on the pending list (device_voltage and junction_voltage, strong inputs in high gain). The bias floor now holds over 16 samples at every corner, and the noise and match budgets (2.2 dB at tt, 3.1 dB and -12 dB at every corner) and the low-gain S11 are rows of their own. No release run was made of this design. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | fs_wcs_lv_cold | State |
 |---|---|---|---|---|---|---|---|
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.35 | 20.13 | 20.66 | 22.31 | 20.56 | met |
-| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.246 | 3.126 | 2.092 | 1.609 | 2.077 | met |
-| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -14.06 | -11.66 | -12.28 | -14.45 | -12.13 | met |
-| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0034 | 0.004 | 0.0133 | -0.0047 | 0.018 | met |
-| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 13.95 | 11.75 | 12.06 | 14.34 | 12.12 | met |
-| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 8.450 |  |  |  |  | met |
-| Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0005 | 0.0012 | 0.0045 | 0.0001 | 0.0052 | met |
-| Low-gain-mode IIP3 from the model | at least 0 dBm | 10.07 | 7.562 | 7.665 | 11.58 | 9.763 | met (stretch) |
-| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 6.989 | 7.868 | 7.905 | 6.226 | 7.791 | met (stretch) |
-| Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.29 |  |  |  |  | met |
-| Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 13.88 | 11.69 | 11.98 | 14.30 | 12.04 | met |
-| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00403 | 0.00366 | 0.00011 | 0.00482 | 0.00198 | met |
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.21 (worst of 16) | 20.03 (worst of 16) | 20.49 (worst of 16) |  |  | met |
-| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.817 (worst of 16) |  |  |  |  | met |
-| Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.0051 (worst of 16) |  |  | met |
-| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.132 | 0.0041 | 0.0016 | 0.346 | 0.0249 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.25 | 20.14 | 20.69 | 22.07 | 20.57 | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.191 | 3.025 | 2.013 | 1.592 | 2.002 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -14.08 | -12.87 | -13.78 | -12.89 | -13.58 | met |
+| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0013 | 0.0042 | 0.013 | -0.003 | 0.0174 | met |
+| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 13.82 | 11.68 | 11.98 | 14.14 | 12.04 | met |
+| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 8.429 |  |  |  |  | met |
+| Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0005 | 0.0012 | 0.0045 | 0.0001 | 0.0051 | met |
+| Low-gain-mode IIP3 from the model | at least 0 dBm | 10.08 | 7.565 | 7.598 | 11.53 | 9.628 | met (stretch) |
+| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.139 | 7.970 | 8.022 | 6.395 | 7.921 | met (stretch) |
+| Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.19 |  |  |  |  | met |
+| Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 13.76 | 11.62 | 11.90 | 14.10 | 11.96 | met |
+| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00412 | 0.00233 | 0.00193 | 0.00528 | 0.00108 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.17 (worst of 16) | 20.08 (worst of 16) | 20.60 (worst of 16) |  |  | met |
+| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.672 (worst of 16) |  |  |  |  | met |
+| Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.005 (worst of 16) |  |  | met |
+| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.158 | 0.0243 | 0.0246 | 0.353 | 0.0016 | met |
 | Drawn core area | no limit um2 | 63000 |  |  |  |  | measured (stretch) |
-| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.836 | 0.876 | 0.893 | 0.796 | 0.891 | met |
-| Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 6.158 | 5.928 | 4.867 | 6.326 | 4.575 | met |
-| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 5.816 (worst of 16) | 5.632 (worst of 16) | 4.557 (worst of 16) | 5.952 (worst of 16) | 4.268 (worst of 16) | missed |
-| Supply current of amplifier and bias with en low, lg high and low, from a transient after settling | at most 1 uA | 0.0391 |  |  |  |  | met |
-| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.0391 | 0.123 | 0.0179 | 0.0125 | 0.0188 | met |
-| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0097 | 0.0257 | 0.0672 | 0.0024 | 0.0585 | met |
-| M1's drain current 2 us after en rises, with mismatch | at most 1 % |  |  | 0.074 (worst of 16) |  |  | met |
-| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.494 | 0.633 | 0.812 | 0.392 | 0.743 | met (stretch) |
-| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | -0.0021 | 0.0007 | -0.0038 | 0.0001 | -0.0076 | met |
-| Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm | at most 1.5 V | 1.463 | 1.397 | 1.458 | 1.624 | 1.358 | missed |
-| Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs | at least -0.3 V | -0.251 | -0.173 | -0.198 | -0.374 | -0.234 | missed |
+| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.841 | 0.88 | 0.897 | 0.804 | 0.896 | met |
+| Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 6.140 | 5.966 | 4.943 | 6.188 | 4.598 | met |
+| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 5.926 (worst of 16) | 5.773 (worst of 16) | 4.753 (worst of 16) | 5.972 (worst of 16) | 4.416 (worst of 16) | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner | at most 2.2 dB | 2.191 |  |  |  |  | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner | at most 3.1 dB | 2.191 | 3.025 | 2.013 | 1.592 | 2.002 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget | at most -12 dB | -14.08 | -12.87 | -13.78 | -12.89 | -13.58 | met |
+| S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes | at most -9 dB | -11.73 | -11.81 | -11.56 | -11.36 | -11.39 | met |
+| Supply current of amplifier and bias with en low, lg high and low, from a transient after settling | at most 1 uA | 0.135 |  |  |  |  | met |
+| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.135 | 0.425 | 0.0184 | 0.0243 | 0.0238 | met |
+| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0084 | 0.0221 | 0.0545 | 0.0021 | 0.0481 | met |
+| M1's drain current 2 us after en rises, with mismatch | at most 1 % |  |  | 0.0588 (worst of 16) |  |  | met |
+| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.402 | 0.511 | 0.785 | 0.297 | 0.782 | met (stretch) |
+| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | -0.0021 | -0.002 | -0.0038 | -0.001 | -0.0078 | met |
+| Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm | at most 1.5 V | 1.470 | 1.405 | 1.466 | 1.644 | 1.365 | missed |
+| Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs | at least -0.3 V | -0.256 | -0.183 | -0.209 | -0.385 | -0.238 | missed |
 
 <!-- end of results table -->
 
@@ -77,7 +81,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 ## Use
 
     make                # netlists, the layout, the model, then every bench at the typical corner through signoff sim
-    make test           # netlists, the model, the tcltest and kit-rule suites, the layout, the kit-rule measurement, signoff run on each configuration, the pending list
+    make test           # netlists, the model, the tcltest and kit-rule suites, the layout, the kit-rule measurement, signoff run on each configuration with its wall and processor time, the pending list
     make model          # the Verilog-A model, compiled into build/model
     make layout         # the core's GDS in build/layout, mended with the resistor marks
     make kitrules       # the project's own measurement of LU.b and the wide-metal spacing on the core's GDS
