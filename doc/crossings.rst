@@ -3,7 +3,7 @@ Crossings
 
 Written by ``make crossings`` (sweep/crossings.tcl) on 2026-12-24, outside CI,
 from ``signoff sim sweep/crossings.toml BENCH --corner CORNER --samples 0`` and the
-gain bench on sweep/grid.toml. The design is commit 33fa92d with uncommitted changes with lna_core
+gain bench on sweep/grid.toml. The design is commit 98f8229 with lna_core
 extracted from its drawn layout and nominal coils, at six crossings of the
 specification's ranges that the sign-off corners leave out and over a grid of every
 process, passive corner, supply end and temperature end.

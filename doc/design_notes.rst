@@ -586,7 +586,8 @@ from the low-gain mode, and Rs at 100 ohm restores the step.
 The replica has four fingers (M1 / 8), its cascode M3c four 6 um fingers
 (M2 / 8) and its source rppd 11 ohm. The mirror's ibias output is 13 units
 of its reference, which puts M1 at 6.16 mA at tt and 4.57 mA at the grid's
-worst point in the signoff run, and the supply power at 8.45 mW at tt.
+worst point in the signoff run before the larger multiplier, and the supply
+power at 8.45 mW at tt.
 
 On the schematic with M2 at 96 um, M1 kept 29 mV of saturation margin at
 ss_hot. M2 at 192 um lowers its gate-source voltage and lifts x, which gives

@@ -3,7 +3,7 @@ Coil tolerances
 
 Written by ``make tolerances`` (sweep/tolerances.tcl) on 2026-12-24,
 outside CI, from ``signoff sim signoff/amethyst_gate.toml BENCH --corner CORNER --samples 0 --at tol_COIL=SCALE``.
-The design is commit 946bbd9 with lna_core extracted from its drawn layout, at the
+The design is commit 98f8229 with lna_core extracted from its drawn layout, at the
 four corners of the sign-off, with one coil at a time 5 % above or below its value.
 
 =======  =======  ========  =======  ============  ======
