@@ -213,16 +213,17 @@ A vss return of 0 to 0.4 nH therefore kept every row on that schematic, with
 CI time
 -------
 
-``bash .ci/run`` on a clean clone, with an empty HOME, took 12 min 12 s on
-8 cores on 2026-12-24 (83 min of processor time), with lna_core drawn and
-extracted and the design of this round. The spec check of the models
-configuration took 622 s of it and its faults check 67 s; the analog
-configuration of the core, the tcltest suite and the kit-rule tests take
-under a minute together. The spec check grew from 171 s with the strong
-bench (four ngspice threads a corner, 3.5 to 4 minutes each), the powerdown
-bench, the fifth corner (fs_wcs_lv_cold) and the 16-sample rows for the
-bias floor and the wake-up. The earlier figure, 3 min 39 s, was of the
-design before this round.
+``bash .ci/run`` on a clean clone, with an empty HOME, took 18 min 27 s on
+8 cores on 2026-12-24, with lna_core drawn and extracted and the design of
+the larger multiplier and the re-centred coils. make test printed the time of
+each configuration: amethyst_gate took 1,053 s of wall time and 7,568 s of
+user processor time (spec check 965 s, faults check 87 s), and lna_core 12 s.
+The tcltest suite and the kit-rule tests take under a minute together. The
+spec check grew from 622 s in the previous round's CI run, of which the
+low-gain sweeps of the s11 and noise benches are a small part. The same
+configuration took 940 s in the signoff run of this design outside CI, so a
+run varies by about a tenth with the machine's load. The figure before the
+strong and powerdown benches, 12 min 12 s, was of the previous round.
 
 Noise figure at 290 K (DR14)
 ----------------------------
