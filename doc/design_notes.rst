@@ -219,8 +219,9 @@ the larger multiplier and the re-centred coils. make test printed the time of
 each configuration: amethyst_gate took 1,053 s of wall time and 7,568 s of
 user processor time (spec check 965 s, faults check 87 s), and lna_core 12 s.
 The tcltest suite and the kit-rule tests take under a minute together. The
-spec check grew from 622 s in the previous round's CI run, of which the
-low-gain sweeps of the s11 and noise benches are a small part. The same
+spec check grew from 622 s in the previous round's CI run. This round added
+low-gain runs to the s11 and noise benches and four rows, and the growth was
+not traced bench by bench. The same
 configuration took 940 s in the signoff run of this design outside CI, so a
 run varies by about a tenth with the machine's load. The figure before the
 strong and powerdown benches, 12 min 12 s, was of the previous round.
