@@ -50,15 +50,15 @@ External coils
      - Sets
    * - Lg
      - rfin and rf
-     - 4.5 nH
+     - 4.4 nH
      - 10
-     - 6.9 ohm
+     - 6.75 ohm
      - the input resonance with Cdc, Cex and M1's gate
    * - Ls
      - src and vss
-     - 0.9 nH
+     - 0.95 nH
      - 10
-     - 1.38 ohm
+     - 1.46 ohm
      - the 50 ohm real part of the input
    * - Ld
      - drn and vdd
@@ -67,8 +67,10 @@ External coils
      - 3.83 ohm
      - the drain tank with the on-core tank capacitor
 
-Lg was 4.8 nH before the input attenuator was added. Its off switches add
-about 80 fF at rf, and 4.5 nH re-centres the input for them. Each coil was
+Lg was 4.8 nH and Ls 0.9 nH before the input attenuator was added. Its off
+switches add about 80 fF at rf, and Lg at 4.4 nH with Ls at 0.95 nH
+re-centres the input for them (*Design notes*, Noise and match with the
+attenuator). Each coil was
 run at plus and minus 5 % of its value at the four corners of the sign-off
 (*Coil tolerances* record).
 
