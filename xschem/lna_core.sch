@@ -71,9 +71,9 @@ N 520 60 620 60 {lab=drn}
 C {sg13g2_pr/rppd.sym} 320 30 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 0 0 0 {name=w9 lab=vdd}
 T {1 kohm across ld} 260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=20.56e-6 l=20.56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 0 0 0 {name=w10 lab=vdd}
-T {centres the tank across the mim corners} 380 -20 0 0 0.2 0.2 {}
+T {centres the tank between ss_hot and ff_cold with ld at 5 % either way} 380 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 T {1 pF into the mixer gate} 400 100 0 0 0.2 0.2 {}
 N 520 120 520 135 {lab=outc}
@@ -87,19 +87,29 @@ T {8 pF in 1 pF units} 640 100 0 0 0.2 0.2 {}
 N 620 120 620 135 {lab=ls1}
 N 620 135 620 150 {lab=ls1}
 C {devices/lab_pin.sym} 620 135 0 1 {name=w13 lab=ls1}
-C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 ohm with the input attenuator sets the 13.5 dB step} 640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {91 ohm, with the stack's 12 to 18 ohm and the input attenuator sets the 14 dB step} 640 190 0 0 0.2 0.2 {}
 N 620 210 620 230 {lab=ls2}
 N 620 230 720 230 {lab=ls2}
 C {devices/lab_pin.sym} 620 210 0 1 {name=w14 lab=ls2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M4 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 260 0 0 {name=w15 lab=lgf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=M11 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 260 0 0 {name=w15 lab=tg}
 C {devices/lab_pin.sym} 620 260 0 1 {name=w16 lab=vss}
-C {devices/lab_pin.sym} 620 290 0 1 {name=w17 lab=vss}
-T {9 ohm on at ss_hot} 540 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=ibias}
-T {ls2 held at 0.8 of ibias with r10, 0.32 us with cs} 740 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 290 0 1 {name=w17 lab=mid}
+T {top of the stack, as m4: ls2 stays near 70 fF, and its gate's overlaps put half of ls2's swing on tg} 440 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=M4 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 360 0 0 {name=w25 lab=lgf}
+C {devices/lab_pin.sym} 620 360 0 1 {name=w26 lab=vss}
+C {devices/lab_pin.sym} 620 330 0 1 {name=w27 lab=mid}
+C {devices/lab_pin.sym} 620 390 0 1 {name=w28 lab=vss}
+T {the stack is 18 ohm on at ss_hot} 540 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 480 300 0 0 {name=R12 w=0.5e-6 l=36.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 480 270 0 1 {name=w29 lab=tg}
+C {devices/lab_pin.sym} 480 330 0 1 {name=w30 lab=lgf}
+T {100 kohm: tg at 0 V in high gain, at vdd in low gain, 10 ns with tg's 0.1 pF} 300 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=8.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=vcgfeed}
+T {23 kohm from vcgfeed, which powers down: ls2 held at 2/3 of vdd with r10, 0.12 us with cs} 740 260 0 0 0.2 0.2 {}
 T {supply decoupling} 880 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 920 130 0 0 {name=C7[1:20] model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 100 0 0 {name=w19 lab=vdd}
@@ -142,12 +152,12 @@ C {devices/lab_pin.sym} 1220 -150 0 0 {name=l1010 lab=en}
 C {devices/lab_pin.sym} 1260 -120 0 1 {name=l1011 lab=vss}
 C {devices/lab_pin.sym} 1260 -150 0 1 {name=l1012 lab=vss}
 T {enable inverter} 1280 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -300 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -300 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -330 0 1 {name=l1013 lab=vdd}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l1014 lab=enb}
 C {devices/lab_pin.sym} 1460 -270 0 1 {name=l1015 lab=vcgfeed}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=l1016 lab=vdd}
-T {opens the feed of r3} 1480 -300 0 0 0.2 0.2 {}
+T {opens the feed of r3 and of the ls2 hold, 4 mV at 17 uA} 1480 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -150 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -180 0 1 {name=l1017 lab=vcg}
 C {devices/lab_pin.sym} 1420 -150 0 0 {name=l1018 lab=enb}
@@ -155,19 +165,17 @@ C {devices/lab_pin.sym} 1460 -120 0 1 {name=l1019 lab=vss}
 C {devices/lab_pin.sym} 1460 -150 0 1 {name=l1020 lab=vss}
 T {vcg to vss} 1480 -150 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -280 0 0 {name=p9 lab=en}
-C {sg13g2_pr/rhigh.sym} 820 260 0 0 {name=R10a w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 820 260 0 0 {name=R10a w=0.5e-6 l=8.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l1001 lab=ls2}
-C {devices/lab_pin.sym} 820 290 0 1 {name=l1002 lab=hold1}
-C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=R10b w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 230 0 1 {name=l1003 lab=hold1}
-C {devices/lab_pin.sym} 900 290 0 1 {name=l1004 lab=hold2}
-C {sg13g2_pr/rhigh.sym} 980 260 0 0 {name=R10c w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 980 230 0 1 {name=l1005 lab=hold2}
-C {devices/lab_pin.sym} 980 290 0 1 {name=l1006 lab=hold3}
-C {sg13g2_pr/rhigh.sym} 1060 260 0 0 {name=R10d w=0.5e-6 l=16.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1060 230 0 1 {name=l1007 lab=hold3}
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l1008 lab=vss}
-T {four units of r6, keeps the switch within 1.5 V at the 1 dB point} 820 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l1002 lab=hold}
+C {sg13g2_pr/rhigh.sym} 900 260 0 0 {name=R10b w=0.5e-6 l=8.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 230 0 1 {name=l1003 lab=hold}
+C {devices/lab_pin.sym} 900 290 0 1 {name=l1004 lab=vss}
+T {two units of r6 to vss: ls2 0.88 V and hold 0.44 V at 1.32 V} 820 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 980 260 0 0 {name=R13 w=0.5e-6 l=18.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l1005 lab=hold}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l1006 lab=mid}
+T {50 kohm holds mid at 1/3 of vdd, so m11 keeps within 1.5 V; 7 ns with mid's 0.15 pF} 1000 300 0 0 0.2 0.2 {}
 T {input attenuator} 1260 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1300 500 0 0 {name=R11 w=2e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l1001 lab=rf}
