@@ -12,7 +12,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 
 MODEL := build/model/amethyst_gate.osdi
 
-.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances strong-check
 
 all: netlists layout model benches
 
@@ -85,6 +85,14 @@ tolerances: netlists layout
 
 extraction: netlists layout
 	tclsh sweep/extraction.tcl doc/extraction.rst
+
+# the strong bench's binding high-gain hold and mode change against runs
+# long enough to need no preset, about 20 minutes; CORE=schematic runs the
+# core's schematic in place of its extraction
+CORNER ?= ff_cold
+CORE ?= extracted
+strong-check: netlists layout
+	tclsh sweep/strong_check.tcl doc/strong_check.rst $(CORNER) $(CORE)
 
 model-sweeps: netlists layout model
 	tclsh sweep/model_sweeps.tcl doc/model_sweeps.rst

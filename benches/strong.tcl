@@ -2,59 +2,98 @@ source tcl/setup.tcl
 
 source tcl/command_bench.tcl
 set folder [command_bench "strong bench"]
+source benches/strong_runs.tcl
+source benches/post/strong_read.tcl
 
-# the staircases run side by side, one ngspice thread each, because one run
-# of them all takes several times the bench's three minutes; reltol 1e-3
-# keeps each inside that time, except +5 dBm in low gain, which stops on a
-# too small step there and runs with gear at the corner's own reltol; 1 nS
-# on every node carries the off state's floating nodes
-set tolerances {
-    hg {reltol=1e-3 rshunt=1e9}
-    lg {reltol=1e-3 rshunt=1e9}
-    lg5 {method=gear rshunt=1e9}
-    off {reltol=1e-3 rshunt=1e9}
-}
-set runs {}
-dict for {part options} $tolerances {
-    set channel [open [file join $folder strong_$part.sp] w]
-    puts $channel "amethyst-gate strong input, $part staircase"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel ".include [file normalize benches/strong/$part.inc]"
+# largest input at which lg may fall, the least over tt, ss_hot, ss_cold
+# and ff_cold in 1 dB steps that holds min_junction_change_v at -0.3 V
+set switchback_dbm -20
 
-    # the corner's parameters last, because the last .param of a name wins,
-    # and the staircase's options after the header's
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".option $options"
-    puts $channel ".end"
-    close $channel
-    dict set runs $part [open "|sh -c {cd '$folder' && exec ngspice -b strong_$part.sp > strong_$part.log 2>&1}" r]
+# one hold at a mode's limit, the first from its operating point and the
+# second preset from the first; the drift of ls2 and mid is read from lead
+# to the end of a hold, and its figures in its last 10 ns
+set hold_stop 60e-9
+set hold_lead 30e-9
+set staircase_lead 10e-9
+set change_fall 10e-9
+set recovery 500e-9
+set drift_limit 1e-3
+
+# each run is one ngspice thread. reltol 1e-3 with a breakpoint every
+# 20 ps keeps the figures within 1 mV of reltol 1e-4, and klu takes a
+# third off the time; +5 dBm in low gain stops on a too small step there
+# and runs with gear at the corner's reltol; 1 nS on every node carries
+# the off state's floating nodes
+set fast "reltol=1e-3 rshunt=1e9 klu"
+set threads 8
+if {[info exists env(STRONG_THREADS)]} {
+    set threads $env(STRONG_THREADS)
 }
-set stopped {}
-dict for {part channel} $runs {
-    if {[catch {close $channel} message]} {
-        lappend stopped "$part ($message)"
+strong::setup $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $threads
+
+if {[catch {strong::check_table $env(SIGNOFF_NETLIST)} found]} {
+    fail $found
+}
+set missing {}
+foreach {name type terminals} $strong_devices {
+    if {$name ni $found} {
+        lappend missing $name
     }
 }
-if {[llength $stopped]} {
-    fail "ngspice stopped on [join $stopped {, }]"
+if {[llength $missing]} {
+    fail "the netlist has no device of [join $missing {, }]"
 }
 
-# every log is read for errors, and the high-gain run's bias check is the bench's
-foreach part [dict keys $tolerances] {
-    set channel [open [file join $folder strong_$part.log] r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[string match -nocase "*error*" $line] || [string match -nocase "*too small*" $line]} {
-            fail "$part: $line"
-        }
+# the 1 dB point, rounded so that a check run can repeat the hold exactly
+proc after_staircase {name} {
+    global hold_stop fast p1db
+    lassign [strong::steps hg hg] steps
+    set powers {}
+    set gains {}
+    foreach step [lsort -real -index 0 $steps] {
+        lappend powers [lindex $step 0]
+        lappend gains [lindex $step 1]
     }
-    if {$part eq "hg"} {
-        if {![regexp -line {^id_m1_ma = (\S+)$} $text -> current] || ![string is double -strict $current]} {
-            fail "hg: no bias check in the log"
-        }
-        puts "id_m1_ma = $current"
-    }
+    set p1db [format %.3f [measure::compression_point_dbm $powers $gains]]
+    strong::write_deck hg_first hold [dict create pin $p1db stop $hold_stop] $fast
+    strong::launch hg_first after_first
 }
 
-source benches/post/strong.tcl
+proc after_first {name} {
+    global hold_stop fast p1db presets
+    set presets [strong::presets $name]
+    strong::write_deck hg_hold hold [dict create pin $p1db stop $hold_stop] $fast [dict get $presets initial]
+    strong::launch hg_hold
+}
+
+# the longest runs first
+strong::write_deck change change [dict create switchback $switchback_dbm fall $change_fall \
+    stop [expr {$change_fall + $recovery + 1e-9}] tick 25p] $fast
+strong::launch change
+strong::write_deck hg hg {} $fast
+strong::launch hg after_staircase
+foreach part {lg off} {
+    strong::write_deck $part $part {} $fast
+    strong::launch $part
+}
+strong::write_deck lg5 lg5 {} "method=gear rshunt=1e9 klu"
+strong::launch lg5
+
+set failures [strong::wait]
+strong::write_times [file join $folder strong_threads.txt]
+if {[llength $failures]} {
+    fail [join $failures "; "]
+}
+
+# the high-gain bias check is the bench's
+set channel [open [file join $folder strong_hg.log] r]
+set text [read $channel]
+close $channel
+if {![regexp -line {^id_m1_ma = (\S+)$} $text -> current] || ![string is double -strict $current]} {
+    fail "hg: no bias check in the log"
+}
+puts "id_m1_ma = $current"
+
+if {[catch {source benches/post/strong.tcl} message]} {
+    fail $message
+}

@@ -5,7 +5,8 @@ set strong_devices {
     core_m2   nmos {drn vcg x vss}
     core_m3   nmos {x3 ibias s3 vss}
     core_m3c  nmos {ibias vcg x3 vss}
-    core_m4   nmos {ls2 lgf vss vss}
+    core_m11  nmos {ls2 tg mid vss}
+    core_m4   nmos {mid lgf vss vss}
     core_m5   pmos {enb en vdd vdd}
     core_m6   nmos {enb en vss vss}
     core_m7   pmos {vcgfeed enb vdd vdd}
@@ -32,6 +33,14 @@ set strong_devices {
     bias_m18  nmos {ibias enb vss vss}
     bias_m19  nmos {ibias2 enb vss vss}
     bias_m20  nmos {imix enb vss vss}
+}
+
+# the cascode is judged apart, because its known excess at ff_cold would
+# otherwise hide every other device
+set strong_groups {
+    switch  {core_m4 core_m11}
+    cascode {core_m2}
+    input   {core_m1 core_m3 core_m3c}
 }
 
 # the node each block's net is probed at: ports through the nets of

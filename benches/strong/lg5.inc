@@ -14,5 +14,5 @@ tran 20p 40n 0 20p
 meas tran id_m1 find l.xdut.xls.lcoil#branch at=9n
 set point = _lg
 .include ../bias_check.inc
-wrdata strong_lg5.txt $probes
+wrdata strong_{$run}.txt $probes
 .endc

@@ -11,6 +11,7 @@ rport port rfin 50
 vsup supply 0 {vdd}
 vmix vmix 0 {vdd_mix}
 
-* a breakpoint every 20 ps
-vtick tick 0 pwl(0 0 20p 1u 40p 0) r=0 td=0
+* a breakpoint every tick, 20 ps unless a deck sets its own
+.param tick=20p
+vtick tick 0 pwl(0 0 {tick} 1u {2*tick} 0) r=0 td=0
 rtick tick 0 1k

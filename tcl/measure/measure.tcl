@@ -7,7 +7,8 @@ namespace eval ::measure {
         noise_groups noise_factor_terms detrended_peak_to_peak \
         ring_decay read_value series_resonance parallel_resonance \
         intercept_dbm compression_point_dbm cubic_coefficient two_tone \
-        extreme holds terminal_voltage_peak junction_voltage_low level_at
+        extreme holds terminal_voltage_peak junction_voltage_low level_at \
+        cycle_mean cycle_means drift pole_tau slow_preset group_peaks
 }
 
 # shared checks
@@ -521,6 +522,166 @@ proc ::measure::mean {times values t0 t1} {
         set area [expr {$area + 0.5 * ($vfrom + $vto) * ($to - $from)}]
     }
     return [expr {$area / ($high - $low)}]
+}
+
+# mean over whole periods of f0 from t0, which must lie inside the data;
+# mean alone would shorten a window that runs past the last point
+proc ::measure::cycle_mean {times values f0 t0 {periods 1}} {
+    CheckSeries cycle_mean $times $values
+    CheckNumbers cycle_mean f0 $f0 t0 $t0
+    if {$f0 <= 0} {
+        Fail cycle_mean "f0 $f0 is not positive"
+    }
+    if {![string is integer -strict $periods] || $periods < 1} {
+        Fail cycle_mean "periods \"$periods\" is not a whole number of at least 1"
+    }
+    set t1 [expr {$t0 + $periods / double($f0)}]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {1e-6 / $f0}]
+    if {$t0 < $first - $slack || $t1 > $last + $slack} {
+        Fail cycle_mean "window $t0 to $t1 is outside the data from $first to $last"
+    }
+    foreach t $times v $values {
+        if {$t >= $t0 - $slack && $t <= $t1 + $slack && ![IsNumber $v]} {
+            Fail cycle_mean "value \"$v\" at $t is not a number"
+        }
+    }
+    return [mean $times $values $t0 $t1]
+}
+
+# successive whole-cycle means from t0 on, as {t mean} with t the middle
+# of each period, for every period that ends by t1
+proc ::measure::cycle_means {times values f0 t0 t1} {
+    CheckSeries cycle_means $times $values
+    CheckNumbers cycle_means f0 $f0 t0 $t0 t1 $t1
+    if {$f0 <= 0} {
+        Fail cycle_means "f0 $f0 is not positive"
+    }
+    set period [expr {1.0 / $f0}]
+    set count [expr {int(floor(($t1 - $t0) * $f0 + 1e-6))}]
+    if {$count < 1} {
+        Fail cycle_means "less than one period between $t0 and $t1"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {1e-6 * $period}]
+    if {$t0 < $first - $slack || $t0 + $count * $period > $last + $slack} {
+        Fail cycle_means "window $t0 to $t1 is outside the data from $first to $last"
+    }
+
+    # one pass, each trapezoid split at the period edges it spans
+    set means {}
+    set index 0
+    set edge [expr {$t0 + $period}]
+    set area 0.0
+    foreach ta [lrange $times 0 end-1] tb [lrange $times 1 end] \
+            va [lrange $values 0 end-1] vb [lrange $values 1 end] {
+        if {$tb <= $t0} {
+            continue
+        }
+        if {![IsNumber $va] || ![IsNumber $vb]} {
+            Fail cycle_means "value \"$va\" or \"$vb\" near $ta is not a number"
+        }
+        if {$tb < $ta} {
+            Fail cycle_means "times fall from $ta to $tb"
+        }
+        set from [expr {max($ta, $t0)}]
+        while {$from < $tb && $index < $count} {
+            set to [expr {min($tb, $edge)}]
+            set vfrom [Interpolate $ta $va $tb $vb $from]
+            set vto [Interpolate $ta $va $tb $vb $to]
+            set area [expr {$area + 0.5 * ($vfrom + $vto) * ($to - $from)}]
+            if {$to >= $edge - $slack} {
+                lappend means [list [expr {$edge - 0.5 * $period}] [expr {$area / $period}]]
+                incr index
+                set area 0.0
+                set edge [expr {$t0 + ($index + 1) * $period}]
+            }
+            set from $to
+        }
+        if {$index >= $count} {
+            break
+        }
+    }
+    if {[llength $means] < $count} {
+        Fail cycle_means "data ends before the period at [expr {$t0 + [llength $means] * $period}]"
+    }
+    return $means
+}
+
+# whole-cycle mean over the last period before t1 less that over the first
+# period after t0
+proc ::measure::drift {times values f0 t0 t1} {
+    CheckNumbers drift f0 $f0 t0 $t0 t1 $t1
+    if {$f0 <= 0} {
+        Fail drift "f0 $f0 is not positive"
+    }
+    set period [expr {1.0 / $f0}]
+    if {$t1 - $t0 < 2.0 * $period} {
+        Fail drift "window $t0 to $t1 holds fewer than two periods"
+    }
+    set start [cycle_mean $times $values $f0 $t0]
+    set end [cycle_mean $times $values $f0 [expr {$t1 - $period}]]
+    return [expr {$end - $start}]
+}
+
+# time constant of a single pole from one point of an impedance
+# R / (1 + j w tau) well below any other pole
+proc ::measure::pole_tau {freq re im} {
+    CheckNumbers pole_tau freq $freq re $re im $im
+    if {$freq <= 0} {
+        Fail pole_tau "frequency $freq is not positive"
+    }
+    if {$re <= 0 || $im >= 0} {
+        Fail pole_tau "$re $im j is not the impedance of a lagging pole"
+    }
+    return [expr {-$im / ($re * 2.0 * acos(-1.0) * $freq)}]
+}
+
+# start of a hold that is already settled: whole-cycle means {t mean} of a
+# node whose slow part decays with tau, fitted as A + B exp(-t / tau) with t
+# from the hold's start, give the settled mean A, and op - B is the value
+# that the node must start from; returns {preset settled}
+proc ::measure::slow_preset {op points tau} {
+    CheckNumbers slow_preset op $op tau $tau
+    if {$tau <= 0} {
+        Fail slow_preset "tau $tau is not positive"
+    }
+    if {[llength $points] < 3} {
+        Fail slow_preset "needs at least 3 points, not [llength $points]"
+    }
+    set sumX 0.0
+    set sumY 0.0
+    set count 0
+    set pairs {}
+    foreach point $points {
+        if {[llength $point] != 2 || ![IsNumber [lindex $point 0]] || ![IsNumber [lindex $point 1]]} {
+            Fail slow_preset "point \"$point\" is not a {t mean} pair"
+        }
+        lassign $point t value
+        set x [expr {exp(-$t / $tau)}]
+        lappend pairs $x $value
+        set sumX [expr {$sumX + $x}]
+        set sumY [expr {$sumY + $value}]
+        incr count
+    }
+
+    # least squares, linear in A and B
+    set meanX [expr {$sumX / $count}]
+    set meanY [expr {$sumY / $count}]
+    set sumXX 0.0
+    set sumXY 0.0
+    foreach {x value} $pairs {
+        set sumXX [expr {$sumXX + ($x - $meanX) * ($x - $meanX)}]
+        set sumXY [expr {$sumXY + ($x - $meanX) * ($value - $meanY)}]
+    }
+    if {$sumXX <= 1e-12 * $count} {
+        Fail slow_preset "the points span too little of tau $tau to fit"
+    }
+    set amplitude [expr {$sumXY / $sumXX}]
+    set settled [expr {$meanY - $amplitude * $meanX}]
+    return [list [expr {$op - $amplitude}] $settled]
 }
 
 # noise
@@ -1063,6 +1224,25 @@ proc ::measure::terminal_voltage_peak {times waveforms devices windows} {
         }
     }
     return $worst
+}
+
+# terminal_voltage_peak of each group of devices, given as a dict of group
+# and its list of name and nodes, so that one group cannot hide another
+proc ::measure::group_peaks {times waveforms groups windows} {
+    if {[llength $groups] == 0 || [llength $groups] % 2} {
+        Fail group_peaks "groups \"$groups\" is not a list of group and devices"
+    }
+    set peaks [dict create]
+    dict for {group devices} $groups {
+        if {[llength $devices] == 0} {
+            Fail group_peaks "group $group has no devices"
+        }
+        if {[catch {terminal_voltage_peak $times $waveforms $devices $windows} peak]} {
+            Fail group_peaks "group $group: $peak"
+        }
+        dict set peaks $group $peak
+    }
+    return $peaks
 }
 
 # lowest junction voltage, diffusion node against its substrate node, over
