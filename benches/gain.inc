@@ -26,6 +26,10 @@ xm dd gg ss bb sg13_lv_pmos w={w} l={l} ng={ng}
 .ends probe_pmos
 xprobe_mirror xdut.ibias xdut.xbias.pbias vddc vddc probe_pmos w=416u l=1u ng=26
 
+* a copy of rs, read at dc, gives its value at the corner
+irs 0 rs_probe dc 1m
+xprobe_rs rs_probe 0 0 rppd w=5e-6 l=1.5e-6
+
 .control
 set num_threads=1
 
@@ -33,6 +37,9 @@ set num_threads=1
 op
 let id_m1 = i(l.xdut.xls.lcoil)
 .include bias_check.inc
+let rs_ohm = v(rs_probe) / 1m
+print rs_ohm
+set rs_value = $&rs_ohm
 let mixer_gate = v(out) - v(vssc)
 print mixer_gate
 
@@ -61,6 +68,11 @@ let coupling_term = db(v(out) - v(vssc)) - drain_term
 meas ac gate_term_db find gate_term at=2.44g
 meas ac drain_term_db find drain_term at=2.44g
 meas ac coupling_term_db find coupling_term at=2.44g
+
+* off branch's conductance at drn in high gain, from its current through rs
+let off_branch = (v(xdut.xcore.ls1) - v(xdut.xcore.ls2)) / (v(xdut.drn) - v(vssc))
+let off_branch_ms = 1000 * real(off_branch) / $rs_value
+meas ac off_branch_ms find off_branch_ms at=2.44g
 
 * low gain
 alterparam mode=1
