@@ -5,12 +5,14 @@ set core_width 300
 set core_height 210
 
 # passive sizes that follow the extraction, in the schematic too
-set tank_side 20.56
+set tank_side 20.2
 set cex_side 21.9
 set rs_width 5
-set rs_length 1.65
+set rs_length 1.5
 set rb_length 3.7
-set hold_length 16.9
+set hold_length 8.45
+set mid_length 18.4
+set top_gate_length 36.8
 set filter_length 8.5
 
 proc grid {value} {
@@ -310,87 +312,124 @@ via 2 [expr {$ibias_x - 0.1}] [expr {$ibias_y1 + 0.1}] [expr {$ibias_x + 0.1}] [
 stack $ibias_x 21.0 3 6
 rect metal6 [expr {$ibias_x - 0.85}] 20.15 [expr {$ibias_x + 0.85}] 34.0
 
-# R6 holds ls2 from ibias
-set hold_x [expr {$rb_x + 2.6}]
-set hold_y [expr {4.0 + $hold_length / 2.0}]
-resistor rhigh R6 $hold_x $hold_y 0.5 $hold_length
-lassign [terminal_bottom $hold_y $hold_length] t1 t2
-rect metal2 [expr {$ibias_x - 0.3}] $t1 [expr {$hold_x + 0.18}] $t2
-via 2 [expr {$ibias_x - 0.1}] [expr {$t1 + 0.08}] [expr {$ibias_x + 0.1}] [expr {$t2 - 0.08}]
-lassign [terminal_top $hold_y $hold_length] t1 t2
-set switch_x [expr {$hold_x + 8.9}]
-set ls2_x [expr {$switch_x - 6.0}]
-rect metal2 [expr {$hold_x - 0.2}] $t1 [expr {$hold_x + 0.2}] [expr {$t2 + 0.5}]
-rect metal2 [expr {$hold_x - 0.2}] [expr {$t2 + 0.1}] [expr {$ls2_x + 0.2}] [expr {$t2 + 0.5}]
-rect metal2 [expr {$ls2_x - 0.2}] 11.1 [expr {$ls2_x + 0.2}] [expr {$t2 + 0.5}]
-
-# gain switch M4 in its own ring, gate from lgf
-fet M4 $switch_x 8.0 5 20
+# gain switch stack in one ring, M11 above M4 with mid between the rows
+set switch_x 157.1
+set bottom_row 4.8
+set top_row 11.1
 set switch_left [expr {$switch_x - 5.1}]
 set switch_right [expr {$switch_x + 5.1}]
-rect metal1 [expr {$switch_left - 0.1}] 4.5 [expr {$switch_right + 0.7}] 5.36
-rect metal1 [expr {$switch_left - 0.1}] 10.64 [expr {$switch_right + 0.1}] 11.0
-rect metal3 [expr {$switch_x - 6.9}] 6.15 [expr {$switch_right + 0.5}] 7.35
+fet M4 $switch_x $bottom_row 5 20
+fet M11 $switch_x $top_row 5 20
+tie_ring [expr {$switch_x - 6.6}] 1.0 [expr {$switch_x + 6.6}] [expr {$top_row + 4.5}]
+rect metal1 [expr {$ring_right - 0.55}] 1.05 [expr {$switch_x - 6.3}] 1.55
+
+# gates joined along the outer ends of the rows, lgf and tg out on the right
+rect metal1 [expr {$switch_left - 0.1}] [expr {$bottom_row - 3.0}] [expr {$switch_right + 0.1}] [expr {$bottom_row - 2.64}]
+rect metal1 [expr {$switch_left - 0.1}] [expr {$top_row + 2.64}] [expr {$switch_right + 0.1}] [expr {$top_row + 3.0}]
+
+# the inner gate contacts are only grown to the Metal1 minimum area (M1.d),
+# because a bar between the rows would add to tg's load
+for {set finger 0} {$finger < 20} {incr finger} {
+    set x [expr {$switch_left + 0.255 + 0.51 * $finger}]
+    rect metal1 [expr {$x - 0.13}] [expr {$bottom_row + 2.64}] [expr {$x + 0.13}] [expr {$bottom_row + 3.0}]
+    rect metal1 [expr {$x - 0.13}] [expr {$top_row - 3.0}] [expr {$x + 0.13}] [expr {$top_row - 2.64}]
+}
+set lgf_y [expr {$bottom_row - 2.82}]
+set tg_y [expr {$top_row + 2.82}]
+foreach y [list $lgf_y $tg_y] {
+    rect metal1 $switch_right [expr {$y - 0.18}] [expr {$switch_right + 0.65}] [expr {$y + 0.18}]
+    via 1 [expr {$switch_right + 0.4}] [expr {$y - 0.1}] [expr {$switch_right + 0.6}] [expr {$y + 0.1}]
+}
+
+# strips, M4 vss down and mid up, M11 mid down and ls2 up
+set mid_y1 [expr {$bottom_row + 2.7}]
+set mid_y2 [expr {$top_row - 2.7}]
+set ls2_y1 [expr {$top_row + 3.2}]
+set ls2_y2 [expr {$top_row + 3.6}]
 for {set strip 0} {$strip <= 20} {incr strip} {
     set x [expr {$switch_left + 0.51 * $strip}]
     if {$strip % 2} {
-        rect via2 [expr {$x - 0.1}] 6.2 [expr {$x + 0.1}] 7.3
+        rect metal2 [expr {$x - 0.1}] [expr {$bottom_row + 2.4}] [expr {$x + 0.1}] $mid_y1
+        rect metal2 [expr {$x - 0.1}] [expr {$top_row + 2.4}] [expr {$x + 0.1}] $ls2_y1
     } else {
-        rect metal2 [expr {$x - 0.1}] 10.4 [expr {$x + 0.1}] 11.2
+        rect metal2 [expr {$x - 0.1}] 1.05 [expr {$x + 0.1}] [expr {$bottom_row - 2.4}]
+        rect metal2 [expr {$x - 0.1}] $mid_y2 [expr {$x + 0.1}] [expr {$top_row - 2.4}]
     }
 }
-stack [expr {$switch_x - 6.6}] 6.75 1 3 0.3
-rect metal2 [expr {$ls2_x - 0.2}] 11.1 [expr {$switch_right + 0.4}] 11.8
-tie_ring [expr {$switch_x - 6.9}] 3.0 [expr {$switch_x + 6.9}] 14.2
-rect metal1 [expr {$ring_right - 0.55}] 1.05 [expr {$switch_x - 6.4}] 1.55
-rect metal1 [expr {$switch_x - 6.85}] 1.05 [expr {$switch_x - 6.4}] 3.55
+rect metal2 [expr {$switch_left - 0.1}] 1.05 [expr {$switch_right + 0.1}] 1.55
+rect via1 $switch_left 1.15 $switch_right 1.45
+rect metal2 [expr {$switch_left - 0.1}] $mid_y1 [expr {$switch_right + 0.1}] $mid_y2
 
-# Rs on ls2 to the ls1 plates, kept clear of the M4 ring's diffusion (Act.b)
-# as its length grows
-set rs_y 16.8
+# R6 and the hold divider right of the stack, their lower ends on the ls2 bar
+set bank_y [expr {($ls2_y1 + $ls2_y2) / 2.0 + 0.24 + $hold_length / 2.0}]
+lassign {165.3 167.9 170.5 173.1} r6_x r10a_x r10b_x r13_x
+foreach name {R6 R10a R10b} x [list $r6_x $r10a_x $r10b_x] {
+    resistor rhigh $name $x $bank_y 0.5 $hold_length
+}
+set r13_y [expr {$bank_y + ($hold_length - $mid_length) / 2.0}]
+resistor rhigh R13 $r13_x $r13_y 0.5 $mid_length
+rect metal2 [expr {$switch_left - 0.1}] $ls2_y1 [expr {$r10a_x + 0.18}] $ls2_y2
+lassign [terminal_top $bank_y $hold_length] t1 t2
+rect metal2 [expr {$r10a_x - 0.18}] $t1 [expr {$r13_x + 0.18}] $t2
+stack $r6_x [expr {($t1 + $t2) / 2.0}] 2 3
+
+# R10b to vss on the stack ring, kept below the tg line
+lassign [terminal_bottom $bank_y $hold_length] t1 t2
+rect metal2 [expr {$r10b_x - 0.2}] 11.8 [expr {$r10b_x + 0.2}] $t2
+rect metal2 [expr {$switch_x + 6.05}] 11.8 [expr {$r10b_x + 0.2}] 12.2
+via 1 [expr {$switch_x + 6.3}] 11.9 [expr {$switch_x + 6.5}] 12.1
+
+# mid over to the lower end of R13
+lassign [terminal_bottom $r13_y $mid_length] t1 t2
+rect metal2 $switch_right [expr {$mid_y1 + 0.2}] [expr {$r13_x + 0.2}] [expr {$mid_y2 - 0.2}]
+rect metal2 [expr {$r13_x - 0.2}] $t1 [expr {$r13_x + 0.2}] [expr {$mid_y2 - 0.2}]
+
+# Rs on ls2 to the ls1 plates, kept clear of the ring's diffusion (Act.b)
+# as its length changes
+set rs_y [expr {$top_row + 6.3 + $rs_length / 2.0}]
 resistor rppd R5 $switch_x $rs_y $rs_width $rs_length
 lassign [terminal_bottom $rs_y $rs_length] t1 t2
-rect metal2 [expr {$switch_x - 0.5}] 11.1 [expr {$switch_x + 0.5}] $t2
+rect metal2 [expr {$switch_x - 0.5}] $ls2_y1 [expr {$switch_x + 0.5}] $t2
 lassign [terminal_top $rs_y $rs_length] t1 t2
-rect metal2 [expr {$switch_x - 0.5}] $t1 [expr {$switch_x + 0.5}] 18.4
-stack $switch_x 18.0 2 5
-rect metal5 [expr {$switch_x - 0.35}] 17.6 182.0 18.4
+rect metal2 [expr {$switch_x - 0.5}] $t1 [expr {$switch_x + 0.5}] 20.0
+stack $switch_x 19.6 2 5
+rect metal5 [expr {$switch_x - 0.35}] 19.2 182.0 20.0
 
-# gate filter, R9 from the lg pin and lgf over to C9
-set filter_x [expr {$switch_x + 9.5}]
+# gate filter, R9 from the lg pin, lgf up on Metal4 to the lines at y 30
+set filter_x 170.0
 set filter_y 4.0
 resistor rhigh R9 $filter_x $filter_y 0.5 1.2
 lassign [terminal_bottom $filter_y 1.2] t1 t2
 rect metal2 [expr {$filter_x - 0.2}] 0.0 [expr {$filter_x + 0.2}] $t2
 pin lg 5 metal2 [expr {$filter_x - 0.2}] 0.0 [expr {$filter_x + 0.2}] 0.6
 lassign [terminal_top $filter_y 1.2] t1 t2
-via 1 [expr {$switch_right + 0.3}] [expr {$t1 + 0.085}] [expr {$switch_right + 0.5}] [expr {$t2 - 0.085}]
-rect metal2 [expr {$switch_right + 0.25}] $t1 179.1 $t2
-via 2 178.7 [expr {$t1 + 0.085}] 178.9 [expr {$t2 - 0.085}]
-rect metal3 178.5 $t1 179.1 30.3
+set lgf_riser 175.6
+rect metal2 [expr {$switch_right + 0.35}] [expr {$lgf_y - 0.15}] 168.15 [expr {$lgf_y + 0.15}]
+rect metal2 167.85 [expr {$lgf_y - 0.15}] 168.15 $t2
+rect metal2 167.85 $t1 [expr {$filter_x + 0.18}] $t2
+stack $filter_x [expr {($t1 + $t2) / 2.0}] 2 4
+rect metal4 $filter_x [expr {($t1 + $t2) / 2.0 - 0.3}] [expr {$lgf_riser + 0.3}] [expr {($t1 + $t2) / 2.0 + 0.3}]
+rect metal4 [expr {$lgf_riser - 0.3}] [expr {($t1 + $t2) / 2.0 - 0.3}] [expr {$lgf_riser + 0.3}] 30.3
 rect metal3 178.5 29.7 210.9 30.3
 rect metal3 210.3 29.7 210.9 72.3
 stack 210.6 72.0 3 6
 rect metal6 210.6 71.15 213.0 72.85
 
-# R10, four units of R6 in series from ls2 to vss right of R9, ends at the
-# bottom terminals and the joins alternating top and bottom
-set divider_y 15.5
-set divider_x {172.6 175.2 177.8 180.4}
-foreach name {R10a R10b R10c R10d} x $divider_x {
-    resistor rhigh $name $x $divider_y 0.5 $hold_length
-}
-lassign [terminal_bottom $divider_y $hold_length] b1 b2
-lassign [terminal_top $divider_y $hold_length] u1 u2
-foreach {from to y1 y2} [list 0 1 $u1 $u2 1 2 $b1 $b2 2 3 $u1 $u2] {
-    rect metal2 [expr {[lindex $divider_x $from] - 0.2}] $y1 [expr {[lindex $divider_x $to] + 0.18}] $y2
-}
-rect metal2 [expr {$switch_right + 0.3}] 11.1 168.7 11.8
-rect metal2 168.3 $b1 168.7 11.8
-rect metal2 168.3 $b1 [expr {[lindex $divider_x 0] + 0.18}] $b2
-rect metal1 180.2 5.5 180.6 $b2
-rect metal2 180.15 $b1 180.65 $b2
-rect metal1 166.9 5.5 180.6 5.8
+# R12 is too long for the row, so it runs up the column gap beside the C8
+# plates from tg, and its lgf end comes back down to the lines at y 30
+set tg_x 180.0
+set r12_y [expr {$tg_y + 0.24 + $top_gate_length / 2.0}]
+resistor rhigh R12 $tg_x $r12_y 0.5 $top_gate_length
+via 2 [expr {$switch_right + 0.4}] [expr {$tg_y - 0.1}] [expr {$switch_right + 0.6}] [expr {$tg_y + 0.1}]
+rect metal2 [expr {$switch_right + 0.35}] [expr {$tg_y - 0.35}] [expr {$switch_right + 0.65}] [expr {$tg_y + 0.15}]
+rect metal3 [expr {$switch_right + 0.35}] [expr {$tg_y - 0.15}] [expr {$tg_x + 0.15}] [expr {$tg_y + 0.15}]
+via 2 [expr {$tg_x - 0.1}] [expr {$tg_y - 0.1}] [expr {$tg_x + 0.1}] [expr {$tg_y + 0.1}]
+rect metal2 [expr {$tg_x - 0.2}] [expr {$tg_y - 0.25}] [expr {$tg_x + 0.2}] [expr {$tg_y + 0.19}]
+lassign [terminal_top $r12_y $top_gate_length] t1 t2
+set lgf_end [expr {($t1 + $t2) / 2.0}]
+stack $tg_x $lgf_end 2 3
+rect metal3 178.6 [expr {$lgf_end - 0.35}] [expr {$tg_x + 0.35}] [expr {$lgf_end + 0.35}]
+rect metal3 178.6 29.7 179.0 [expr {$lgf_end + 0.35}]
 
 # input attenuator under the C1 plates
 set attenuator_y 22.5
@@ -541,16 +580,19 @@ set switch_column 101.0
 set inverter_column 104.0
 fet M8 $switch_column 64.0 2 1
 fet M6 $inverter_column 64.0 0.5 1
-fet M7 $switch_column 70.0 2 1 sg13_lv_pmos
+fet M7 $switch_column 70.0 2 4 sg13_lv_pmos
 fet M5 $inverter_column 70.0 1 1 sg13_lv_pmos
-rect nwell 99.6 68.0 105.4 73.3
+rect nwell 99.4 68.0 105.4 73.3
 tap nsd 100.4 72.2 105.0 72.8
 tap psd 100.4 60.2 105.0 60.8
 
 # the outer gate contacts grown to the Metal1 minimum area
 foreach {x y1 y2} [list $switch_column 62.46 62.86 $inverter_column 63.21 63.61 \
-                       $switch_column 71.14 71.54 $inverter_column 70.64 71.04] {
+                       $inverter_column 70.64 71.04] {
     rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+foreach {y1 y2} {68.5 68.86 71.14 71.5} {
+    rect metal1 [expr {$switch_column - 0.895}] $y1 [expr {$switch_column + 0.895}] $y2
 }
 
 # enb and en on the gates between the two rows
@@ -567,14 +609,29 @@ rect metal3 89.7 67.45 105.55 67.95
 rect metal3 89.7 0.0 90.3 67.95
 pin en 6 metal3 89.7 0.0 90.3 0.6
 
-# vcg through M8, vcgfeed from M7 to the top of R3
+# vcg through M8
 rect metal2 94.7 64.3 [expr {$switch_column - 0.155}] 64.7
-rect metal2 [expr {$switch_column - 0.355}] 70.9 [expr {$switch_column - 0.155}] 84.4
-rect metal2 94.7 84.0 [expr {$switch_column - 0.155}] 84.4
+
+# vcgfeed from the M7 drains to the top of R3, and down the column gap and
+# along the row gap to R6
+foreach x [list [expr {$switch_column - 0.51}] [expr {$switch_column + 0.51}]] {
+    rect via2 [expr {$x - 0.1}] 69.3 [expr {$x + 0.1}] 70.7
+}
+rect metal3 [expr {$switch_column - 0.66}] 69.25 [expr {$switch_column + 0.66}] 70.75
+rect metal3 100.55 69.25 100.95 84.4
+rect metal2 94.7 84.0 100.9 84.4
+via 2 100.65 84.1 100.85 84.3
+rect metal3 100.55 81.3 120.3 81.7
+rect metal3 119.7 28.6 120.3 81.7
+rect metal3 119.7 28.6 [expr {$r6_x + 0.3}] 29.0
+lassign [terminal_top $bank_y $hold_length] t1 t2
+rect metal3 [expr {$r6_x - 0.3}] $t1 [expr {$r6_x + 0.3}] 29.0
 
 # vss from the C4 plates below, vdd from the bar above
-foreach {y1 y2} {61.6 63.1 70.9 72.75} {
-    rect metal2 [expr {$switch_column + 0.155}] $y1 [expr {$switch_column + 0.355}] $y2
+rect metal2 [expr {$switch_column + 0.155}] 61.6 [expr {$switch_column + 0.355}] 63.1
+foreach offset {-1.02 0 1.02} {
+    set x [expr {$switch_column + $offset}]
+    rect metal2 [expr {$x - 0.1}] 70.9 [expr {$x + 0.1}] 72.75
 }
 rect metal2 [expr {$inverter_column + 0.155}] 61.6 [expr {$inverter_column + 0.355}] 63.8
 rect metal2 [expr {$inverter_column + 0.155}] 70.4 [expr {$inverter_column + 0.355}] 72.75
@@ -583,7 +640,7 @@ rect metal2 102.35 60.35 102.65 62.2
 rect via1 102.4 60.4 102.6 60.6
 rect metal2 106.3 58.0 106.7 62.2
 stack 106.5 58.1 2 5
-rect metal2 [expr {$switch_column + 0.155}] 72.25 106.7 72.75
+rect metal2 [expr {$switch_column - 1.12}] 72.25 106.7 72.75
 rect via1 102.4 72.4 102.6 72.6
 rect metal2 106.3 72.25 106.7 79.35
 stack 106.5 79.0 2 6
