@@ -5,7 +5,7 @@ set core_width 300
 set core_height 210
 
 # passive sizes that follow the extraction, in the schematic too
-set tank_side 20.2
+set tank_side 20.56
 set cex_side 21.9
 set rs_width 5
 set rs_length 1.5

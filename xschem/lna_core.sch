@@ -71,9 +71,9 @@ N 520 60 620 60 {lab=drn}
 C {sg13g2_pr/rppd.sym} 320 30 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 0 0 0 {name=w9 lab=vdd}
 T {1 kohm across ld} 260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=20.2e-6 l=20.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C5[1:2] model=cap_cmim w=20.56e-6 l=20.56e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 0 0 0 {name=w10 lab=vdd}
-T {centres the tank between ss_hot and ff_cold with ld at 5 % either way} 380 -20 0 0 0.2 0.2 {}
+T {centres the tank across the mim corners, with the input match at ss_hot} 380 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 T {1 pF into the mixer gate} 400 100 0 0 0.2 0.2 {}
 N 520 120 520 135 {lab=outc}
