@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 CELLS := lna_core lna_bias mixer_gm
-BENCHES := gain noise s11 compression power startup whole rollett powerdown strong
+BENCHES := gain noise s11 compression power startup whole rollett powerdown
 CONFIG := signoff/amethyst_gate.toml
+STRONG_CONFIG := signoff/amethyst_gate_strong.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 # xschem wants a .xschem folder in HOME, so it gets one of its own
@@ -12,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 
 MODEL := build/model/amethyst_gate.osdi
 
-.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances strong-grid
 
 all: netlists layout model benches
 
@@ -30,8 +31,9 @@ $(MODEL): model/amethyst_gate.va
 	openvaf $< -o $@
 
 benches: netlists layout model
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
+	@for run in $(BENCHES:%=$(CONFIG):%) $(STRONG_CONFIG):strong; do \
+	  config=$${run%:*}; bench=$${run#*:}; \
+	  signoff sim $$config $$bench --corner tt > build/sim_$$bench.log 2>&1 || { cat build/sim_$$bench.log; exit 1; }; \
 	  grep -E "^($$bench tt:|row )" build/sim_$$bench.log; \
 	done
 
@@ -74,7 +76,7 @@ clean:
 
 # simulations at once, and mismatch samples at the grid's point of least
 # M1 current (SAMPLES=0 leaves them out)
-JOBS ?= 6
+crossings tolerances: JOBS ?= 6
 SAMPLES ?= 16
 
 crossings: netlists layout
@@ -82,6 +84,13 @@ crossings: netlists layout
 
 tolerances: netlists layout
 	tclsh sweep/tolerances.tcl doc/tolerances.rst $(JOBS)
+
+# two points at a time, because each point's bench runs its staircases on
+# threads of its own; POINTS and COILS narrow a trial run (POINTS="ff_hv_cold"
+# COILS="ld_low")
+strong-grid: JOBS ?= 2
+strong-grid: netlists layout
+	tclsh sweep/strong_grid.tcl doc/strong_grid.rst sweep/strong_worst.toml $(JOBS) "$(POINTS)" "$(COILS)"
 
 extraction: netlists layout
 	tclsh sweep/extraction.tcl doc/extraction.rst

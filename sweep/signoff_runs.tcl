@@ -53,6 +53,30 @@ proc printed {out bench corner name} {
     return $value
 }
 
+# every figure that a command bench printed in one run, as a dict by name;
+# the command's own messages share its log, so any other line is taken as
+# the command's failure
+proc command_figures {out bench} {
+    set logs [glob -nocomplain -directory [file join $out spec $bench] */command.log]
+    if {[llength $logs] != 1} {
+        error "[llength $logs] command logs of $bench in $out"
+    }
+    set channel [open [lindex $logs 0] r]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![measure::IsNumber $value]} {
+            error "$bench in $out: $line"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "$bench in $out printed nothing"
+    }
+    return $figures
+}
+
 # the least of a printed figure over a mismatch run's samples, as {value sample}
 proc least_sample {out bench corner name count} {
     set names {}
@@ -67,8 +91,10 @@ proc least_sample {out bench corner name count} {
 # the commit that a record's runs simulated
 proc design_commit {} {
     set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain -- xschem ip layout benches model signoff] ne ""} {
-        append commit " with uncommitted changes"
+    set changed [exec git status --porcelain -- xschem ip layout benches model signoff]
+    if {$changed ne ""} {
+        set paths [lmap line [split $changed \n] {string range $line 3 end}]
+        append commit " with uncommitted changes to [join $paths {, }]"
     }
     return $commit
 }

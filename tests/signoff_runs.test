@@ -71,4 +71,44 @@ test judge-garbled {a figure that is no number} -body {
     judge "gain at tt" nan dB 15 {}
 } -result {gain at tt has no figure (nan)}
 
+# command_figures
+
+# a command bench's run folder with its log
+proc command_run {folder corner text} {
+    file delete -force $folder
+    set path [file join $folder spec strong $corner]
+    file mkdir $path
+    set channel [open [file join $path command.log] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+set folder [file join [temporaryDirectory] command_run]
+
+test figures-read {every printed figure by name} -body {
+    command_figures [command_run $folder ff_bcs_hv_cold_tol_ld_0.95 \
+        "id_m1_ma = 6.17677\nmax_device_hg_v = 1.6436\nmin_junction_hg_v = -0.3847\n"] strong
+} -result {id_m1_ma 6.17677 max_device_hg_v 1.6436 min_junction_hg_v -0.3847}
+
+test figures-failed {the command's failure message} -body {
+    command_figures [command_run $folder tt \
+        "id_m1_ma = 6.17677\nstrong bench: hg: Error: no such vector xdut.xcore.x\n"] strong
+} -returnCodes error -match glob -result {strong in *: strong bench: hg: Error: no such vector xdut.xcore.x}
+
+test figures-garbled {a figure that is no number} -body {
+    command_figures [command_run $folder tt "max_device_hg_v = nan\n"] strong
+} -returnCodes error -match glob -result {strong in *: max_device_hg_v = nan}
+
+test figures-empty {a run that printed nothing} -body {
+    command_figures [command_run $folder tt ""] strong
+} -returnCodes error -match glob -result {strong in * printed nothing}
+
+test figures-no-run {no run folder} -body {
+    file delete -force $folder
+    command_figures $folder strong
+} -returnCodes error -match glob -result {0 command logs of strong in *}
+
+file delete -force $folder
+
 cleanupTests
