@@ -299,22 +299,37 @@ dict for {run labels} $corners {
 }
 close $channel
 
-set channel [open $output w]
-puts $channel "Strong-input grid
-=================
-
-Written by \`\`make strong-grid\`\` (sweep/strong_grid.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], outside CI,
-as \`\`$command\`\`, from \`\`signoff sim $grid_config strong --corner POINT --samples 0\`\`
-with \`\`--at tol_COIL=SCALE\`\` for the coils. lna_core is extracted from its drawn layout, and the
-design is commit [design_commit]. The strong bench runs at every process, supply end and temperature
-end with the passive corner that widens the swing at the gain switch's drain, then with each coil
-5 % above and below its value at the worst high-gain points. A figure beyond 1.5 V between device
-terminals or under -0.3 V at a junction is marked as a miss."
-if {$only_points ne "" || [llength $only_coils] < [dict size $coils]} {
-    puts $channel "This run was narrowed to the points [join [lsort -unique [concat tt_hv_cold $only_points]] {, }]
-and the coil cases [join $only_coils {, }]."
+# a paragraph broken into lines of at most 90 characters
+proc paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 90} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trimleft "$line $word"]
+        }
+    }
+    lappend lines $line
+    return "[join $lines \n]\n"
 }
-puts $channel "\nPassive corner\n--------------\n"
+
+set channel [open $output w]
+puts $channel "Strong-input grid\n=================\n"
+puts $channel [paragraph "Written by \`\`make strong-grid\`\` (sweep/strong_grid.tcl) on
+[clock format [clock seconds] -format %Y-%m-%d -gmt 1], outside CI, as \`\`$command\`\`, from
+\`\`signoff sim $grid_config strong --corner POINT --samples 0\`\` with \`\`--at tol_COIL=SCALE\`\`
+for the coils. lna_core is extracted from its drawn layout, and the design is commit
+[design_commit]. The strong bench runs at every process, supply end and temperature end with
+the passive corner that widens the swing at the gain switch's drain, then with each coil 5 %
+above and below its value at the worst high-gain points. A figure beyond 1.5 V between device
+terminals or under -0.3 V at a junction is marked as a miss."]
+if {$only_points ne "" || [llength $only_coils] < [dict size $coils]} {
+    puts $channel [paragraph "This run was narrowed to the points
+[join [lsort -unique [concat tt_hv_cold $only_points]] {, }] and the coil cases [join $only_coils {, }]."]
+}
+puts $channel "Passive corner\n--------------\n"
 write_table $channel {Passives {HG device V} {HG junction V}} $comparison
 if {$chosen eq ""} {
     puts $channel "The passive corners could not be compared, so the grid was not run.\n"
