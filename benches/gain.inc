@@ -28,7 +28,7 @@ xprobe_mirror xdut.ibias xdut.xbias.pbias vddc vddc probe_pmos w=416u l=1u ng=26
 
 * a copy of rs, read at dc, gives its value at the corner
 irs 0 rs_probe dc 1m
-xprobe_rs rs_probe 0 0 rppd w=5e-6 l=1.55e-6
+xprobe_rs rs_probe 0 0 rppd w=5e-6 l=1.58e-6
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ set core_height 210
 set tank_side 20.56
 set cex_side 21.9
 set rs_width 5
-set rs_length 1.55
+set rs_length 1.58
 set rb_length 3.7
 set hold_length 8.45
 set mid_length 18.4

@@ -87,8 +87,8 @@ T {8 pF in 1 pF units} 640 100 0 0 0.2 0.2 {}
 N 620 120 620 135 {lab=ls1}
 N 620 135 620 150 {lab=ls1}
 C {devices/lab_pin.sym} 620 135 0 1 {name=w13 lab=ls1}
-C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=1.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {94 ohm, with the stack's 12 to 18 ohm and the input attenuator sets the 14 dB step} 640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 180 0 0 {name=R5 w=5e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {96 ohm, with the stack's 12 to 18 ohm and the input attenuator sets the 14 dB step} 640 190 0 0 0.2 0.2 {}
 N 620 210 620 230 {lab=ls2}
 N 620 230 720 230 {lab=ls2}
 C {devices/lab_pin.sym} 620 210 0 1 {name=w14 lab=ls2}
