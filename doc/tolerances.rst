@@ -3,40 +3,40 @@ Coil tolerances
 
 Written by ``make tolerances`` (sweep/tolerances.tcl) on 2026-12-24,
 outside CI, from ``signoff sim signoff/amethyst_gate.toml BENCH --corner CORNER --samples 0 --at tol_COIL=SCALE``.
-The design is commit fa5fb52 with lna_core extracted from its drawn layout, at the
+The design is commit 15fe1de with lna_core extracted from its drawn layout, at the
 four corners of the sign-off, with one coil at a time 5 % above or below its value.
 
 =======  =======  ========  =======  ============  ======
 Coils    Corner   Gain dB   Step dB  Worst S11 dB  NF dB
 =======  =======  ========  =======  ============  ======
-nominal  tt       22.54268  14.1638  -13.693       2.1773
-nominal  ss_hot   20.85623  12.3962  -12.493       3.0006
-nominal  ss_cold  21.44438  12.7815  -13.379       1.9914
-nominal  ff_cold  21.82571  13.9658  -12.644       1.5876
-Lg +5 %  tt       22.51584  14.2331  -14.424       2.212
-Lg +5 %  ss_hot   20.79569  12.4367  -12.459       3.0583
-Lg +5 %  ss_cold  21.38666  12.826   -13.342       2.0342
-Lg +5 %  ff_cold  21.83649  14.0699  -13.867       1.6061
-Lg -5 %  tt       22.55566  14.0873  -12.81        2.1495
-Lg -5 %  ss_hot   20.90255  12.3493  -12.284       2.9522
-Lg -5 %  ss_cold  21.48833  12.7307  -13.126       1.9552
-Lg -5 %  ff_cold  21.80221  13.855   -11.536       1.5739
-Ls +5 %  tt       22.38753  14.1523  -14.459       2.1892
-Ls +5 %  ss_hot   20.73061  12.391   -13.204       3.0126
-Ls +5 %  ss_cold  21.30819  12.7759  -14.196       2.0023
-Ls +5 %  ff_cold  21.64674  13.9454  -13.043       1.5985
-Ls -5 %  tt       22.70067  14.1769  -12.939       2.1658
-Ls -5 %  ss_hot   20.98367  12.4029  -11.815       2.989
-Ls -5 %  ss_cold  21.58276  12.7885  -12.608       1.9808
-Ls -5 %  ff_cold  22.00837  13.9884  -12.187       1.577
-Ld +5 %  tt       22.7176   14.2284  -14.336       2.1604
-Ld +5 %  ss_hot   19.90693  11.465   -13.137       3.0023
-Ld +5 %  ss_cold  20.47237  11.8246  -14.072       1.9923
-Ld +5 %  ff_cold  23.11031  15.0504  -12.895       1.5625
-Ld -5 %  tt       21.48513  13.3173  -13.49        2.2093
-Ld -5 %  ss_hot   21.16099  12.7895  -12.042       3.0165
-Ld -5 %  ss_cold  21.73584  13.1622  -12.907       2.0041
-Ld -5 %  ff_cold  20.20146  12.631   -12.599       1.6248
+nominal  tt       22.53392  13.9214  -13.696       2.1777
+nominal  ss_hot   20.84822  12.158   -12.494       3.0012
+nominal  ss_cold  21.43633  12.5389  -13.381       1.9918
+nominal  ff_cold  21.81984  13.7391  -12.646       1.5878
+Lg +5 %  tt       22.5071   13.9908  -14.427       2.2124
+Lg +5 %  ss_hot   20.7877   12.1985  -12.46        3.0589
+Lg +5 %  ss_cold  21.37863  12.5834  -13.344       2.0346
+Lg +5 %  ff_cold  21.83062  13.8433  -13.869       1.6063
+Lg -5 %  tt       22.54689  13.8449  -12.813       2.1499
+Lg -5 %  ss_hot   20.89451  12.1109  -12.285       2.9527
+Lg -5 %  ss_cold  21.48026  12.488   -13.128       1.9557
+Lg -5 %  ff_cold  21.79636  13.6284  -11.537       1.5741
+Ls +5 %  tt       22.37877  13.91    -14.462       2.1896
+Ls +5 %  ss_hot   20.72259  12.1526  -13.206       3.0132
+Ls +5 %  ss_cold  21.30014  12.5332  -14.197       2.0027
+Ls +5 %  ff_cold  21.64088  13.7188  -13.045       1.5987
+Ls -5 %  tt       22.69191  13.9346  -12.942       2.1662
+Ls -5 %  ss_hot   20.97566  12.1647  -11.816       2.9896
+Ls -5 %  ss_cold  21.57471  12.5459  -12.609       1.9812
+Ls -5 %  ff_cold  22.0025   13.7617  -12.189       1.5772
+Ld +5 %  tt       22.70943  13.9797  -14.338       2.1608
+Ld +5 %  ss_hot   19.9013   11.2299  -13.137       3.0029
+Ld +5 %  ss_cold  20.46669  11.5849  -14.073       1.9927
+Ld +5 %  ff_cold  23.10314  14.8106  -12.897       1.5627
+Ld -5 %  tt       21.47746  13.0881  -13.492       2.2097
+Ld -5 %  ss_hot   21.15117  12.5543  -12.044       3.0172
+Ld -5 %  ss_cold  21.7261   12.9229  -12.91        2.0046
+Ld -5 %  ff_cold  20.19702  12.4214  -12.6         1.625
 =======  =======  ========  =======  ============  ======
 
 Every figure meets its bar with every coil case at every corner.
