@@ -487,7 +487,7 @@ junction row, as the review found. That run covered tt and ss_hot only.
 
 The first fix held ls2 at ibias (0.74 V at tt). In high gain ls2 spans about
 1.8 V at the 1 dB point, so its peak reached 1.571 V at tt and 1.668 V at
-ff_cold, over the 1.5 V bound (``signoff sim`` strong, extracted core). R10 (four 50 kohm units to vss) now makes the
+ff_cold, over the 1.5 V bound (``signoff sim`` strong, extracted core). R10 (four 50 kohm units to vss) then made the
 hold 0.8 of ibias. In low gain at 0 dBm M1's source swung to -0.386 V at tt
 and -0.443 V at ff_cold. That swing is the input loop's current and M1's
 drain current through Ls (about 0.34 V at tt), and no bias level moves it.
@@ -534,11 +534,105 @@ gain 1 dB point, because the supply of 1.32 V leaves the drain the widest
 swing before the cascode compresses, so no hold level meets both. A smaller
 Cs or added capacitance on ls2 would load the tank in high gain by about
 4 dB. A stack of two switches with the upper gate held near mid-supply in
-high gain would share the swing, but needs a switched gate bias. Before the attenuator was drawn, en low at 0 dBm at ff_cold put 1.56 V
+high gain would share the swing, but needs a switched gate bias. The
+stacked switch below replaced the single switch and this hold. Before the attenuator was drawn, en low at 0 dBm at ff_cold put 1.56 V
 from M2's drain to its source, because M1 still conducted on the input's
 positive peaks and pulled x below ground while drn stayed at vdd; with the
 attenuator switched on by en low it reads 1.467 V there. The high-gain
 figures at ff_cold stay listed misses.
+
+Stacked gain switch (DR30, DR34, DR41)
+--------------------------------------
+
+The gain switch is a stack of two 100 um devices. M4, the lower one, takes
+its gate from lgf as before. M11, the upper one, has its drain on ls2 and its
+gate on tg, which takes its dc from lgf through R12 (100 kohm). tg therefore
+sits at 0 V in high gain and at vdd in low gain with no switch of its own.
+M11's gate overlaps form the divider, so tg follows about half of ls2's
+swing. The schematic's devices alone give 0.505, and the extracted wiring
+(10 fF on tg, 5 fF of it to vss) lowers it to about 0.48. The plan's MIM
+divider (a third of the swing, tg's dc near 0.21 V from a tap) needed a
+switch to take tg to vdd in low gain. With half the swing on the gate and
+its dc at 0 V, M11 stays off at ls2's negative peak, where its gate sits
+0.38 V below its source at ff_cold, and its gate-drain voltage peaks at the
+hold level plus half the amplitude.
+
+ls2 is held at 2/3 of vdd from vcgfeed by three 23 kohm rhigh units (R6 to
+ls2, R10a to hold, R10b to vss), and mid is held at hold, 1/3 of vdd,
+through R13 (50 kohm). At the high-gain 1 dB point ls2 swings by about
+A = 1.02 V at ff_cold on the extracted core, so the junction bound needs ls2
+at A - 0.3 V = 0.72 V or more. That is above the replica's gate voltage
+(0.70 V at ff_cold), so the hold can no longer come from ibias. vcgfeed
+powers down with en (M7 off, R3 to vcg at vss), so standby is unchanged
+(0.422 uA at ss_hot on the schematic against 0.425 uA before). The hold draws
+17 uA at tt, and M7 is 8 um wide so that its drop stays near 4 mV. With the
+2 um M7 the drop was 15 mV, which lowered x by as much (gain bench, tt).
+Without mid's hold, mid sat at 0.03 V and M11's drain-source voltage reached
+ls2's peak less 0.2 V. R6 no longer loads ibias, so M1 no longer runs
+1.4 % low in low gain. The hold's time constant with Cs is 0.12 us, against
+0.32 us before.
+
+The off branch now loads the drain with 0.14 to 0.16 mS over the four
+corners of the sign-off, against about 0.28 mS for the single switch, as
+printed by the gain bench (off_branch_ms, extracted cores). ls2 carries
+39 fF of wiring, 3 fF less than before, and most of it is to mid rather
+than vss. The stack's on-resistance (12 ohm at tt, 18 ohm at ss_hot) is
+twice the single switch's, so Rs went from 100 to 96 ohm (1.58 um). The
+tank units were tried at 20.2 um, which put the least step with a coil 5 %
+off at 12.08 dB but took high-gain S11 at ss_hot to -12.17 dB and added a
+miss at the crossings. They stay at 20.56 um. Rs at 91 ohm put the step at tt
+at 14.16 dB, over its 14.0 dB budget, so it was raised in two steps.
+``make tolerances`` on the design as committed reads a step of 13.92 dB at
+tt and 12.16 dB at ss_hot, and 11.23 dB at least (Ld 5 % high at ss_hot)
+with every coil case, extracted core.
+
+The specification words the switch drain as held at ground by an rhigh. The
+design holds it at 2/3 of vdd instead. Held at ground, ls2 swings to -A and
+M4's drain junction conducts from a drain amplitude of about 0.3 V, far
+below the 1 dB point at every corner. The datasheet records the departure,
+and a once-off run of the strong bench on a copy with the hold at ground is
+below.
+
+Cascode under a strong tone (DR31)
+----------------------------------
+
+At the drain's positive peak M1 is cut off, so M2 carries almost no current
+and x sits one threshold below vcg, 0.83 V at ff_cold. The drain peaks near
+vdd + 1.07 V at the high-gain 1 dB point. M2 stays within 1.5 V only if x
+follows about 0.15 V of the drain swing, or if the drain swings less before
+the amplifier compresses. vcg is held at vdd by R3 and C4, and no node on
+the core is higher. Three attempts were run at ff_cold on the extracted core
+of the stacked switch as first drawn (commit 581b39b, tank units 20.2 um, Rs
+91 ohm), each with its change added to the extracted
+netlist (a steady tone for 50 ns, read in its last 20 ns, and the gain bench
+with the changed netlist). With no change M2 reads 1.641 V at the steady
+1 dB point (-9.6 dBm) and 1.553 V at -11 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - M2 at ff_cold
+     - Cost
+   * - 0.3 pF from drn to vcg
+     - 1.428 V at the 1 dB point (-12.1 dBm), 1.494 V at -11 dBm
+     - high-gain gain 16.98 dB and step 9.17 dB at ss_hot, because the
+       coupling adds about 0.3 pF to the tank (0.6 pF: 13.35 dB)
+   * - 0.3 pF from drn to vcg with the tank units at 17.8 um
+     - 1.549 V at the 1 dB point (-9.7 dBm), 1.469 V at -11 dBm
+     - S11 -11.51 dB at ss_hot against the -12 dB budget, NF 2.201 dB at
+       tt against 2.2 dB
+   * - M2 and M3c twice as wide
+     - 1.491 V at the 1 dB point (-12.1 dBm), 1.567 V at -11 dBm
+     - the drain capacitance detunes the tank: 19.68 dB and a step of
+       11.19 dB at ss_hot, 1.5 dB more gain at ff_cold, which is why that
+       corner compresses earlier
+
+None relieves M2 at a given input without breaking a budget, and the one
+that meets 1.5 V at its 1 dB point does so by compressing earlier, not by
+lowering the stress. The row device_voltage_cascode of the strong
+configuration is therefore out of reach with these records, and M2's
+figure is printed on its own so that it hides no other device.
 
 Step control and the power-down bench
 -------------------------------------
@@ -557,7 +651,7 @@ Power-down (DR24, DR26, DR28)
 -----------------------------
 
 The standby current is read 3.3 us after each edge, because ls2 falls
-through its hold (0.32 us with Cs) and charges Cs from the supply. Read
+through its hold (0.12 us with Cs) and charges Cs from the supply. Read
 1.3 us after the edge it showed 0.36 uA at tt, read 3.3 us after 0.04 uA
 (``signoff sim`` powerdown, schematic).
 
