@@ -31,7 +31,7 @@ if {$core eq "schematic"} {
 # bench that stopped
 set started [clock seconds]
 file mkdir $base
-catch {exec signoff sim signoff/amethyst_gate.toml strong {*}$options > [file join $base signoff.log] 2>@1}
+catch {exec signoff sim signoff/amethyst_gate_strong.toml strong {*}$options > [file join $base signoff.log] 2>@1}
 set channel [open [file join $base signoff.log] r]
 set text [read $channel]
 close $channel
