@@ -546,7 +546,7 @@ Stacked gain switch (DR30, DR34, DR41)
 
 The gain switch is a stack of two 100 um devices. M4, the lower one, takes
 its gate from lgf as before. M11, the upper one, has its drain on ls2 and its
-gate on tg, which takes its dc from lgf through R12 (100 kohm). tg therefore
+gate on tg, which takes its dc from lgf through R12 (20 kohm). tg therefore
 sits at 0 V in high gain and at vdd in low gain with no switch of its own.
 M11's gate overlaps form the divider, so tg follows about half of ls2's
 swing. The schematic's devices alone give 0.505, and the extracted wiring
@@ -585,6 +585,16 @@ at 14.16 dB, over its 14.0 dB budget, so it was raised in two steps.
 ``make tolerances`` on the design as committed reads a step of 13.92 dB at
 tt and 12.16 dB at ss_hot, and 11.23 dB at least (Ld 5 % high at ss_hot)
 with every coil case, extracted core.
+
+R12 was first 100 kohm, and the whole-circuit bench then read a step of
+6.86 dB at ss_cold from the extracted core (signoff run of the sign-off
+configuration), with three corners outside 10 to 16 dB. That bench reads low
+gain from 20 ns after lg rises, and tg, with about 0.15 pF on it, had not yet
+reached vdd, so M11 was still partly off. The schematic reads 8.64 dB there
+(whole bench at ss_cold). With R12 at 20 kohm tg follows lgf within about
+3 ns, and the same bench reads 12.91 dB on the schematic and 12.33 dB on the
+extracted core at ss_cold. 20 kohm is still 45 times tg's reactance at
+2.44 GHz, so the divider is unchanged.
 
 The specification words the switch drain as held at ground by an rhigh. The
 design holds it at 2/3 of vdd instead. Held at ground, ls2 swings to -A and

@@ -12,7 +12,7 @@ set rs_length 1.58
 set rb_length 3.7
 set hold_length 8.45
 set mid_length 18.4
-set top_gate_length 36.8
+set top_gate_length 7.35
 set filter_length 8.5
 
 proc grid {value} {
@@ -415,7 +415,7 @@ rect metal3 210.3 29.7 210.9 72.3
 stack 210.6 72.0 3 6
 rect metal6 210.6 71.15 213.0 72.85
 
-# R12 is too long for the row, so it runs up the column gap beside the C8
+# R12 runs up the column gap beside the C8
 # plates from tg, and its lgf end comes back down to the lines at y 30
 set tg_x 180.0
 set r12_y [expr {$tg_y + 0.24 + $top_gate_length / 2.0}]

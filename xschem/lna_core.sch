@@ -103,10 +103,10 @@ C {devices/lab_pin.sym} 620 360 0 1 {name=w26 lab=vss}
 C {devices/lab_pin.sym} 620 330 0 1 {name=w27 lab=mid}
 C {devices/lab_pin.sym} 620 390 0 1 {name=w28 lab=vss}
 T {the stack is 18 ohm on at ss_hot} 540 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 480 300 0 0 {name=R12 w=0.5e-6 l=36.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 480 300 0 0 {name=R12 w=0.5e-6 l=7.35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 480 270 0 1 {name=w29 lab=tg}
 C {devices/lab_pin.sym} 480 330 0 1 {name=w30 lab=lgf}
-T {100 kohm: tg at 0 V in high gain, at vdd in low gain, 10 ns with tg's 0.1 pF} 300 340 0 0 0.2 0.2 {}
+T {20 kohm: tg at 0 V in high gain, at vdd in low gain, 3 ns with its 0.15 pF; 45 times its reactance at 2.44 GHz} 300 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 720 260 0 0 {name=R6 w=0.5e-6 l=8.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 290 0 1 {name=w18 lab=vcgfeed}
 T {23 kohm from vcgfeed, which powers down: ls2 held at 2/3 of vdd with r10, 0.12 us with cs} 740 260 0 0 0.2 0.2 {}
