@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x \
 
 MODEL := build/model/amethyst_gate.osdi
 
-.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances strong-grid strong-check
+.PHONY: all netlists model benches test tcltest signoff sweep layout crossings extraction kitrules kitrules-test picture clean model-sweeps plots results-table tolerances strong-grid strong-check switchback
 
 all: netlists layout model benches
 
@@ -94,6 +94,12 @@ strong-grid: netlists layout
 
 extraction: netlists layout
 	tclsh sweep/extraction.tcl doc/extraction.rst
+
+# the largest input at which lg may fall, at every corner of the strong
+# configuration, about 15 minutes
+switchback: JOBS ?= 5
+switchback: netlists layout
+	tclsh sweep/switchback.tcl doc/switchback.rst $(JOBS) "$(CORNERS)"
 
 # the strong bench's binding high-gain hold and mode change against runs
 # long enough to need no preset, about 20 minutes; CORE=schematic runs the

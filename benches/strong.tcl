@@ -15,7 +15,6 @@ set switchback_dbm -20
 set hold_stop 60e-9
 set hold_lead 30e-9
 set staircase_lead 10e-9
-set change_fall 10e-9
 set recovery 500e-9
 set drift_limit 1e-3
 
@@ -24,7 +23,7 @@ set drift_limit 1e-3
 # third off the time; +5 dBm in low gain stops on a too small step there
 # and runs with gear at the corner's reltol; 1 nS on every node carries
 # the off state's floating nodes
-set fast "reltol=1e-3 rshunt=1e9 klu"
+set fast $strong::fast
 set threads 8
 if {[info exists env(STRONG_THREADS)]} {
     set threads $env(STRONG_THREADS)
@@ -67,8 +66,7 @@ proc after_first {name} {
 }
 
 # the longest runs first
-strong::write_deck change change [dict create switchback $switchback_dbm fall $change_fall \
-    stop [expr {$change_fall + $recovery + 1e-9}] tick 25p] $fast
+strong::write_change change $switchback_dbm $recovery
 strong::launch change
 strong::write_deck hg hg {} $fast
 strong::launch hg after_staircase

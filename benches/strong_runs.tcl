@@ -44,6 +44,20 @@ proc strong::write_deck {name segment parameters options {initial {}}} {
     close $channel
 }
 
+# the mode change: lg falls at change_fall under a tone at level dBm, and
+# the run follows the fall for recovery seconds on a 25 ps tick
+namespace eval strong {
+    variable fast "reltol=1e-3 rshunt=1e9 klu"
+    variable change_fall 10e-9
+}
+
+proc strong::write_change {name level recovery} {
+    variable fast
+    variable change_fall
+    write_deck $name change [dict create switchback $level fall $change_fall \
+        stop [expr {$change_fall + $recovery + 1e-9}] tick 25p] $fast
+}
+
 # runs wait in order for a free thread; each finished run's log is read for
 # errors before its continuation, called with the run's name, may start more
 proc strong::launch {name {then {}}} {

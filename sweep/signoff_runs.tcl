@@ -144,3 +144,19 @@ proc write_misses {channel misses clean} {
         puts $channel "- $miss"
     }
 }
+
+# a paragraph broken into lines of at most 90 characters
+proc paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 90} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trimleft "$line $word"]
+        }
+    }
+    lappend lines $line
+    return "[join $lines \n]\n"
+}

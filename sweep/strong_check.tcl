@@ -11,9 +11,8 @@ if {$record eq "" || $corner eq "" || $core ni {extracted schematic}} {
 }
 set limit 2e-3
 set hold_stop 1.5e-6
-set change_fall 10e-9
 set recovery 1e-6
-set fast "reltol=1e-3 rshunt=1e9 klu"
+set fast $strong::fast
 
 proc stop {message} {
     puts stderr "strong check: $message"
@@ -64,8 +63,7 @@ file copy [file join $bench .spiceinit] $folder
 strong::setup $folder [file join $bench header.spice] [file join $bench cells.spice] 2
 strong::write_deck hold hold [dict create pin [dict get $figures p1db_hg_dbm] stop $hold_stop] $fast
 strong::launch hold
-strong::write_deck change change [dict create switchback [dict get $figures switchback_dbm] \
-    fall $change_fall stop [expr {$change_fall + $recovery + 1e-9}] tick 25p] $fast
+strong::write_change change [dict get $figures switchback_dbm] $recovery
 strong::launch change
 set failures [strong::wait]
 strong::write_times [file join $folder strong_threads.txt]

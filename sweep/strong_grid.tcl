@@ -299,22 +299,6 @@ dict for {run labels} $corners {
 }
 close $channel
 
-# a paragraph broken into lines of at most 90 characters
-proc paragraph {text} {
-    set lines {}
-    set line ""
-    foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne "" && [string length "$line $word"] > 90} {
-            lappend lines $line
-            set line $word
-        } else {
-            set line [string trimleft "$line $word"]
-        }
-    }
-    lappend lines $line
-    return "[join $lines \n]\n"
-}
-
 set channel [open $output w]
 puts $channel "Strong-input grid\n=================\n"
 puts $channel [paragraph "Written by \`\`make strong-grid\`\` (sweep/strong_grid.tcl) on
