@@ -5,9 +5,8 @@ set folder [command_bench "strong bench"]
 source benches/strong_runs.tcl
 source benches/post/strong_read.tcl
 
-# largest input at which lg may fall, the least over tt, ss_hot, ss_cold
-# and ff_cold in 1 dB steps that holds min_junction_change_v at -0.3 V
-set switchback_dbm -20
+# largest input at which lg may fall, from the switch-back record
+set switchback_dbm -21
 
 # one hold at a mode's limit, the first from its operating point and the
 # second preset from the first; the drift of ls2 and mid is read from lead
