@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
 source tcl/setup.tcl
 source benches/post/strong_read.tcl
+source benches/strong_runs.tcl
 
 # sg13_lv instances of a schematic as block_name type, fingers and buses
 # folded into one entry
@@ -136,6 +137,41 @@ test check-extracted-stale {an extracted device of the old single switch} -body 
 test check-missing {no netlist} -body {
     strong::check_table [file join $folder absent.spice]
 } -returnCodes error -match glob -result {strong: cannot read the netlist *absent.spice}
+
+# a deck's parameters follow the corner's header, so that they win
+proc deck {name} {
+    set channel [open [file join $::folder strong_$name.sp] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test change-deck {level, fall and the run's end after the fall} -setup {
+    file mkdir $folder
+    strong::setup $folder /corner/header.spice /cells.spice 1
+} -body {
+    strong::write_change change_m21 -21 500e-9
+    set text [deck change_m21]
+    list [regexp -all -line {^\.param switchback=-21$} $text] \
+        [regexp -line {^\.param fall=(\S+)$} $text -> fall] [format %.1f [expr {$fall * 1e9}]] \
+        [regexp -line {^\.param stop=(\S+)$} $text -> stop] [format %.1f [expr {$stop * 1e9}]] \
+        [expr {[string first "header.spice" $text] < [string first ".param switchback" $text]}] \
+        [regexp -all -line {/change\.inc$} $text]
+} -result {1 1 10.0 1 511.0 1 1}
+
+test change-deck-recovery {a longer recovery moves only the end} -setup {
+    file mkdir $folder
+    strong::setup $folder /corner/header.spice /cells.spice 1
+} -body {
+    strong::write_change long -18 1e-6
+    set text [deck long]
+    regexp -line {^\.param stop=(\S+)$} $text -> stop
+    list [regexp -all -line {^\.param switchback=-18$} $text] [format %.1f [expr {$stop * 1e9}]]
+} -result {1 1011.0}
+
+test setup-threads {a thread count that is no number} -body {
+    strong::setup $folder /corner/header.spice /cells.spice two
+} -returnCodes error -result {strong: two is no number of threads}
 
 file delete -force $folder
 cleanupTests
