@@ -24,8 +24,16 @@ set started [clock seconds]
 set channel [open $strong_config r]
 set text [read $channel]
 close $channel
-set configured [regexp -all -inline -line {^name = "([^"]+)"$} $text]
-set configured [lmap {line name} $configured {set name}]
+set configured {}
+set table ""
+foreach line [split $text \n] {
+    if {[regexp {^\[\[?([\w.]+)\]\]?\s*$} $line -> table]} {
+        continue
+    }
+    if {$table eq "corner" && [regexp {^name = "([^"]+)"$} $line -> name]} {
+        lappend configured $name
+    }
+}
 if {[llength $configured] == 0} {
     puts stderr "switchback: no corner in $strong_config"
     exit 1
