@@ -1305,3 +1305,28 @@ proc ::measure::cubic_coefficient {amplitude ratio} {
 }
 
 package provide measure 1.0
+
+# largest power of a staircase below its first miss, from {power held}
+# pairs in any order; a staircase that misses at its lowest power has none
+proc ::measure::largest_held {points} {
+    if {[llength $points] == 0} {
+        Fail largest_held "no points"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || ![IsNumber [lindex $point 0]] || [lindex $point 1] ni {0 1}} {
+            Fail largest_held "\"$point\" is not a power and a 0 or 1"
+        }
+    }
+    set largest ""
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point power held
+        if {!$held} {
+            break
+        }
+        set largest $power
+    }
+    if {$largest eq ""} {
+        Fail largest_held "the lowest power misses"
+    }
+    return $largest
+}
