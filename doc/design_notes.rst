@@ -455,30 +455,41 @@ Strong inputs (DR18)
 
 The strong bench steps a 2.44 GHz tone through the 50 ohm port in four
 staircases that run side by side, one ngspice thread each: high gain from
--30 to -7 dBm, low gain from -30 to 0 dBm, low gain at +5 dBm, and en low at
-0 dBm. Each power is held 25 ns. The gain read 5 ns into a hold and in its
-last 10 ns differs by at most 0.023 dB over the corners in the signoff run (the printed
-hold_drift figures), so the bias has settled within a hold. The device and
-junction figures are read at each hold and, where the 1 dB point falls
-between two holds, interpolated there. Gate, drain and source are judged
-against each other and the gate against the body; drain and source against
-the body are junctions, held forward by min_junction_v and printed in
-reverse (at most 2.4 V, against the 12 V junction breakdown of the kit's
-process specification).
+-30 to -3 dBm, low gain from -30 to 0 dBm, low gain at +5 dBm, and en low at
+0 dBm. Each power is held 25 ns. Gate, drain and source are judged against
+each other and the gate against the body; drain and source against the
+body are junctions, held forward by min_junction_v and printed in reverse
+(at most 2.4 V, against the 12 V junction breakdown of the kit's process
+specification). The devices are judged in four groups (the gain switch,
+the cascode M2, the input stage M1, M3 and M3c, and every other device), and
+the bench prints each group's largest voltage in each mode, so that M2's
+excess hides no other device.
 
-The bench costs about 1.4 s of processor time per simulated nanosecond at
-0 dBm on the extracted core, because the step falls to about 3 ps. One run
-of all four staircases at the corner's reltol of 1e-4 took over 12 minutes.
-The staircases therefore run at reltol 1e-3 on trap with a breakpoint every
-20 ps and 1 nS from every node to ground, which keeps the gain at -30 dBm
-within 0.01 dB of the reltol 1e-4 run (22.840 against 22.846 dB, tt). Gear
-at reltol 1e-3 without breakpoints read the same gain 1.4 dB low. The +5 dBm
-hold stops on a too small step at reltol 1e-3 and runs with gear at the
-corner's reltol. Inside the signoff run of 2026-12-24, where the other
-benches share the eight cores, a corner's four staircases took 3.5 to
-4.0 minutes of wall time (the high-gain one the longest), over the 3 minute
-budget for one bench; alone on the machine a corner took 3 min 11 s with a
-high-gain staircase that went 5 dB further.
+The figures of each mode are read at a binding hold at the mode's limit, in
+its last 10 ns. In low gain and with en low that is the 0 dBm hold of the
+staircase. In high gain it is a hold at the 1 dB point found from the
+staircase, which has to read the steady state (DR32, DR40): ls2 and vcg
+carry slow states, with time constants of 152 ns and 146 ns at tt read from
+their impedance at 1 MHz, and the stack's middle node follows ls2 through
+the hold divider. A first 60 ns hold from the operating point gives the
+cycle means of the voltage across Cs and of vcg, and each is extrapolated
+to its settled value with its node's time constant. A second 60 ns hold
+starts with ls2, mid and vcg preset there by .ic. ls2 and mid must then
+drift by less than 1 mV over whole cycles from 30 ns to the end of the hold,
+or the bench fails. At tt the preset moved ls2 by 0.2 mV and vcg by 1.8 mV,
+and the second hold drifted 0.03 mV on ls2 and 0.2 mV on mid (strong bench,
+extracted core).
+
+The bench costs about 0.5 s of processor time per simulated nanosecond at
+the 1 dB point on the extracted core, and more at 0 dBm in low gain, because
+the step falls to a few picoseconds. The runs therefore use reltol 1e-3 on
+trap with a breakpoint every 20 ps, klu and 1 nS from every node to ground,
+which keeps the gain at -30 dBm within 0.01 dB of a reltol 1e-4 run (22.840
+against 22.846 dB, tt, before the stacked switch). Gear at reltol 1e-3
+without breakpoints read the same gain 1.4 dB low. The +5 dBm hold stops on
+a too small step at reltol 1e-3 and runs with gear at the corner's reltol.
+At tt on its own the bench took 4 min 5 s of wall time and 9 min 34 s of
+processor time, and its longest thread (the mode change below) 216 s.
 
 A first cut of the bench, with 30 to 40 ns holds and no en-low segment, was
 run once on the unrepaired core (ls2 held at vss by an rhigh alone). It read
@@ -599,9 +610,46 @@ extracted core at ss_cold. 20 kohm is still 45 times tg's reactance at
 The specification words the switch drain as held at ground by an rhigh. The
 design holds it at 2/3 of vdd instead. Held at ground, ls2 swings to -A and
 M4's drain junction conducts from a drain amplitude of about 0.3 V, far
-below the 1 dB point at every corner. The datasheet records the departure,
-and a once-off run of the strong bench on a copy with the hold at ground is
-below.
+below the 1 dB point at every corner. The datasheet records the departure.
+
+The strong bench was run once at tt on a copy of the schematic netlist with
+R6 taken from vcgfeed to vss, so that ls2, hold and mid sit at ground in
+high gain (``signoff sim signoff/amethyst_gate_strong.toml strong
+--schematic --corner tt``). The bench stopped on its drift check, because
+the preset high-gain hold still drifted 21 mV on ls2 and 19 mV on mid: the
+junction conducts on each negative peak and pumps ls2 upwards, so the hold
+never reaches a steady state within the bench. Its staircase, read in each
+hold's last 10 ns, put ls2 at -0.11 V at -30 dBm, -0.35 V at -20 dBm
+(drain amplitude 0.36 V), -0.79 V at -11 dBm and -0.85 V at -3 dBm, where
+the rectified mean had lifted ls2 to 0.43 V. The junction bound is missed
+from about -21 dBm, 8 dB below the 1 dB point.
+
+Mode change and switch-back level (DR33)
+----------------------------------------
+
+In low gain the stack holds ls2 at vss. When lg falls, the stack opens
+within a few nanoseconds and the drain's high-gain swing reaches ls2
+through Cs at once, while the hold recharges Cs from vss with its 0.12 us
+time constant. The lowest junction voltage therefore comes 10 to 20 ns
+after the fall, with ls2's mean still near 0.1 V. The strong bench runs
+this change under a steady tone (lg falls 10 ns into the run, and the run
+follows the fall for 0.5 us) at the switch-back level, the largest input
+at which the datasheet lets lg fall. ``make switchback`` finds that level by
+running the same change in 1 dB steps at each corner of the strong
+configuration (doc/switchback.rst). Of those corners tt limits it: there
+the junction reads -0.266 V at -22 dBm, -0.297 V at -21 dBm and -0.331 V at
+-20 dBm, extracted core. The 1.32 V corners hold 1 to 2 dB higher, because
+their hold level (2/3 of vdd) and the current that recharges Cs are both a
+tenth higher.
+
+A faster recovery would raise the level only if ls2 came up within about
+10 ns, which needs the hold's resistors about ten times smaller. Those
+resistors load the drain through Rs in high gain, and at a tenth of their
+value they would add about 0.6 mS to the off branch's 0.15 mS, which by
+the load estimate of the design review (DR41) costs about 1 dB of step and
+takes the least step with a coil 5 % off under 11 dB. The level is left at
+-21 dBm, 8 dB below the high-gain 1 dB point at tt, which a receiver's gain
+control can keep by switching back to high gain only below it.
 
 Cascode under a strong tone (DR31)
 ----------------------------------
