@@ -289,6 +289,35 @@ are listed misses of the project's own rows (see *Design notes*, Strong
 inputs). The power-down gain above is the strong bench's 0 dBm tone at the
 mixer gate with en low.
 
+Departures from the specification
+---------------------------------
+
+The specification describes the gain step as an rppd and a cap_cmim in
+series from the drain node to an sg13_lv NMOS switch to ground, with an
+rhigh that holds the switch drain at ground when the switch is off. The
+design keeps the rppd, the cap_cmim and the sg13_lv NMOS, and departs from
+that wording in two ways.
+
+- The switch is a stack of two 100 um devices. The upper device's gate
+  takes its dc from the mode pin's filter through a 20 kohm rhigh and
+  follows about half of the switch drain's swing through its own overlap
+  capacitance.
+- The switch drain (ls2) is held at 2/3 of vdd, and the stack's middle node
+  at 1/3 of vdd, by rhigh dividers fed from the cascode-gate feed, which
+  powers down with en.
+
+Held at ground, the switch drain follows the drain's swing through the
+cap_cmim, so its junction to the substrate reaches minus the drain
+amplitude in high gain and conducts from about 0.3 V. A run of the strong
+bench at tt on a copy of the schematic with the hold taken to vss put the
+switch drain at -0.35 V at -20 dBm and at -0.79 V at -11 dBm, and the
+junction's conduction kept the bench from reaching a steady state (see
+*Design notes*, Stacked gain switch). At 1.32 V the switch drain spans
+about 2 V at the 1 dB point, more than the 1.8 V between the project's
+1.5 V device bound and its -0.3 V junction bound, so a single switch cannot
+hold both at any hold level, and the stack shares the span between two
+devices.
+
 Results
 -------
 
