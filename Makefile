@@ -44,13 +44,22 @@ test: netlists model tcltest kitrules-test kitrules signoff
 tcltest:
 	tclsh tests/all.tcl
 
+# the configurations run side by side, each into its own log, because the
+# strong configuration's long threads would otherwise leave cores idle
 signoff: netlists layout model
-	@for config in signoff/*.toml; do \
+	@pids=""; names=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  TIMEFORMAT="$$config took %R s wall, %U s user and %S s system processor time"; \
-	  time signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); names="$$names $$name"; \
+	  echo "signoff run $$config, logged in build/signoff_$$name.log"; \
+	  ( TIMEFORMAT="$$config took %R s wall, %U s user and %S s system processor time"; \
+	    time signoff run $$config ) > build/signoff_$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$names; do echo; cat build/signoff_$$name.log; done; \
+	exit $$status
 
 # a leftover .mag would be read back, so the folder starts empty
 layout:
