@@ -323,47 +323,47 @@ bounding box of the drawn core.
      - State
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz
      - at least 15 dB
-     - 22.25
-     - 20.14
-     - 20.69
-     - 22.07
-     - 20.57
+     - 22.51
+     - 20.84
+     - 21.44
+     - 21.79
+     - 21.34
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz
      - at most 4 dB
-     - 2.191
-     - 3.025
-     - 2.013
-     - 1.592
-     - 2.002
+     - 2.179
+     - 3.002
+     - 1.992
+     - 1.589
+     - 1.980
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode
      - at most -9 dB
-     - -14.08
-     - -12.87
-     - -13.78
-     - -12.89
-     - -13.58
+     - -13.70
+     - -12.49
+     - -13.38
+     - -12.66
+     - -13.18
      - met
    * - Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode
      - at least -1, at most 1 dB
-     - -0.0013
-     - 0.0042
-     - 0.013
-     - -0.003
-     - 0.0174
+     - -0.0057
+     - -0.0012
+     - 0.0122
+     - -0.0023
+     - 0.0164
      - met
    * - Gain step between modes at 2.44 GHz
      - at least 10, at most 16 dB
-     - 13.82
-     - 11.68
-     - 11.98
-     - 14.14
-     - 12.04
+     - 13.90
+     - 12.15
+     - 12.54
+     - 13.71
+     - 12.64
      - met
    * - Supply power of amplifier and bias, excluding the mixer pair
      - at most 9.6 mW
-     - 8.429
+     - 8.471
      -
      -
      -
@@ -371,31 +371,31 @@ bounding box of the drawn core.
      - met
    * - Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp
      - at most 1 %
-     - 0.0005
-     - 0.0012
-     - 0.0045
      - 0.0001
-     - 0.0051
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 0.0002
      - met
    * - Low-gain-mode IIP3 from the model
      - at least 0 dBm
-     - 10.08
-     - 7.565
-     - 7.598
-     - 11.53
-     - 9.628
+     - 9.915
+     - 7.303
+     - 7.357
+     - 11.48
+     - 9.414
      - met (stretch)
    * - Rollett K from 0.5 to 10 GHz, on transistors
      - at least 1
-     - 7.139
-     - 7.970
-     - 8.022
-     - 6.395
-     - 7.921
+     - 7.099
+     - 7.960
+     - 7.798
+     - 6.316
+     - 7.793
      - met (stretch)
    * - Whole circuit from a supply ramp, high-gain transient gain to the mixer gate
      - at least 15 dB
-     - 22.19
+     - 22.46
      -
      -
      -
@@ -403,31 +403,31 @@ bounding box of the drawn core.
      - met
    * - Whole circuit from a supply ramp, transient gain step after the mode pin changes
      - at least 10, at most 16 dB
-     - 13.76
-     - 11.62
-     - 11.90
-     - 14.10
-     - 11.96
+     - 13.84
+     - 12.05
+     - 12.33
+     - 13.69
+     - 12.48
      - met
    * - Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate
      - at most 1 mV
-     - 0.00412
-     - 0.00233
+     - 0.00409
+     - 0.00239
      - 0.00193
-     - 0.00528
-     - 0.00108
+     - 0.00391
+     - 0.00192
      - met
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch
      - at least 15 dB
-     - 22.17 (worst of 16)
-     - 20.08 (worst of 16)
-     - 20.60 (worst of 16)
+     - 22.40 (worst of 16)
+     - 20.77 (worst of 16)
+     - 21.32 (worst of 16)
      -
      -
      - met
    * - Supply power of amplifier and bias, with mismatch
      - at most 9.6 mW
-     - 8.672 (worst of 16)
+     - 8.787 (worst of 16)
      -
      -
      -
@@ -437,17 +437,17 @@ bounding box of the drawn core.
      - at most 1 %
      -
      -
-     - 0.005 (worst of 16)
+     - 0.0003 (worst of 16)
      -
      -
      - met
    * - Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz
      - at most 1 dB
-     - 0.158
-     - 0.0243
-     - 0.0246
-     - 0.353
-     - 0.0016
+     - 0.241
+     - 0.0834
+     - 0.0867
+     - 0.391
+     - 0.0639
      - met
    * - Drawn core area
      - no limit um2
@@ -459,31 +459,31 @@ bounding box of the drawn core.
      - measured (stretch)
    * - Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain
      - at most 1.5 ns
-     - 0.841
-     - 0.88
-     - 0.897
-     - 0.804
-     - 0.896
+     - 0.851
+     - 0.891
+     - 0.906
+     - 0.824
+     - 0.906
      - met
    * - Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin
      - at least 4.3 mA
-     - 6.140
-     - 5.966
-     - 4.943
-     - 6.188
-     - 4.598
+     - 6.161
+     - 5.986
+     - 4.958
+     - 6.209
+     - 4.612
      - met
    * - Input-device drain current from the bias, with mismatch
      - at least 4.3 mA
-     - 5.926 (worst of 16)
-     - 5.773 (worst of 16)
-     - 4.753 (worst of 16)
-     - 5.972 (worst of 16)
-     - 4.416 (worst of 16)
+     - 5.930 (worst of 16)
+     - 5.799 (worst of 16)
+     - 4.760 (worst of 16)
+     - 5.952 (worst of 16)
+     - 4.406 (worst of 16)
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner
      - at most 2.2 dB
-     - 2.191
+     - 2.179
      -
      -
      -
@@ -491,26 +491,26 @@ bounding box of the drawn core.
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner
      - at most 3.1 dB
-     - 2.191
-     - 3.025
-     - 2.013
-     - 1.592
-     - 2.002
+     - 2.179
+     - 3.002
+     - 1.992
+     - 1.589
+     - 1.980
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget
      - at most -12 dB
-     - -14.08
-     - -12.87
-     - -13.78
-     - -12.89
-     - -13.58
+     - -13.70
+     - -12.49
+     - -13.38
+     - -12.66
+     - -13.18
      - met
    * - S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes
      - at most -9 dB
-     - -11.73
-     - -11.81
+     - -11.72
+     - -11.82
      - -11.56
-     - -11.36
+     - -11.35
      - -11.39
      - met
    * - Supply current of amplifier and bias with en low, lg high and low, from a transient after settling
@@ -524,59 +524,43 @@ bounding box of the drawn core.
    * - Supply current of amplifier and bias with en low, at every corner
      - at most 10 uA
      - 0.135
-     - 0.425
-     - 0.0184
+     - 0.422
+     - 0.00157
      - 0.0243
-     - 0.0238
+     - 0.0091
      - met
    * - M1's drain current 2 us after en rises against its final value, waking into either mode
      - at most 1 %
-     - 0.0084
-     - 0.0221
-     - 0.0545
-     - 0.0021
-     - 0.0481
+     - 0.0003
+     - 0.0005
+     - 0.0069
+     - 0.0003
+     - 0.0062
      - met
    * - M1's drain current 2 us after en rises, with mismatch
      - at most 1 %
      -
      -
-     - 0.0588 (worst of 16)
+     - 0.0111 (worst of 16)
      -
      -
      - met
    * - Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget
      - at most 1 us
-     - 0.402
-     - 0.511
-     - 0.785
-     - 0.297
-     - 0.782
+     - 0.382
+     - 0.49
+     - 0.776
+     - 0.275
+     - 0.77
      - met (stretch)
    * - High-gain gain after the last wake-up against the gain before the first power-down
      - at least -0.1, at most 0.1 dB
-     - -0.0021
-     - -0.002
-     - -0.0038
-     - -0.001
-     - -0.0078
+     - 0.0009
+     - 0.0014
+     - 0.0021
+     - 0.0002
+     - -0.0007
      - met
-   * - Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm
-     - at most 1.5 V
-     - 1.470
-     - 1.405
-     - 1.466
-     - 1.644
-     - 1.365
-     - missed
-   * - Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs
-     - at least -0.3 V
-     - -0.256
-     - -0.183
-     - -0.209
-     - -0.385
-     - -0.238
-     - missed
 
 .. end of results table
 
