@@ -6,11 +6,11 @@ ISM-band transceiver on IHP SG13G2. It is a single-ended cascode with
 inductive source degeneration in sg13_lv NMOS, matched to a 50 ohm port
 through an on-core MIM DC block, and it drives the gate of the mixer's
 transconductor pair through a MIM coupling capacitor. A pin-selected
-low-gain mode switches an rppd and MIM branch across the drain load, so
-that a strong nearby transmitter does not compress the chain. The amplifier
-runs from 1.08 to 1.32 V over -40 to 85 C and draws 7.02 mA at 1.2 V
-(8.43 mW at tt in the signoff run named under Results, with lna_core
-extracted). An enable pin powers it down to 0.14 uA at tt.
+low-gain mode switches an rppd and MIM branch across the drain load through
+a stack of two switches, so that a strong nearby transmitter does not
+compress the chain. The amplifier runs from 1.08 to 1.32 V over -40 to 85 C
+and draws 7.06 mA at 1.2 V (8.47 mW at tt in the signoff run named under
+Results, with lna_core extracted). An enable pin powers it down to 0.14 uA at tt.
 
 Block diagram
 -------------
@@ -21,8 +21,8 @@ Block diagram
                  |        |   |                                 |
            Ratt -+   Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
       (lg or en low)      |                                     |
-                     Rb from the replica (M3, M3c)              +-- Cs -- Rs -- switch (lg) -- vss
-                          |                                                ls2 held at 0.8 ibias
+                     Rb from the replica (M3, M3c)              +-- Cs -- Rs -- ls2 -- M11 -- mid -- M4 (lg) -- vss
+                          |                                                ls2 at 2/3 vdd, mid at 1/3 vdd
                      lna_bias: beta multiplier, start-up, PMOS mirror (ibias, ibias2, imix), en
 
 The gate, source and drain coils (table below) are lumped inductors with
@@ -30,8 +30,8 @@ the series loss of Q = 10 at 2.44 GHz and sit outside the drawn core. The core (
 M3 (four fingers, M1 / 8) with its cascode M3c, the bias resistor Rb
 (12 kohm), the DC block, Cex, the drain load and tank capacitor, the supply
 decoupling with its damping rppd, the cascode-gate filter with its
-power-down switches, the gain switch with its switch-node hold and gate
-filter, the input attenuator and the output coupling. A threshold-difference
+power-down switches, the stacked gain switch (M4 under M11) with the
+dividers that hold its drain and middle node and its gate filters, the input attenuator and the output coupling. A threshold-difference
 beta multiplier with a start-up branch (lna_bias) sources 0.76 mA into the
 replica through 13 units of its mirror, and has two more matched outputs
 (ibias2 and imix) that are left open in this product.
@@ -138,7 +138,8 @@ Operating conditions
 The ground return was checked on the extracted core at the five corners of
 the results table with 0 and 0.4 nH in place of 0.2 nH (`signoff sim` of the
 gain, noise and s11 benches with ``--at l_return=0,0.2n,0.4n``, 2026-12-24,
-the design of the results table). The worst figures were a gain of 20.02 dB
+on the design before the stacked gain switch; this run was not repeated on
+the present design). The worst figures were a gain of 20.02 dB
 and a step of 11.57 dB (ss_hot, 0 nH), a noise figure of 3.04 dB (ss_hot,
 0.4 nH), and an S11 of -12.22 dB in high gain (ss_hot, 0.4 nH) and -10.84 dB
 in low gain (fs_wcs_lv_cold, 0.4 nH). The Rollett factor was last run over
@@ -161,16 +162,16 @@ Modes
    * - High gain
      - vdd
      - 0 V
-     - 22.25 dB
-     - 2.19 dB
-     - -14.08 dB
-     - 7.02 mA
+     - 22.51 dB
+     - 2.18 dB
+     - -13.70 dB
+     - 7.06 mA
    * - Low gain
      - vdd
      - vdd
-     - 8.43 dB
-     - 6.60 dB
-     - -11.73 dB
+     - 8.61 dB
+     - 6.56 dB
+     - -11.72 dB
      - not measured
    * - Power-down
      - 0 V
@@ -185,7 +186,7 @@ Gain is the voltage at the mixer gate over the voltage incident from the
 supply current comes from the power bench, which runs in high gain alone.
 The noise figure and S11 of both modes come from the noise and s11 benches.
 Over the five corners of the results table the low-gain noise figure reads
-5.70 dB (ss_cold) to 7.30 dB (ss_hot), and the low-gain S11 -11.36 dB at
+5.66 dB (ss_cold) to 7.25 dB (ss_hot), and the low-gain S11 -11.35 dB at
 worst (ff_cold), which the project's row s11_lg holds at -9 dB so that one
 port match serves both modes. In low
 gain the input attenuator (120 ohm to vss through two 20 um switches) and
@@ -199,8 +200,8 @@ With en low the bias cell holds its mirror's gates at vdd and its gate line
 at vss, cuts the start-up injector's leg and source and holds its start node
 low, and holds ibias, ibias2 and imix at vss. The core takes the cascode
 gate to vss, opens the cascode-gate filter's feed from vdd, and switches the
-input attenuator on. The switch node ls2 is held from ibias and so falls to
-vss. When en rises, the start-up branch starts the bias cell again and M1's
+input attenuator on. The switch node ls2 and the stack's middle node are
+held from the cascode-gate feed, and so fall to vss. When en rises, the start-up branch starts the bias cell again and M1's
 current settles through the mirror, the cascode-gate filter and Rb.
 
 .. list-table::
@@ -212,19 +213,19 @@ current settles through the mirror, the cascode-gate filter and Rb.
      - Limit or budget
    * - Supply current with en low
      - 0.135 uA
-     - 0.425 uA (ss_hot)
+     - 0.422 uA (ss_hot)
      - 1 uA at tt, 10 uA at every corner
    * - M1's current 2 us after en rises, against final
-     - 0.008 %
-     - 0.055 % (ss_cold), 0.059 % over 16 samples at ss_cold
+     - 0.0003 %
+     - 0.0069 % (ss_cold), 0.011 % over 16 samples at ss_cold
      - 1 %
    * - Time from en rising to 1 % of final
-     - 0.40 us
-     - 0.79 us (ss_cold)
+     - 0.38 us
+     - 0.78 us (ss_cold)
      - 1 us
    * - High-gain gain after wake-up against before power-down
-     - -0.0021 dB
-     - -0.0078 dB (fs_wcs_lv_cold)
+     - 0.0009 dB
+     - 0.0021 dB (ss_cold)
      - 0.1 dB
 
 The figures come from the powerdown bench of the signoff run named under
@@ -300,12 +301,11 @@ M1 current (fs_wcs_lv_cold: fast NMOS, slow PMOS, wcs passives, 1.08 V,
 -40 C), with lna_core extracted from its drawn layout (capacitance only) and
 lna_bias and mixer_gm as schematics. The table is written by
 sweep/results_table.tcl from the spec folder of ``signoff run
-signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF OPEN: every
-row of the specification is met, the three planted faults are caught, and two
-of the project's own rows miss at ff_cold alone and stand on the pending list
-(device_voltage and junction_voltage, in high gain). No release run was made
-of this design, because a release allows no open row. A
-row with mismatch shows its worst sample at each corner; the area is the
+signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF PASS: every
+row of the specification and of the project in that configuration is met, and
+the three planted faults are caught. The strong-input rows are judged in a
+configuration of their own (see Strong inputs). No release run was made of
+this design. A row with mismatch shows its worst sample at each corner; the area is the
 bounding box of the drawn core.
 
 .. results table, written by sweep/results_table.tcl
@@ -568,10 +568,10 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is 20.08 dB (ss_hot), the largest supply power
-8.67 mW at tt and the worst start-up error 0.005 % at ss_cold. M1's current
+row names. The worst gain is 20.77 dB (ss_hot), the largest supply power
+8.79 mW at tt and the worst start-up error 0.0003 % at ss_cold. M1's current
 over the samples stays at 4.3 mA or more at every corner, the least being
-4.416 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
+4.406 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
 bias mirror set M1's current, so mismatch acts on the gain through the bias.
 
 Model
@@ -583,9 +583,9 @@ shunt across it fitted from the low-gain input at 2.44 GHz, and per mode the tra
 voltage with a cubic term, the drain tank, the coupling to the mixer gate and
 the noise figure. The model bench fits it at every corner from runs of the
 transistors that each see one part of the amplifier, computes the high-gain
-gain and compares it with the transistors. The error is at most 0.35 dB
+gain and compares it with the transistors. The error is at most 0.39 dB
 (ff_cold, row model_agree in the results table). A copy of the model with its input Q
-doubled reads 6.00 to 6.15 dB of error and is caught.
+doubled reads 6.07 to 6.23 dB of error and is caught.
 
 The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
 2 dB from 0.5 to 10 GHz in high gain, and the noise figure within 0.5 dB
@@ -596,8 +596,8 @@ band (2.25 dB at 0.5 GHz, where the transistors give 9.41 dB). It is
 unilateral, so the feedback from drn to g1 that the transistors show is left
 out. These figures come from the model sweeps record (`make model-sweeps`,
 tt, 2026-12-24). That record and the three curves below are of the design
-released before the enable pin and the input attenuator were added, and
-have not been renewed; the model's error against the present transistors
+released before the enable pin, the input attenuator and the stacked gain
+switch were added, and have not been renewed; the model's error against the present transistors
 is the model_agree row of the results table.
 
 .. figure:: sweep_gain_s11.png
@@ -618,8 +618,8 @@ is the model_agree row of the results table.
 Power and area
 --------------
 
-The amplifier and its bias draw 8.43 mW from 1.2 V at tt (M1 at 6.14 mA and
-the replica at one eighth of it), and at most 8.67 mW over the mismatch
+The amplifier and its bias draw 8.47 mW from 1.2 V at tt (M1 at 6.16 mA and
+the replica at one eighth of it), and at most 8.79 mW over the mismatch
 samples. The mixer pair is fed from its own supply and is not counted. The
 drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
 in the signoff run named under Results). M1's 32 single fingers and the

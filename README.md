@@ -33,7 +33,7 @@ The drawn core measures 300 um by 210 um (63000 um2, its bounding box in `signof
 
 ## Results
 
-The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF OPEN: every row of the specification is met, the three planted faults are caught, and two of the project's own rows miss at ff_cold alone and stand on the pending list (device_voltage and junction_voltage, strong inputs in high gain). The bias floor now holds over 16 samples at every corner, and the noise and match budgets (2.2 dB at tt, 3.1 dB and -12 dB at every corner) and the low-gain S11 are rows of their own. No release run was made of this design. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, and the three planted faults are caught. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. The bias floor now holds over 16 samples at every corner, and the noise and match budgets (2.2 dB at tt, 3.1 dB and -12 dB at every corner) and the low-gain S11 are rows of their own. No release run was made of this design. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
 
