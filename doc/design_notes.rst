@@ -572,9 +572,11 @@ ls2's peak less 0.2 V. R6 no longer loads ibias, so M1 no longer runs
 1.4 % low in low gain. The hold's time constant with Cs is 0.12 us, against
 0.32 us before.
 
-The off branch now loads the drain with 0.14 to 0.16 mS over the four
-corners of the sign-off, against about 0.28 mS for the single switch, as
-printed by the gain bench (off_branch_ms, extracted cores). ls2 carries
+The off branch now loads the drain with 0.16 to 0.17 mS over the four
+corners of the sign-off and 0.15 mS at fs_wcs_lv_cold, against about
+0.28 mS for the single switch, as printed by the gain bench (off_branch_ms,
+signoff run of the sign-off configuration with R12 at 20 kohm, extracted
+core). ls2 carries
 39 fF of wiring, 3 fF less than before, and most of it is to mid rather
 than vss. The stack's on-resistance (12 ohm at tt, 18 ohm at ss_hot) is
 twice the single switch's, so Rs went from 100 to 96 ohm (1.58 um). The
@@ -582,9 +584,9 @@ tank units were tried at 20.2 um, which put the least step with a coil 5 %
 off at 12.08 dB but took high-gain S11 at ss_hot to -12.17 dB and added a
 miss at the crossings. They stay at 20.56 um. Rs at 91 ohm put the step at tt
 at 14.16 dB, over its 14.0 dB budget, so it was raised in two steps.
-``make tolerances`` on the design as committed reads a step of 13.92 dB at
-tt and 12.16 dB at ss_hot, and 11.23 dB at least (Ld 5 % high at ss_hot)
-with every coil case, extracted core.
+``make tolerances`` on the design with R12 at 20 kohm reads a step of
+13.90 dB at tt and 12.15 dB at ss_hot, and 11.23 dB at least (Ld 5 % high
+at ss_hot) with every coil case, extracted core.
 
 R12 was first 100 kohm, and the whole-circuit bench then read a step of
 6.86 dB at ss_cold from the extracted core (signoff run of the sign-off
