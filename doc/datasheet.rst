@@ -6,11 +6,11 @@ ISM-band transceiver on IHP SG13G2. It is a single-ended cascode with
 inductive source degeneration in sg13_lv NMOS, matched to a 50 ohm port
 through an on-core MIM DC block, and it drives the gate of the mixer's
 transconductor pair through a MIM coupling capacitor. A pin-selected
-low-gain mode switches an rppd and MIM branch across the drain load, so
-that a strong nearby transmitter does not compress the chain. The amplifier
-runs from 1.08 to 1.32 V over -40 to 85 C and draws 7.02 mA at 1.2 V
-(8.43 mW at tt in the signoff run named under Results, with lna_core
-extracted). An enable pin powers it down to 0.14 uA at tt.
+low-gain mode switches an rppd and MIM branch across the drain load through
+a stack of two switches, so that a strong nearby transmitter does not
+compress the chain. The amplifier runs from 1.08 to 1.32 V over -40 to 85 C
+and draws 7.06 mA at 1.2 V (8.47 mW at tt in the signoff run named under
+Results, with lna_core extracted). An enable pin powers it down to 0.14 uA at tt.
 
 Block diagram
 -------------
@@ -21,8 +21,8 @@ Block diagram
                  |        |   |                                 |
            Ratt -+   Cex  +-- src --Ls-- vss                    +-- Cc --50 ohm-- out --> mixer gate
       (lg or en low)      |                                     |
-                     Rb from the replica (M3, M3c)              +-- Cs -- Rs -- switch (lg) -- vss
-                          |                                                ls2 held at 0.8 ibias
+                     Rb from the replica (M3, M3c)              +-- Cs -- Rs -- ls2 -- M11 -- mid -- M4 (lg) -- vss
+                          |                                                ls2 at 2/3 vdd, mid at 1/3 vdd
                      lna_bias: beta multiplier, start-up, PMOS mirror (ibias, ibias2, imix), en
 
 The gate, source and drain coils (table below) are lumped inductors with
@@ -30,8 +30,8 @@ the series loss of Q = 10 at 2.44 GHz and sit outside the drawn core. The core (
 M3 (four fingers, M1 / 8) with its cascode M3c, the bias resistor Rb
 (12 kohm), the DC block, Cex, the drain load and tank capacitor, the supply
 decoupling with its damping rppd, the cascode-gate filter with its
-power-down switches, the gain switch with its switch-node hold and gate
-filter, the input attenuator and the output coupling. A threshold-difference
+power-down switches, the stacked gain switch (M4 under M11) with the
+dividers that hold its drain and middle node and its gate filters, the input attenuator and the output coupling. A threshold-difference
 beta multiplier with a start-up branch (lna_bias) sources 0.76 mA into the
 replica through 13 units of its mirror, and has two more matched outputs
 (ibias2 and imix) that are left open in this product.
@@ -138,7 +138,8 @@ Operating conditions
 The ground return was checked on the extracted core at the five corners of
 the results table with 0 and 0.4 nH in place of 0.2 nH (`signoff sim` of the
 gain, noise and s11 benches with ``--at l_return=0,0.2n,0.4n``, 2026-12-24,
-the design of the results table). The worst figures were a gain of 20.02 dB
+on the design before the stacked gain switch; this run was not repeated on
+the present design). The worst figures were a gain of 20.02 dB
 and a step of 11.57 dB (ss_hot, 0 nH), a noise figure of 3.04 dB (ss_hot,
 0.4 nH), and an S11 of -12.22 dB in high gain (ss_hot, 0.4 nH) and -10.84 dB
 in low gain (fs_wcs_lv_cold, 0.4 nH). The Rollett factor was last run over
@@ -161,16 +162,16 @@ Modes
    * - High gain
      - vdd
      - 0 V
-     - 22.25 dB
-     - 2.19 dB
-     - -14.08 dB
-     - 7.02 mA
+     - 22.51 dB
+     - 2.18 dB
+     - -13.70 dB
+     - 7.06 mA
    * - Low gain
      - vdd
      - vdd
-     - 8.43 dB
-     - 6.60 dB
-     - -11.73 dB
+     - 8.61 dB
+     - 6.56 dB
+     - -11.72 dB
      - not measured
    * - Power-down
      - 0 V
@@ -185,7 +186,7 @@ Gain is the voltage at the mixer gate over the voltage incident from the
 supply current comes from the power bench, which runs in high gain alone.
 The noise figure and S11 of both modes come from the noise and s11 benches.
 Over the five corners of the results table the low-gain noise figure reads
-5.70 dB (ss_cold) to 7.30 dB (ss_hot), and the low-gain S11 -11.36 dB at
+5.66 dB (ss_cold) to 7.25 dB (ss_hot), and the low-gain S11 -11.35 dB at
 worst (ff_cold), which the project's row s11_lg holds at -9 dB so that one
 port match serves both modes. In low
 gain the input attenuator (120 ohm to vss through two 20 um switches) and
@@ -199,8 +200,8 @@ With en low the bias cell holds its mirror's gates at vdd and its gate line
 at vss, cuts the start-up injector's leg and source and holds its start node
 low, and holds ibias, ibias2 and imix at vss. The core takes the cascode
 gate to vss, opens the cascode-gate filter's feed from vdd, and switches the
-input attenuator on. The switch node ls2 is held from ibias and so falls to
-vss. When en rises, the start-up branch starts the bias cell again and M1's
+input attenuator on. The switch node ls2 and the stack's middle node are
+held from the cascode-gate feed, and so fall to vss. When en rises, the start-up branch starts the bias cell again and M1's
 current settles through the mirror, the cascode-gate filter and Rb.
 
 .. list-table::
@@ -212,19 +213,19 @@ current settles through the mirror, the cascode-gate filter and Rb.
      - Limit or budget
    * - Supply current with en low
      - 0.135 uA
-     - 0.425 uA (ss_hot)
+     - 0.422 uA (ss_hot)
      - 1 uA at tt, 10 uA at every corner
    * - M1's current 2 us after en rises, against final
-     - 0.008 %
-     - 0.055 % (ss_cold), 0.059 % over 16 samples at ss_cold
+     - 0.0003 %
+     - 0.0069 % (ss_cold), 0.011 % over 16 samples at ss_cold
      - 1 %
    * - Time from en rising to 1 % of final
-     - 0.40 us
-     - 0.79 us (ss_cold)
+     - 0.38 us
+     - 0.78 us (ss_cold)
      - 1 us
    * - High-gain gain after wake-up against before power-down
-     - -0.0021 dB
-     - -0.0078 dB (fs_wcs_lv_cold)
+     - 0.0009 dB
+     - 0.0021 dB (ss_cold)
      - 0.1 dB
 
 The figures come from the powerdown bench of the signoff run named under
@@ -329,12 +330,11 @@ M1 current (fs_wcs_lv_cold: fast NMOS, slow PMOS, wcs passives, 1.08 V,
 -40 C), with lna_core extracted from its drawn layout (capacitance only) and
 lna_bias and mixer_gm as schematics. The table is written by
 sweep/results_table.tcl from the spec folder of ``signoff run
-signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF OPEN: every
-row of the specification is met, the three planted faults are caught, and two
-of the project's own rows miss at ff_cold alone and stand on the pending list
-(device_voltage and junction_voltage, in high gain). No release run was made
-of this design, because a release allows no open row. A
-row with mismatch shows its worst sample at each corner; the area is the
+signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF PASS: every
+row of the specification and of the project in that configuration is met, and
+the three planted faults are caught. The strong-input rows are judged in a
+configuration of their own (see Strong inputs). No release run was made of
+this design. A row with mismatch shows its worst sample at each corner; the area is the
 bounding box of the drawn core.
 
 .. results table, written by sweep/results_table.tcl
@@ -352,47 +352,47 @@ bounding box of the drawn core.
      - State
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz
      - at least 15 dB
-     - 22.25
-     - 20.14
-     - 20.69
-     - 22.07
-     - 20.57
+     - 22.51
+     - 20.84
+     - 21.44
+     - 21.79
+     - 21.34
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz
      - at most 4 dB
-     - 2.191
-     - 3.025
-     - 2.013
-     - 1.592
-     - 2.002
+     - 2.179
+     - 3.002
+     - 1.992
+     - 1.589
+     - 1.980
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode
      - at most -9 dB
-     - -14.08
-     - -12.87
-     - -13.78
-     - -12.89
-     - -13.58
+     - -13.70
+     - -12.49
+     - -13.38
+     - -12.66
+     - -13.18
      - met
    * - Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode
      - at least -1, at most 1 dB
-     - -0.0013
-     - 0.0042
-     - 0.013
-     - -0.003
-     - 0.0174
+     - -0.0057
+     - -0.0012
+     - 0.0122
+     - -0.0023
+     - 0.0164
      - met
    * - Gain step between modes at 2.44 GHz
      - at least 10, at most 16 dB
-     - 13.82
-     - 11.68
-     - 11.98
-     - 14.14
-     - 12.04
+     - 13.90
+     - 12.15
+     - 12.54
+     - 13.71
+     - 12.64
      - met
    * - Supply power of amplifier and bias, excluding the mixer pair
      - at most 9.6 mW
-     - 8.429
+     - 8.471
      -
      -
      -
@@ -400,31 +400,31 @@ bounding box of the drawn core.
      - met
    * - Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp
      - at most 1 %
-     - 0.0005
-     - 0.0012
-     - 0.0045
      - 0.0001
-     - 0.0051
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 0.0002
      - met
    * - Low-gain-mode IIP3 from the model
      - at least 0 dBm
-     - 10.08
-     - 7.565
-     - 7.598
-     - 11.53
-     - 9.628
+     - 9.915
+     - 7.303
+     - 7.357
+     - 11.48
+     - 9.414
      - met (stretch)
    * - Rollett K from 0.5 to 10 GHz, on transistors
      - at least 1
-     - 7.139
-     - 7.970
-     - 8.022
-     - 6.395
-     - 7.921
+     - 7.099
+     - 7.960
+     - 7.798
+     - 6.316
+     - 7.793
      - met (stretch)
    * - Whole circuit from a supply ramp, high-gain transient gain to the mixer gate
      - at least 15 dB
-     - 22.19
+     - 22.46
      -
      -
      -
@@ -432,31 +432,31 @@ bounding box of the drawn core.
      - met
    * - Whole circuit from a supply ramp, transient gain step after the mode pin changes
      - at least 10, at most 16 dB
-     - 13.76
-     - 11.62
-     - 11.90
-     - 14.10
-     - 11.96
+     - 13.84
+     - 12.05
+     - 12.33
+     - 13.69
+     - 12.48
      - met
    * - Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate
      - at most 1 mV
-     - 0.00412
-     - 0.00233
+     - 0.00409
+     - 0.00239
      - 0.00193
-     - 0.00528
-     - 0.00108
+     - 0.00391
+     - 0.00192
      - met
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch
      - at least 15 dB
-     - 22.17 (worst of 16)
-     - 20.08 (worst of 16)
-     - 20.60 (worst of 16)
+     - 22.40 (worst of 16)
+     - 20.77 (worst of 16)
+     - 21.32 (worst of 16)
      -
      -
      - met
    * - Supply power of amplifier and bias, with mismatch
      - at most 9.6 mW
-     - 8.672 (worst of 16)
+     - 8.787 (worst of 16)
      -
      -
      -
@@ -466,17 +466,17 @@ bounding box of the drawn core.
      - at most 1 %
      -
      -
-     - 0.005 (worst of 16)
+     - 0.0003 (worst of 16)
      -
      -
      - met
    * - Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz
      - at most 1 dB
-     - 0.158
-     - 0.0243
-     - 0.0246
-     - 0.353
-     - 0.0016
+     - 0.241
+     - 0.0834
+     - 0.0867
+     - 0.391
+     - 0.0639
      - met
    * - Drawn core area
      - no limit um2
@@ -488,31 +488,31 @@ bounding box of the drawn core.
      - measured (stretch)
    * - Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain
      - at most 1.5 ns
-     - 0.841
-     - 0.88
-     - 0.897
-     - 0.804
-     - 0.896
+     - 0.851
+     - 0.891
+     - 0.906
+     - 0.824
+     - 0.906
      - met
    * - Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin
      - at least 4.3 mA
-     - 6.140
-     - 5.966
-     - 4.943
-     - 6.188
-     - 4.598
+     - 6.161
+     - 5.986
+     - 4.958
+     - 6.209
+     - 4.612
      - met
    * - Input-device drain current from the bias, with mismatch
      - at least 4.3 mA
-     - 5.926 (worst of 16)
-     - 5.773 (worst of 16)
-     - 4.753 (worst of 16)
-     - 5.972 (worst of 16)
-     - 4.416 (worst of 16)
+     - 5.930 (worst of 16)
+     - 5.799 (worst of 16)
+     - 4.760 (worst of 16)
+     - 5.952 (worst of 16)
+     - 4.406 (worst of 16)
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner
      - at most 2.2 dB
-     - 2.191
+     - 2.179
      -
      -
      -
@@ -520,26 +520,26 @@ bounding box of the drawn core.
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner
      - at most 3.1 dB
-     - 2.191
-     - 3.025
-     - 2.013
-     - 1.592
-     - 2.002
+     - 2.179
+     - 3.002
+     - 1.992
+     - 1.589
+     - 1.980
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget
      - at most -12 dB
-     - -14.08
-     - -12.87
-     - -13.78
-     - -12.89
-     - -13.58
+     - -13.70
+     - -12.49
+     - -13.38
+     - -12.66
+     - -13.18
      - met
    * - S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes
      - at most -9 dB
-     - -11.73
-     - -11.81
+     - -11.72
+     - -11.82
      - -11.56
-     - -11.36
+     - -11.35
      - -11.39
      - met
    * - Supply current of amplifier and bias with en low, lg high and low, from a transient after settling
@@ -553,59 +553,43 @@ bounding box of the drawn core.
    * - Supply current of amplifier and bias with en low, at every corner
      - at most 10 uA
      - 0.135
-     - 0.425
-     - 0.0184
+     - 0.422
+     - 0.00157
      - 0.0243
-     - 0.0238
+     - 0.0091
      - met
    * - M1's drain current 2 us after en rises against its final value, waking into either mode
      - at most 1 %
-     - 0.0084
-     - 0.0221
-     - 0.0545
-     - 0.0021
-     - 0.0481
+     - 0.0003
+     - 0.0005
+     - 0.0069
+     - 0.0003
+     - 0.0062
      - met
    * - M1's drain current 2 us after en rises, with mismatch
      - at most 1 %
      -
      -
-     - 0.0588 (worst of 16)
+     - 0.0111 (worst of 16)
      -
      -
      - met
    * - Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget
      - at most 1 us
-     - 0.402
-     - 0.511
-     - 0.785
-     - 0.297
-     - 0.782
+     - 0.382
+     - 0.49
+     - 0.776
+     - 0.275
+     - 0.77
      - met (stretch)
    * - High-gain gain after the last wake-up against the gain before the first power-down
      - at least -0.1, at most 0.1 dB
-     - -0.0021
-     - -0.002
-     - -0.0038
-     - -0.001
-     - -0.0078
+     - 0.0009
+     - 0.0014
+     - 0.0021
+     - 0.0002
+     - -0.0007
      - met
-   * - Largest voltage between two terminals of any sg13_lv device of lna_core and lna_bias, high gain up to its 1 dB compression point, low gain and en low up to 0 dBm
-     - at most 1.5 V
-     - 1.470
-     - 1.405
-     - 1.466
-     - 1.644
-     - 1.365
-     - missed
-   * - Lowest n-diffusion to substrate voltage of any sg13_lv NMOS of lna_core and lna_bias over the same inputs
-     - at least -0.3 V
-     - -0.256
-     - -0.183
-     - -0.209
-     - -0.385
-     - -0.238
-     - missed
 
 .. end of results table
 
@@ -613,10 +597,10 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is 20.08 dB (ss_hot), the largest supply power
-8.67 mW at tt and the worst start-up error 0.005 % at ss_cold. M1's current
+row names. The worst gain is 20.77 dB (ss_hot), the largest supply power
+8.79 mW at tt and the worst start-up error 0.0003 % at ss_cold. M1's current
 over the samples stays at 4.3 mA or more at every corner, the least being
-4.416 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
+4.406 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
 bias mirror set M1's current, so mismatch acts on the gain through the bias.
 
 Model
@@ -628,9 +612,9 @@ shunt across it fitted from the low-gain input at 2.44 GHz, and per mode the tra
 voltage with a cubic term, the drain tank, the coupling to the mixer gate and
 the noise figure. The model bench fits it at every corner from runs of the
 transistors that each see one part of the amplifier, computes the high-gain
-gain and compares it with the transistors. The error is at most 0.35 dB
+gain and compares it with the transistors. The error is at most 0.39 dB
 (ff_cold, row model_agree in the results table). A copy of the model with its input Q
-doubled reads 6.00 to 6.15 dB of error and is caught.
+doubled reads 6.07 to 6.23 dB of error and is caught.
 
 The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
 2 dB from 0.5 to 10 GHz in high gain, and the noise figure within 0.5 dB
@@ -641,8 +625,8 @@ band (2.25 dB at 0.5 GHz, where the transistors give 9.41 dB). It is
 unilateral, so the feedback from drn to g1 that the transistors show is left
 out. These figures come from the model sweeps record (`make model-sweeps`,
 tt, 2026-12-24). That record and the three curves below are of the design
-released before the enable pin and the input attenuator were added, and
-have not been renewed; the model's error against the present transistors
+released before the enable pin, the input attenuator and the stacked gain
+switch were added, and have not been renewed; the model's error against the present transistors
 is the model_agree row of the results table.
 
 .. figure:: sweep_gain_s11.png
@@ -663,8 +647,8 @@ is the model_agree row of the results table.
 Power and area
 --------------
 
-The amplifier and its bias draw 8.43 mW from 1.2 V at tt (M1 at 6.14 mA and
-the replica at one eighth of it), and at most 8.67 mW over the mismatch
+The amplifier and its bias draw 8.47 mW from 1.2 V at tt (M1 at 6.16 mA and
+the replica at one eighth of it), and at most 8.79 mW over the mismatch
 samples. The mixer pair is fed from its own supply and is not counted. The
 drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
 in the signoff run named under Results). M1's 32 single fingers and the
