@@ -113,7 +113,7 @@ switchback: netlists layout
 # the strong bench's binding high-gain hold and mode change against runs
 # long enough to need no preset, about 20 minutes; CORE=schematic runs the
 # core's schematic in place of its extraction
-CORNER ?= ff_cold
+CORNER ?= ss_bcs_hv_cold_ld_low
 CORE ?= extracted
 strong-check: netlists layout
 	tclsh sweep/strong_check.tcl doc/strong_check.rst $(CORNER) $(CORE)

@@ -343,12 +343,20 @@ datasheet, unless another run is named.
        ff_cold. At the 1 dB point ls2 spans about 2.05 V at ff_cold, more
        than the 1.8 V between the bounds, and a stack with a static top gate
        is worse.
-     - A two-device gain switch whose top gate follows about a third of ls2
-       through a MIM divider and takes its dc through an rhigh. The strong
-       rows move to a configuration of their own whose corners are tt and
-       the strong grid's worst points.
-     - Not done yet. device_voltage and junction_voltage stay listed misses
-       at ff_cold.
+     - A two-device gain switch whose top gate follows a fraction of ls2
+       and takes its dc through an rhigh. The strong rows move to a
+       configuration of their own whose corners are tt and the strong grid's
+       worst points.
+     - Done with a stack of two 100 um devices (M11 over M4). M11's gate
+       takes its dc from lgf through a 20 kohm rhigh and follows about half
+       of ls2 through its own overlaps (0.48 extracted), in place of the
+       MIM divider, which would have needed a switch to take the gate to
+       vdd in low gain. ls2 is held at 2/3 of vdd and the middle node at 1/3
+       (*Design notes*, Stacked gain switch). ``make strong-grid`` on the
+       extracted core (20 points at 1.08 and 1.32 V, -40 and 85 C, bcs
+       passives, and the coils at the worst high-gain points): the switch
+       at most 1.358 V, every device but the cascode at most 1.407 V, the
+       junction at least -0.215 V in every mode. STRONG_RUN_DR30
    * - DR31
      - serious
      - Under a continuous -12 dBm tone at ff_cold, inside its 1 dB point, the
@@ -357,14 +365,26 @@ datasheet, unless another run is named.
      - M2's stress reduced and judged by the Rollett, ring-down, gain and
        noise rows, or its best figure kept with three recorded attempts. The
        strong bench prints each device group's largest voltage.
-     - Not done yet.
+     - Out of reach. Three attempts at ff_cold (a 0.3 pF coupling from drn
+       to vcg, the same with a smaller tank capacitor, M2 and M3c twice as
+       wide) each broke a gain, step, S11 or noise budget, and the one that
+       met 1.5 V did so by compressing earlier (*Design notes*, Cascode
+       under a strong tone). The strong bench prints the switch, cascode,
+       input and other groups in each mode. The strong grid puts M2 over
+       1.5 V at every 1.32 V point in high gain, at most 1.732 V at ss, bcs,
+       1.32 V, -40 C, and within it at every 1.08 V point (at most 1.447 V)
+       and in low gain and with en low (at most 1.473 V). The row
+       device_voltage_cascode carries the three attempts as out_of_reach.
+       STRONG_RUN_DR31
    * - DR32
      - moderate
      - The strong bench's 25 ns holds read ls2 before its dc settles: its mean
        rises 12 mV at ff_cold under a continuous tone (about 0.2 us), and two
        margins are 14 mV.
      - The bench reads the steady state.
-     - Not done yet.
+     - The binding high-gain hold starts from its settled dc (DR40), and low
+       gain and en low are read at 0 dBm, where ls2 is held by the stack or
+       by the powered-down feed. STRONG_CHECK_DR32
    * - DR33
      - moderate
      - A change from low to high gain under a -15 dBm tone restarts ls2 from
@@ -372,7 +392,10 @@ datasheet, unless another run is named.
        88 ns at ss_hot.
      - The datasheet states the largest input at which lg may fall, and the
        strong bench holds the junction bound through that change.
-     - Not done yet.
+     - ``make switchback`` finds -21 dBm, limited by tt (-0.297 V against
+       -0.331 V at -20 dBm, extracted core). The strong bench runs the
+       change at that level, and the row junction_voltage_change holds it.
+       SWITCHBACK_DR33
    * - DR34
      - serious
      - The switch drain is held at 0.8 of the replica's gate voltage, not at
@@ -382,7 +405,12 @@ datasheet, unless another run is named.
      - The departure, its reason and this failing case go in the design
        review and in a datasheet section on departures from the
        specification.
-     - Not done yet. DR18 above records the failing case and the hold.
+     - The datasheet's section on departures gives the stack, the hold at
+       2/3 of vdd and this failing case. The strong bench on a copy of the
+       schematic with the hold taken to vss (tt, once) put ls2 at -0.35 V
+       at -20 dBm and -0.79 V at -11 dBm, and stopped on its drift check,
+       because the conducting junction pumps ls2 upwards (*Design notes*,
+       Stacked gain switch).
    * - DR35
      - serious
      - bias_current_mismatch missed at fs, wcs, 1.08 V, -40 C (4.268 mA in
@@ -437,7 +465,11 @@ datasheet, unless another run is named.
        and the strong configuration's corners are tt and the strong grid's
        worst points. make test prints each configuration's wall and
        processor time.
-     - Not done yet, apart from the times, which make test now prints.
+     - A first 60 ns hold from the operating point gives the cycle means
+       across Cs and at vcg, each is extrapolated with its node's time
+       constant (read from its impedance at 1 MHz), and a second hold starts
+       from there and must drift by less than 1 mV on ls2 and mid (at tt
+       0.03 and 0.2 mV). STRONG_CHECK_DR40
    * - DR41
      - serious
      - A stacked gain switch loads the drain through Cs, Rs and ls2's
@@ -447,7 +479,11 @@ datasheet, unless another run is named.
      - ls2's capacitance within about 30 fF of today's, 100 um devices with
        Rs trimmed, and the step re-centred to at least 11.0 dB with any coil
        at plus or minus 5 %.
-     - Not done yet.
+     - ls2 carries 39 fF of extracted wiring against 42 fF before, and Rs is
+       96 ohm for the stack's 12 ohm. The gain bench prints off_branch_ms,
+       0.15 to 0.17 mS over the five corners of the signoff run, against
+       about 0.28 mS for the single switch. ``make tolerances``: least step
+       11.23 dB (Ld 5 % high at ss_hot), every coil case within its bars.
    * - DR42
      - serious
      - The differential variant's balun adds its own loss, and with one half

@@ -88,10 +88,29 @@ dict for {mode hold} $binding {
     dict set figures $mode [strong::window_figures $table $data [expr {$t1 - 10e-9}] $t1]
 }
 
+# largest input of each mode at which every device and junction holds the
+# strong rows' bounds, over the staircases' holds and the binding hold at
+# the high-gain 1 dB point, each read in its last 10 ns
+set groups [dict keys [dict get $table groups]]
+proc held {found groups} {
+    set device [tcl::mathfunc::max {*}[lmap group $groups {lindex [dict get $found $group] 0}]]
+    expr {$device <= 1.5 && [lindex [dict get $found junction] 0] >= -0.3}
+}
+set reached [dict create hg [list [list $p1db [held [dict get $figures hg] $groups]]]]
+foreach {part mode} {hg hg lg lg lg5 lg off off} {
+    set data [strong::data $part]
+    foreach step [lindex [strong::steps $part $mode] 0] {
+        lassign $step power gain t0 t1
+        dict lappend reached $mode [list $power [held [strong::window_figures $table $data $t0 $t1] $groups]]
+    }
+}
+foreach mode {hg lg off} {
+    puts "largest_input_${mode}_dbm = [format %.2f [measure::largest_held [dict get $reached $mode]]]"
+}
+
 # each device group's largest voltage in each mode, so that no device hides
 # another, then the worst over the modes; the cascode's known excess is
 # left out of max_device_others_v
-set groups [dict keys [dict get $table groups]]
 set modes {hg lg off}
 set by_group {}
 set devices {}
