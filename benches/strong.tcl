@@ -6,7 +6,7 @@ source benches/strong_runs.tcl
 source benches/post/strong_read.tcl
 
 # largest input at which lg may fall, from the switch-back record
-set switchback_dbm -21
+set switchback_dbm -22
 
 # one hold at a mode's limit, the first from its operating point and the
 # second preset from the first; the drift of ls2 and mid is read from lead

@@ -653,6 +653,30 @@ takes the least step with a coil 5 % off under 11 dB. The level is left at
 -21 dBm, 8 dB below the high-gain 1 dB point at tt, which a receiver's gain
 control can keep by switching back to high gain only below it.
 
+Strong grid and the strong configuration (DR30, DR40)
+-----------------------------------------------------
+
+``make strong-grid`` ran the strong bench on the extracted core at the five
+processes, 1.08 and 1.32 V, -40 and 85 C, with bcs passives, which widen
+the swing at ls2 (at tt, 1.32 V, -40 C the device figure read 1.674 V with
+bcs against 1.515 V with wcs), and then each coil 5 % above and below its
+value at the three worst high-gain points (doc/strong_grid.rst, 39 runs in
+91 minutes at two points at a time). The stacked switch holds at every
+point: in high gain the switch reads at most 1.370 V, every device but the
+cascode at most 1.375 V and the junction at least -0.227 V; in low gain and
+with en low every device reads at most 1.472 V and the junction at least
+-0.215 V. The cascode misses 1.5 V in high gain at every 1.32 V point (at
+most 1.747 V at ss, 1.32 V, -40 C with Ld 5 % low) and holds at every
+1.08 V point. The mode change at -21 dBm missed once, -0.331 V at ss,
+1.32 V, -40 C with Ld 5 % high, which lowered the switch-back level (next
+section).
+
+The strong configuration holds the four strong rows at tt and at the eight
+worst points of the grid, copied from sweep/strong_worst.toml. A check run
+(``make strong-check``) repeated the binding high-gain hold for 1.5 us from
+the operating point and the mode change with 1 us of recovery at the
+grid's worst point. STRONG_CHECK_NOTE
+
 Cascode under a strong tone (DR31)
 ----------------------------------
 
