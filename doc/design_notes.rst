@@ -638,11 +638,12 @@ this change under a steady tone (lg falls 10 ns into the run, and the run
 follows the fall for 0.5 us) at the switch-back level, the largest input
 at which the datasheet lets lg fall. ``make switchback`` finds that level by
 running the same change in 1 dB steps at each corner of the strong
-configuration (doc/switchback.rst). Of those corners tt limits it: there
-the junction reads -0.266 V at -22 dBm, -0.297 V at -21 dBm and -0.331 V at
--20 dBm, extracted core. The 1.32 V corners hold 1 to 2 dB higher, because
-their hold level (2/3 of vdd) and the current that recharges Cs are both a
-tenth higher.
+configuration (doc/switchback.rst). A first search at tt and three
+provisional corners gave -21 dBm, limited by tt (-0.266 V at -22 dBm,
+-0.297 V at -21 dBm and -0.331 V at -20 dBm). The strong grid then found
+-0.331 V at -21 dBm at ss, 1.32 V, -40 C with Ld 5 % high, whose 1 dB
+point is 1.7 dB lower than with the nominal coil, and the search at the corners of the strong configuration put the level at
+-22 dBm (-0.296 V there), extracted core. SWITCHBACK_NOTE
 
 A faster recovery would raise the level only if ls2 came up within about
 10 ns, which needs the hold's resistors about ten times smaller. Those
@@ -650,7 +651,7 @@ resistors load the drain through Rs in high gain, and at a tenth of their
 value they would add about 0.6 mS to the off branch's 0.15 mS, which by
 the load estimate of the design review (DR41) costs about 1 dB of step and
 takes the least step with a coil 5 % off under 11 dB. The level is left at
--21 dBm, 8 dB below the high-gain 1 dB point at tt, which a receiver's gain
+-22 dBm, 9 dB below the high-gain 1 dB point at tt, which a receiver's gain
 control can keep by switching back to high gain only below it.
 
 Strong grid and the strong configuration (DR30, DR40)

@@ -392,10 +392,11 @@ datasheet, unless another run is named.
        88 ns at ss_hot.
      - The datasheet states the largest input at which lg may fall, and the
        strong bench holds the junction bound through that change.
-     - ``make switchback`` finds -21 dBm, limited by tt (-0.297 V against
-       -0.331 V at -20 dBm, extracted core). The strong bench runs the
-       change at that level, and the row junction_voltage_change holds it.
-       SWITCHBACK_DR33
+     - ``make switchback`` finds -22 dBm at the corners of the strong
+       configuration, limited by ss, 1.32 V, -40 C with Ld 5 % high
+       (-0.296 V, against -0.331 V at -21 dBm, extracted core). The strong
+       bench runs the change at that level, and the row
+       junction_voltage_change holds it. SWITCHBACK_DR33
    * - DR34
      - serious
      - The switch drain is held at 0.8 of the replica's gate voltage, not at
