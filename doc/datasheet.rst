@@ -237,12 +237,15 @@ Strong inputs
 
 The strong bench steps a 2.44 GHz tone through the 50 ohm port in each mode
 and reads the largest voltage between two terminals of every sg13_lv device
-of lna_core and lna_bias and the lowest n-diffusion junction voltage, up to
-the high-gain 1 dB point, and up to 0 dBm in low gain and with en low. The
-project holds these at 1.5 V and -0.3 V: 1.5 V is 0.18 V above the highest
-supply and inside the 1.65 V gate rating of the kit's process specification
-(sections 2.1 and 2.2), and -0.3 V keeps a junction well short of
-conduction at 85 C.
+of lna_core and lna_bias and the lowest n-diffusion junction voltage. Each
+mode is judged at its limit in its steady state: high gain at its 1 dB
+point, low gain and en low at 0 dBm. The project holds these at 1.5 V and
+-0.3 V: 1.5 V is 0.18 V above the highest supply and inside the 1.65 V gate
+rating of the kit's process specification (sections 2.1 and 2.2), and
+-0.3 V keeps a junction well short of conduction at 85 C. The strong rows
+run at tt and at the worst points of a grid over process, supply,
+temperature and coil tolerance (*Strong-input grid* record), with lna_core
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -250,45 +253,41 @@ conduction at 85 C.
    * - Corner
      - P1dB high gain
      - P1dB low gain
-     - Largest device voltage (high gain, low gain, en low)
+     - Largest device voltage but the cascode (high gain, low gain, en low)
+     - Cascode M2 (high gain, low gain, en low)
      - Lowest junction voltage (high gain, low gain, en low)
-   * - tt
-     - -12.6 dBm
-     - -0.4 dBm
-     - 1.47, 1.28, 1.35 V
-     - -0.26, -0.21, -0.15 V
-   * - ss_hot
-     - -11.4 dBm
-     - -2.1 dBm
-     - 1.41, 1.17, 1.23 V
-     - -0.17, -0.18, -0.15 V
-   * - ss_cold
-     - -11.3 dBm
-     - -2.2 dBm
-     - 1.47, 1.17, 1.23 V
-     - -0.20, -0.21, -0.15 V
-   * - ff_cold
-     - -11.2 dBm
-     - 0.8 dBm
-     - 1.64, 1.39, 1.47 V
-     - -0.38, -0.22, -0.14 V
-   * - fs_wcs_lv_cold
-     - -11.5 dBm
-     - -1.1 dBm
-     - 1.36, 1.16, 1.24 V
-     - -0.24, -0.21, -0.16 V
+     - Lowest junction through a change to high gain at -22 dBm
+     - Largest input within both bounds (high gain, low gain, en low)
+STRONG_ROWS
 
-The table comes from the strong bench of the signoff run named under Results,
-with lna_core extracted; the 1 dB points are input powers.
+The corners other than tt are named by process, passives, supply (hv
+1.32 V, lv 1.08 V), temperature (cold -40 C, hot 85 C) and the coil that is
+5 % off (ld_low is Ld 5 % low). The table comes from the strong bench in
+``signoff run signoff/amethyst_gate_strong.toml`` of 2026-12-25, with
+lna_core extracted; the 1 dB points are input powers. The largest input is
+the highest power of the bench's staircases (-30, -20, -14, -11, -9, -7,
+-5 and -3 dBm in high gain, up to +5 dBm in low gain, 0 dBm with en low)
+at and below which every device and junction holds, with the high-gain
+1 dB point added.
 
-The largest input for which both bounds hold is the high-gain 1 dB point in
-high gain and 0 dBm in low gain and with en low, at every corner but
-ff_cold. At ff_cold (1.32 V, -40 C, fast) the gain switch's drain in high
-gain spans more than the 1.8 V between the bounds near the 1 dB point, so the
-high-gain figures miss there; low gain and en low hold at ff_cold too. These
-are listed misses of the project's own rows (see *Design notes*, Strong
-inputs). The power-down gain above is the strong bench's 0 dBm tone at the
-mixer gate with en low.
+Every device but the cascode holds 1.5 V and every junction -0.3 V in every
+mode at every corner. The cascode M2 exceeds 1.5 V from drain to x in high
+gain at the 1.32 V corners, up to 1.75 V at ss with Ld 5 % low, because the
+drain swings about 1.1 V above vdd before the amplifier compresses while x
+stays one threshold below vcg. At 1.32 V in high gain the largest input
+that keeps M2 within 1.5 V is therefore -14 to -11 dBm, 1 to 5 dB below the
+1 dB point; at 1.2 and 1.08 V it is the 1 dB point. Three attempts to
+relieve M2 each broke a gain, match or noise budget (*Design notes*,
+Cascode under a strong tone), and the project's row for the cascode stands
+as out of reach with those records.
+
+The mode pin may fall from low to high gain only while the input is at
+-22 dBm or below. In low gain the stack holds the switch drain at vss, and
+when lg falls the high-gain swing reaches it before its hold has recharged
+the cap_cmim, so a stronger input takes its junction below -0.3 V for some
+tens of nanoseconds (*Switch-back level* record). A change from high to
+low gain under a tone was not run. The power-down gain in the modes table is the strong bench's
+0 dBm tone at the mixer gate with en low.
 
 Departures from the specification
 ---------------------------------

@@ -42,53 +42,86 @@ if {$corners eq ""} {
     set corners $configured
 }
 
-run_jobs [lmap corner $corners {list $config change $corner $folder/$corner}] $parallel
-
-# each corner's levels and its largest level that holds
+# every corner at one level a round, upwards from start while every corner
+# holds and downwards while one does not
+set start -22
+set bound -0.3
+set figures {}
 set failures {}
-set rows {}
-set levels {}
-foreach corner $corners {
-    if {[catch {command_figures $folder/$corner change} figures]} {
-        lappend failures "$corner: $figures (log $folder/$corner.log)"
-        lappend rows [list $corner failed {}]
-        continue
+proc round {level} {
+    global corners config folder parallel figures failures bound
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [list $config change $corner $folder/${corner}_$level --at switchback_level=$level]
     }
-    if {![dict exists $figures switchback_dbm]} {
-        lappend failures "$corner: no switchback_dbm"
-        continue
-    }
-    set tried {}
-    dict for {name value} $figures {
-        if {[regexp {^min_junction_change_([mp])(\d+)_v$} $name -> sign magnitude]} {
-            lappend tried "[expr {$sign eq "m" ? -$magnitude : $magnitude}] dBm: $value V"
+    run_jobs $jobs $parallel
+    set holds 1
+    foreach corner $corners {
+        if {[catch {command_figures $folder/${corner}_$level change} found]
+                || ![dict exists $found min_junction_change_v]} {
+            lappend failures "$corner at $level dBm: $found (log $folder/${corner}_$level.log)"
+            set holds 0
+            continue
+        }
+        set volts [dict get $found min_junction_change_v]
+        dict set figures $corner $level $volts
+        if {$volts < $bound} {
+            set holds 0
         }
     }
-    set level [dict get $figures switchback_dbm]
-    lappend levels $level
-    lappend rows [list $corner $level [join $tried {, }]]
+    return $holds
+}
+
+set level $start
+set holds [round $level]
+set step [expr {$holds ? 1 : -1}]
+while {[llength $failures] == 0 && $level > -40 && $level < 10} {
+    set next [expr {$level + $step}]
+    set next_holds [round $next]
+    if {$step > 0 && !$next_holds} {
+        break
+    }
+    set level $next
+    if {$step < 0 && $next_holds} {
+        break
+    }
+}
+set levels [lsort -integer -unique [concat {*}[lmap corner $corners {
+    expr {[dict exists $figures $corner] ? [dict keys [dict get $figures $corner]] : {}}
+}]]]
+set rows {}
+foreach corner $corners {
+    set row [list $corner]
+    foreach tried $levels {
+        if {[dict exists $figures $corner $tried]} {
+            set volts [dict get $figures $corner $tried]
+            lappend row [expr {$volts < $bound ? "$volts (miss)" : $volts}]
+        } else {
+            lappend row ""
+        }
+    }
+    lappend rows $row
 }
 
 set channel [open $output w]
 puts $channel "Switch-back level\n=================\n"
 puts $channel [paragraph "Written by \`\`make switchback\`\` (sweep/switchback.tcl) on
 [clock format [clock seconds] -format %Y-%m-%d -gmt 1], outside CI, as \`\`$command\`\`, from
-\`\`signoff sim $config change --corner CORNER --samples 0\`\`. lna_core is extracted from its
-drawn layout, and the design is commit [design_commit]. At each corner the strong bench's mode
-change (lg falls under a steady tone and the run follows it for 0.5 us) is run in 1 dB steps,
-upwards from -22 dBm while the lowest n-diffusion junction stays at -0.3 V or above and
-downwards while it does not. The switch-back level is the largest level that holds at every
-corner."]
-write_table $channel {Corner {Largest level dBm} {Lowest junction through the change}} $rows
-if {[llength $failures] == 0 && [llength $levels]} {
-    set level [tcl::mathfunc::min {*}$levels]
+\`\`signoff sim $config change --corner CORNER --samples 0 --at switchback_level=LEVEL\`\`.
+lna_core is extracted from its drawn layout, and the design is commit [design_commit]. The strong
+bench's mode change (lg falls under a steady tone and the run follows it for 0.5 us) runs at
+every corner of the strong configuration at one level a round, in 1 dB steps from $start dBm,
+upwards while the lowest n-diffusion junction stays at -0.3 V or above at every corner and
+downwards while it does not. The table gives that junction voltage in volts."]
+write_table $channel [concat Corner [lmap tried $levels {string cat "$tried dBm"}]] $rows
+if {[llength $failures] == 0} {
     puts $channel [paragraph "The switch-back level is $level dBm."]
 } else {
     write_misses $channel $failures ""
 }
 close $channel
 
-puts "[llength $corners] corners in [expr {[clock seconds] - $started}] s written to $output, [llength $failures] failures"
+puts "[llength $corners] corners in [expr {[clock seconds] - $started}] s written to $output, level $level dBm, [llength $failures] failures"
 foreach failure $failures {
     puts "failed: $failure"
 }
