@@ -643,7 +643,8 @@ provisional corners gave -21 dBm, limited by tt (-0.266 V at -22 dBm,
 -0.297 V at -21 dBm and -0.331 V at -20 dBm). The strong grid then found
 -0.331 V at -21 dBm at ss, 1.32 V, -40 C with Ld 5 % high, whose 1 dB
 point is 1.7 dB lower than with the nominal coil, and the search at the corners of the strong configuration put the level at
--22 dBm (-0.296 V there), extracted core. SWITCHBACK_NOTE
+-22 dBm (-0.296 V there), extracted core. Every other corner holds at -21 dBm as well (doc/switchback.rst,
+from a search that runs every corner at one level a round).
 
 A faster recovery would raise the level only if ls2 came up within about
 10 ns, which needs the hold's resistors about ten times smaller. Those
@@ -676,7 +677,11 @@ The strong configuration holds the four strong rows at tt and at the eight
 worst points of the grid, copied from sweep/strong_worst.toml. A check run
 (``make strong-check``) repeated the binding high-gain hold for 1.5 us from
 the operating point and the mode change with 1 us of recovery at the
-grid's worst point. STRONG_CHECK_NOTE
+grid's worst point. The long runs agree with the bench within 0.4 mV on the
+largest device voltage, the high-gain junction and the junction through the
+change, and ls2 drifted 0.06 mV over the long hold's last 0.5 us
+(doc/strong_check.rst). The same check at ss, 1.32 V, -40 C with nominal
+coils agreed within 0.3 mV.
 
 Cascode under a strong tone (DR31)
 ----------------------------------
@@ -1115,15 +1120,19 @@ Signoff run of the present design
 ---------------------------------
 
 ``signoff run signoff/amethyst_gate.toml`` of 2026-12-24 on the design with
-the larger multiplier, Lg at 4.4 nH and Ls at 0.95 nH, with lna_core
-extracted and lna_bias and mixer_gm as schematics, ends in SIGNOFF OPEN: 26
-of its 28 spec items hold at the four corners of the lock and at
-fs_wcs_lv_cold (836 s), the three planted faults are caught (104 s), and the
-lock matches. The two open items are the listed misses on the pending list,
-device_voltage (1.644 V) and junction_voltage (-0.385 V), both at ff_cold in
-high gain. The configuration took 940 s of wall time and 6,608 s of user
-processor time (``make signoff``). ``signoff run signoff/lna_core.toml`` of
-the same day ends in SIGNOFF PASS in 14 s. No release run was made, because a
-release allows no open row. The bias cell is not drawn yet, and its locked
-limits are copied unchanged with its drawing and configuration on the
-pending list.
+the stacked gain switch and R12 at 20 kohm, with lna_core extracted and
+lna_bias and mixer_gm as schematics, ends in SIGNOFF PASS: every spec item
+holds at the four corners of the lock and at fs_wcs_lv_cold, the three
+planted faults are caught (64 s), and the lock matches. It took 882 s of
+wall time and 3,838 s of user processor time while the strong grid ran
+beside it. ``signoff run signoff/amethyst_gate_strong.toml`` of 2026-12-25
+ends in SIGNOFF OPEN: device_voltage, junction_voltage and
+junction_voltage_change hold at its nine corners, and device_voltage_cascode
+is open as out of reach (1.747 V) with its three records. It took 1,586 s
+of wall time and 6,525 s of user processor time beside the switch-back
+search and the strong check. A first run of it stopped on the row's
+out_of_reach, which must name record files rather than hold text.
+``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS in 11 s. No
+release run was made of this design. The bias cell is not drawn yet, and
+its locked limits are copied unchanged with its drawing and configuration
+on the pending list.

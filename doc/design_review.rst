@@ -356,7 +356,10 @@ datasheet, unless another run is named.
        extracted core (20 points at 1.08 and 1.32 V, -40 and 85 C, bcs
        passives, and the coils at the worst high-gain points): the switch
        at most 1.358 V, every device but the cascode at most 1.407 V, the
-       junction at least -0.215 V in every mode. STRONG_RUN_DR30
+       junction at least -0.215 V in every mode. ``signoff run signoff/amethyst_gate_strong.toml`` of 2026-12-25
+       (tt and the grid's eight worst points): device_voltage at most
+       1.407 V, junction_voltage at least -0.227 V and
+       junction_voltage_change at least -0.296 V, all met.
    * - DR31
      - serious
      - Under a continuous -12 dBm tone at ff_cold, inside its 1 dB point, the
@@ -375,7 +378,8 @@ datasheet, unless another run is named.
        1.32 V, -40 C, and within it at every 1.08 V point (at most 1.447 V)
        and in low gain and with en low (at most 1.473 V). The row
        device_voltage_cascode carries the three attempts as out_of_reach.
-       STRONG_RUN_DR31
+       The strong configuration's run reads M2 at 1.747 V
+       (ss_bcs_hv_cold_ld_low), and the row stands open as out of reach.
    * - DR32
      - moderate
      - The strong bench's 25 ns holds read ls2 before its dc settles: its mean
@@ -384,7 +388,11 @@ datasheet, unless another run is named.
      - The bench reads the steady state.
      - The binding high-gain hold starts from its settled dc (DR40), and low
        gain and en low are read at 0 dBm, where ls2 is held by the stack or
-       by the powered-down feed. STRONG_CHECK_DR32
+       by the powered-down feed. ``make strong-check`` at the grid's
+       worst point (ss_bcs_hv_cold_ld_low), with a 1.5 us hold from the
+       operating point: within 0.4 mV of the bench on every figure, ls2
+       drifting 0.06 mV over the last 0.5 us (*Strong bench check*
+       record).
    * - DR33
      - moderate
      - A change from low to high gain under a -15 dBm tone restarts ls2 from
@@ -396,7 +404,8 @@ datasheet, unless another run is named.
        configuration, limited by ss, 1.32 V, -40 C with Ld 5 % high
        (-0.296 V, against -0.331 V at -21 dBm, extracted core). The strong
        bench runs the change at that level, and the row
-       junction_voltage_change holds it. SWITCHBACK_DR33
+       junction_voltage_change holds it. The strong configuration's run reads at least
+       -0.296 V through the change.
    * - DR34
      - serious
      - The switch drain is held at 0.8 of the replica's gate voltage, not at
@@ -470,7 +479,10 @@ datasheet, unless another run is named.
        across Cs and at vcg, each is extrapolated with its node's time
        constant (read from its impedance at 1 MHz), and a second hold starts
        from there and must drift by less than 1 mV on ls2 and mid (at tt
-       0.03 and 0.2 mV). STRONG_CHECK_DR40
+       0.03 and 0.2 mV). The same check with 1 us of recovery after the
+       mode change agrees within 0.4 mV (*Strong bench check* record). The
+       strong configuration took 1,586 s of wall time beside other runs;
+       its CI time is in *Design notes*, CI time.
    * - DR41
      - serious
      - A stacked gain switch loads the drain through Cs, Rs and ls2's

@@ -72,6 +72,8 @@ The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-2
 
 <!-- end of results table -->
 
+`signoff run signoff/amethyst_gate_strong.toml` of 2026-12-25 runs the strong bench on the extracted core at tt and at the eight worst points of the strong grid (doc/strong_grid.rst) and ends in SIGNOFF OPEN. Every device but the cascode holds 1.5 V (at most 1.41 V) and every n-diffusion junction -0.3 V (at least -0.23 V) in high gain up to its 1 dB point and in low gain and with en low up to 0 dBm, and the junction holds -0.3 V (at least -0.296 V) through a change to high gain at the switch-back level of -22 dBm (doc/switchback.rst). The cascode M2 reaches 1.75 V in high gain at 1.32 V, and its row stands out of reach with three recorded attempts (doc/attempts). The datasheet's Strong inputs section gives the largest input of each mode at each corner.
+
 `signoff run signoff/lna_core.toml` of the same day checks the drawn core alone and ends in SIGNOFF PASS: DRC, LVS, extraction and the core_gain row, and the planted layout fault.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which `make test` prints.
