@@ -15,7 +15,7 @@ to DR42. The last column names the test or run that covers each finding,
 with its result, or says that it has not been done yet. The runs named in
 DR1 to DR17 are of the design released before the third round, and DR18 to
 DR29 name runs of the design before the fourth round, from ``signoff run
-signoff/amethyst_gate.toml`` of 2026-12-24. DR35 to DR39 name runs of the
+signoff/amethyst_gate.toml`` of 2026-12-24. DR30 to DR41 name runs of the
 present design, whose signoff run of the same day (lna_core extracted,
 lna_bias and mixer_gm as schematics) is the one under Results in the
 datasheet, unless another run is named.
