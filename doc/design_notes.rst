@@ -213,18 +213,16 @@ A vss return of 0 to 0.4 nH therefore kept every row on that schematic, with
 CI time
 -------
 
-``bash .ci/run`` on a clean clone, with an empty HOME, took 18 min 27 s on
-8 cores on 2026-12-24, with lna_core drawn and extracted and the design of
-the larger multiplier and the re-centred coils. make test printed the time of
-each configuration: amethyst_gate took 1,053 s of wall time and 7,568 s of
-user processor time (spec check 965 s, faults check 87 s), and lna_core 12 s.
-The tcltest suite and the kit-rule tests take under a minute together. The
-spec check grew from 622 s in the previous round's CI run. This round added
-low-gain runs to the s11 and noise benches and four rows, and the growth was
-not traced bench by bench. The same
-configuration took 940 s in the signoff run of this design outside CI, so a
-run varies by about a tenth with the machine's load. The figure before the
-strong and powerdown benches, 12 min 12 s, was of the previous round.
+``bash .ci/run`` on a clean clone, with an empty HOME and ../shared beside
+it, took 25 min 13 s on 8 cores on 2026-12-25, with the stacked gain switch
+drawn and the strong rows in their own configuration. make signoff runs the
+configurations side by side, because a strong corner's mode-change thread
+runs for minutes after its other threads have ended. amethyst_gate took
+1,453 s of wall time and 4,027 s of user processor time, the strong
+configuration (nine corners) 1,484 s and 7,145 s, and lna_core 69 s. The
+previous round's run, with the strong bench in amethyst_gate at five
+corners, took 18 min 27 s; the strong configuration's nine corners of about
+13 processor minutes each make up the difference.
 
 Noise figure at 290 K (DR14)
 ----------------------------
