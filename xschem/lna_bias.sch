@@ -12,66 +12,66 @@ C {devices/iopin.sym} -380 -350 0 0 {name=p6 lab=en}
 C {devices/iopin.sym} -380 -470 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -380 -440 0 0 {name=p3 lab=vss}
 T {beta multiplier} -60 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3[1:2] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=nbias}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=M4 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=M4[1:2] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 270 -270 0 1 {name=l7 lab=pbias}
 C {devices/lab_pin.sym} 270 -300 0 1 {name=l8 lab=vdd}
 T {unit pmos, l of 1 um keeps pbias light} -40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1[1:2] l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
 T {four 6 um fingers, halo raises threshold} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2a l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2a[1:4] l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l15 lab=degen}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2b l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2b[1:4] l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l19 lab=degen}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2c l=2u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2c[1:4] l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 1 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l23 lab=degen}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l24 lab=vss}
-T {three 16-finger 2 um units, lower threshold} 200 60 0 0 0.2 0.2 {}
+T {three 2 um units in four parts each, lower threshold} 200 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R1 w=2e-6 l=13.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l29 lab=degen}
 C {devices/lab_pin.sym} 250 330 0 1 {name=l30 lab=vss}
 T {1.8 kohm sets 60 uA per branch} 190 360 0 0 0.2 0.2 {}
 T {output mirror} 460 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5 l=1u w=416u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5[1:26] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l1001 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l1002 lab=pbias}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l1003 lab=ibias}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l1004 lab=vdd}
 T {13 units of m4, 0.76 mA into the replica} 460 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=M9 l=1u w=416u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=M9[1:26] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -330 0 1 {name=l1005 lab=vdd}
 C {devices/lab_pin.sym} 730 -300 0 0 {name=l1006 lab=pbias}
 C {devices/lab_pin.sym} 770 -270 0 1 {name=l1007 lab=ibias2}
 C {devices/lab_pin.sym} 770 -300 0 1 {name=l1008 lab=vdd}
 T {second core half, open here} 710 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M10 l=1u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M10[1:4] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l1009 lab=vdd}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l1010 lab=pbias}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l1011 lab=imix}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l1012 lab=vdd}
 T {two units, mixer tail reference} 960 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C1[1:2] model=cap_cmim w=25.46e-6 l=25.46e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l55 lab=pbias}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l56 lab=vdd}
-T {2 pF holds pbias to vdd} 450 360 0 0 0.2 0.2 {}
+T {2 pF in two units holds pbias to vdd} 450 360 0 0 0.2 0.2 {}
 T {start-up} 2060 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M6 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -330 0 1 {name=l57 lab=m6s}
@@ -95,22 +95,6 @@ C {devices/lab_pin.sym} 2330 0 0 0 {name=l68 lab=start}
 C {devices/lab_pin.sym} 2370 30 0 1 {name=l69 lab=m8s}
 C {devices/lab_pin.sym} 2370 0 0 1 {name=l70 lab=vss}
 T {injector, pbias into nbias} 2300 100 0 0 0.2 0.2 {}
-T {wire loads} 710 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 750 270 0 1 {name=l71 lab=pbias}
-C {devices/lab_pin.sym} 750 330 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l73 lab=nbias}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1250 270 0 1 {name=l75 lab=degen}
-C {devices/lab_pin.sym} 1250 330 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 270 0 1 {name=l77 lab=start}
-C {devices/lab_pin.sym} 1500 330 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1750 300 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1750 270 0 1 {name=l79 lab=ibias}
-C {devices/lab_pin.sym} 1750 330 0 1 {name=l80 lab=vss}
 T {power-down} 2660 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -330 0 1 {name=l1013 lab=vdd}
@@ -169,9 +153,3 @@ C {devices/lab_pin.sym} 4180 0 0 0 {name=l1050 lab=enb}
 C {devices/lab_pin.sym} 4220 30 0 1 {name=l1051 lab=vss}
 C {devices/lab_pin.sym} 4220 0 0 1 {name=l1052 lab=vss}
 T {outputs held at vss} 3900 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 300 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 270 0 1 {name=l1053 lab=ibias2}
-C {devices/lab_pin.sym} 2000 330 0 1 {name=l1054 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2250 300 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2250 270 0 1 {name=l1055 lab=imix}
-C {devices/lab_pin.sym} 2250 330 0 1 {name=l1056 lab=vss}
