@@ -4,6 +4,7 @@ BENCHES := gain noise s11 compression power startup whole rollett powerdown
 CONFIG := signoff/amethyst_gate.toml
 STRONG_CONFIG := signoff/amethyst_gate_strong.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := lna_core lna_bias
 
 # xschem wants a .xschem folder in HOME, so it gets one of its own
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
@@ -65,17 +66,19 @@ signoff: netlists layout model
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  $(CURDIR)/layout/lna_core.tcl < /dev/null > magic.log 2>&1
-	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; exit 1; }
-	python3 layout/resistor_marks.py build/layout/lna_core.gds
+	@for cell in $(DRAWN); do \
+	  ( cd build/layout && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $(CURDIR)/layout/$$cell.tcl < /dev/null > magic_$$cell.log 2>&1 ); \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/magic_$$cell.log; exit 1; }; \
+	  python3 layout/resistor_marks.py build/layout/$$cell.gds || exit 1; \
+	done
 
 sweep: netlists
 	tclsh sweep/fingers.tcl doc/finger_sweep.rst
 
 kitrules: layout
-	python3 layout/kit_rules.py build/layout/lna_core.gds --cell lna_core
+	@for cell in $(DRAWN); do python3 layout/kit_rules.py build/layout/$$cell.gds --cell $$cell || exit 1; done
 
 kitrules-test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

@@ -43,8 +43,9 @@ set rs_value = $&rs_ohm
 let mixer_gate = v(out) - v(vssc)
 print mixer_gate
 
-* m1 against 8 times the replica, which the mirror's ibias output feeds
-let id_rep = @n.xdut.xbias.xm5.nsg13_lv_pmos[ids]
+* m1 against 8 times the replica, which the mirror's ibias output feeds, read
+* on the mirror probe because the extracted bias cell renumbers its devices
+let id_rep = @n.xprobe_mirror.xm.nsg13_lv_pmos[ids]
 let replica_ratio = id_m1 / (8 * abs(id_rep))
 print replica_ratio
 
