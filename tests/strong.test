@@ -174,4 +174,33 @@ test setup-threads {a thread count that is no number} -body {
 } -returnCodes error -result {strong: two is no number of threads}
 
 file delete -force $folder
+
+# bounds of the largest inputs from the configuration's rows
+set cases [file join $here cases]
+
+test bounds-read {each row's own bound, a comment after the number} -body {
+    strong::bounds [file join $cases strong_bounds.toml] {device_voltage max junction_voltage min}
+} -result {device_voltage 1.45 junction_voltage -0.25}
+
+test bounds-project {the strong configuration from the project's root} -body {
+    list [expr {$strong::config eq [file join [pwd] signoff amethyst_gate_strong.toml]}] \
+        [dict keys [strong::bounds $strong::config {device_voltage max junction_voltage min}]]
+} -result {1 {device_voltage junction_voltage}}
+
+test bounds-missing-row {no junction_voltage row} -body {
+    strong::bounds [file join $cases strong_bounds_missing.toml] {device_voltage max junction_voltage min}
+} -returnCodes error -match glob -result {strong: *strong_bounds_missing.toml has no spec row junction_voltage}
+
+test bounds-missing-key {a row without the bound asked for} -body {
+    strong::bounds [file join $cases strong_bounds.toml] {device_voltage min}
+} -returnCodes error -match glob -result {strong: the spec row device_voltage of *strong_bounds.toml has no min}
+
+test bounds-garbled {a bound with its unit typed in} -body {
+    strong::bounds [file join $cases strong_bounds_garbled.toml] {device_voltage max junction_voltage min}
+} -returnCodes error -match glob -result {strong: the spec row device_voltage of *strong_bounds_garbled.toml has max = 1.5V, which is no number}
+
+test bounds-no-configuration {no configuration file} -body {
+    strong::bounds [file join $cases absent.toml] {device_voltage max}
+} -returnCodes error -match glob -result {strong: cannot read the configuration *absent.toml}
+
 cleanupTests

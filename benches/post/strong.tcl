@@ -89,19 +89,22 @@ dict for {mode hold} $binding {
 }
 
 # largest input of each mode at which every device and junction holds the
-# strong rows' bounds, over the staircases' holds and the binding hold at
-# the high-gain 1 dB point, each read in its last 10 ns
+# bounds of the rows device_voltage and junction_voltage, over the
+# staircases' holds and the binding hold at the high-gain 1 dB point, each
+# read in its last 10 ns
 set groups [dict keys [dict get $table groups]]
-proc held {found groups} {
+set bounds [strong::bounds $strong::config {device_voltage max junction_voltage min}]
+proc held {found groups bounds} {
     set device [tcl::mathfunc::max {*}[lmap group $groups {lindex [dict get $found $group] 0}]]
-    expr {$device <= 1.5 && [lindex [dict get $found junction] 0] >= -0.3}
+    expr {$device <= [dict get $bounds device_voltage]
+        && [lindex [dict get $found junction] 0] >= [dict get $bounds junction_voltage]}
 }
-set reached [dict create hg [list [list $p1db [held [dict get $figures hg] $groups]]]]
+set reached [dict create hg [list [list $p1db [held [dict get $figures hg] $groups $bounds]]]]
 foreach {part mode} {hg hg lg lg lg5 lg off off} {
     set data [strong::data $part]
     foreach step [lindex [strong::steps $part $mode] 0] {
         lassign $step power gain t0 t1
-        dict lappend reached $mode [list $power [held [strong::window_figures $table $data $t0 $t1] $groups]]
+        dict lappend reached $mode [list $power [held [strong::window_figures $table $data $t0 $t1] $groups $bounds]]
     }
 }
 foreach mode {hg lg off} {

@@ -3,6 +3,8 @@ source [file join [file dirname [info script]] strong_devices.tcl]
 namespace eval strong {
     variable datasets {}
     variable tone 2.44e9
+    variable config [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
+        signoff amethyst_gate_strong.toml]
 }
 
 # probed node of every net in the device table
@@ -304,4 +306,57 @@ proc strong::change {name recovery} {
     }
     set table [table]
     return [measure::junction_voltage_low $time $data [dict get $table junctions] [list [list $fall [lindex $time end]]]]
+}
+
+# a bound of each named [[spec]] row of a configuration, given as a list of
+# row name and key (max or min), returned as a dict by row name
+proc strong::bounds {path wanted} {
+    if {[catch {open $path r} channel]} {
+        error "strong: cannot read the configuration $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    # keys of every spec table
+    set rows {}
+    set table ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?\s*([\w.]+)\s*\]\]?\s*(#.*)?$} $line -> table]} {
+            if {$table eq "spec"} {
+                lappend rows {}
+            }
+            continue
+        }
+        if {$table eq "spec" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            lset rows end [dict replace [lindex $rows end] $key $value]
+        }
+    }
+
+    set bounds {}
+    foreach {name key} $wanted {
+        set found {}
+        foreach row $rows {
+            if {[dict exists $row name] && [regexp {^"([^"]*)"} [dict get $row name] -> row_name]
+                    && $row_name eq $name} {
+                lappend found $row
+            }
+        }
+        if {[llength $found] == 0} {
+            error "strong: $path has no spec row $name"
+        }
+        if {[llength $found] > 1} {
+            error "strong: $path has [llength $found] spec rows $name"
+        }
+        set row [lindex $found 0]
+        if {![dict exists $row $key]} {
+            error "strong: the spec row $name of $path has no $key"
+        }
+        regsub {\s*#.*$} [dict get $row $key] {} value
+        if {![measure::IsNumber $value]} {
+            error "strong: the spec row $name of $path has $key = [dict get $row $key], which is no number"
+        }
+        dict set bounds $name $value
+    }
+    return $bounds
 }
