@@ -2,6 +2,7 @@
 # CORNERS defaults to every corner of the strong configuration
 
 source [file join [file dirname [info script]] signoff_runs.tcl]
+source [file join [file dirname [info script]] switchback_search.tcl]
 
 lassign $argv output parallel corners
 if {$output eq ""} {
@@ -55,37 +56,24 @@ proc round {level} {
         lappend jobs [list $config change $corner $folder/${corner}_$level --at switchback_level=$level]
     }
     run_jobs $jobs $parallel
-    set holds 1
+    set verdict holds
     foreach corner $corners {
         if {[catch {command_figures $folder/${corner}_$level change} found]
                 || ![dict exists $found min_junction_change_v]} {
             lappend failures "$corner at $level dBm: $found (log $folder/${corner}_$level.log)"
-            set holds 0
+            set verdict failed
             continue
         }
         set volts [dict get $found min_junction_change_v]
         dict set figures $corner $level $volts
-        if {$volts < $bound} {
-            set holds 0
+        if {$volts < $bound && $verdict eq "holds"} {
+            set verdict misses
         }
     }
-    return $holds
+    return $verdict
 }
 
-set level $start
-set holds [round $level]
-set step [expr {$holds ? 1 : -1}]
-while {[llength $failures] == 0 && $level > -40 && $level < 10} {
-    set next [expr {$level + $step}]
-    set next_holds [round $next]
-    if {$step > 0 && !$next_holds} {
-        break
-    }
-    set level $next
-    if {$step < 0 && $next_holds} {
-        break
-    }
-}
+set level [lindex [search_level $start round] 0]
 set levels [lsort -integer -unique [concat {*}[lmap corner $corners {
     expr {[dict exists $figures $corner] ? [dict keys [dict get $figures $corner]] : {}}
 }]]]

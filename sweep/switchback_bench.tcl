@@ -3,16 +3,11 @@ source tcl/command_bench.tcl
 set folder [command_bench "switch-back search"]
 source benches/strong_runs.tcl
 source benches/post/strong_read.tcl
+source sweep/switchback_search.tcl
 
 # the strong bench's mode change at the level that --at switchback_level sets
-set level ""
-foreach name {SIGNOFF_SWITCHBACK_LEVEL SIGNOFF_switchback_level} {
-    if {[info exists env($name)]} {
-        set level $env($name)
-    }
-}
-if {![string is double -strict $level]} {
-    fail "no switchback_level parameter (--at switchback_level=DBM)"
+if {[catch {switchback_level [array get env]} level]} {
+    fail $level
 }
 set recovery 500e-9
 
