@@ -8,7 +8,8 @@ namespace eval ::measure {
         ring_decay read_value series_resonance parallel_resonance \
         intercept_dbm compression_point_dbm cubic_coefficient two_tone \
         extreme holds terminal_voltage_peak junction_voltage_low level_at \
-        cycle_mean cycle_means drift pole_tau slow_preset group_peaks
+        cycle_mean cycle_means drift pole_tau slow_preset group_peaks \
+        mirror_error_pct
 }
 
 # shared checks
@@ -682,6 +683,40 @@ proc ::measure::slow_preset {op points tau} {
     set amplitude [expr {$sumXY / $sumXX}]
     set settled [expr {$meanY - $amplitude * $meanX}]
     return [list [expr {$op - $amplitude}] $settled]
+}
+
+# current mirrors
+
+# error in percent of one mirror output against units times its reference
+# leg, where the supply current beyond the outputs is shared equally by
+# legs branches, the reference leg among them
+proc ::measure::mirror_error_pct {output units supply outputs legs} {
+    foreach {label value} [list output $output units $units supply $supply] {
+        if {![IsNumber $value]} {
+            Fail mirror_error_pct "$label \"$value\" is not a number"
+        }
+    }
+    if {$units <= 0} {
+        Fail mirror_error_pct "units $units is not positive"
+    }
+    if {![string is integer -strict $legs] || $legs < 1} {
+        Fail mirror_error_pct "legs \"$legs\" is not a whole number of at least 1"
+    }
+    if {[llength $outputs] == 0} {
+        Fail mirror_error_pct "no outputs"
+    }
+    set sum 0.0
+    foreach value $outputs {
+        if {![IsNumber $value]} {
+            Fail mirror_error_pct "output \"$value\" is not a number"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set reference [expr {($supply - $sum) / $legs}]
+    if {$reference <= 0} {
+        Fail mirror_error_pct "supply $supply does not exceed the outputs' sum $sum"
+    }
+    return [expr {($output / ($units * $reference) - 1.0) * 100.0}]
 }
 
 # noise
