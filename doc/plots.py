@@ -51,8 +51,8 @@ def by_mode(rows, mode, *columns):
 
 
 def footer(figure, label):
-    figure.text(0.01, 0.01, f"{label}; model fitted at tt; transistors: lna_core extracted, "
-                "lna_bias and mixer_gm schematic", fontsize=7, color="0.3")
+    figure.text(0.01, 0.01, f"{label}; model fitted at tt; transistors: lna_core and "
+                "lna_bias extracted, mixer_gm schematic", fontsize=7, color="0.3")
 
 
 def finish(figure, label, name):

@@ -147,7 +147,7 @@ puts $channel "Crossings
 Written by \`\`make crossings\`\` (sweep/crossings.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], outside CI,
 from \`\`signoff sim sweep/crossings.toml BENCH --corner CORNER --samples 0\`\` and the
 gain bench on sweep/grid.toml. The design is commit [design_commit] with lna_core
-extracted from its drawn layout and nominal coils, at six crossings of the
+and lna_bias extracted from their drawn layouts and nominal coils, at six crossings of the
 specification's ranges that the sign-off corners leave out and over a grid of every
 process, passive corner, supply end and temperature end.
 "

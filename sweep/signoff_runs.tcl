@@ -39,9 +39,10 @@ proc figure {out row corner} {
     return $value
 }
 
-# a figure that the bench prints but no row holds
-proc printed {out bench corner name} {
-    set path [file join $out spec $bench $corner run.log]
+# a figure that the bench prints but no row holds, from the deck's log or
+# from the post script's (post.log)
+proc printed {out bench corner name {log run.log}} {
+    set path [file join $out spec $bench $corner $log]
     if {[catch {open $path r} channel]} {
         return failed
     }

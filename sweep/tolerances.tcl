@@ -71,7 +71,7 @@ puts $channel "Coil tolerances
 
 Written by \`\`make tolerances\`\` (sweep/tolerances.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],
 outside CI, from \`\`signoff sim $config BENCH --corner CORNER --samples 0 --at tol_COIL=SCALE\`\`.
-The design is commit [design_commit] with lna_core extracted from its drawn layout, at the
+The design is commit [design_commit] with lna_core and lna_bias extracted from their drawn layouts, at the
 four corners of the sign-off, with one coil at a time 5 % above or below its value.
 "
 write_table $channel {Coils Corner {Gain dB} {Step dB} {Worst S11 dB} {NF dB}} $rows

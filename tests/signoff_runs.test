@@ -43,6 +43,25 @@ test least-other-name {the figure is not printed} -body {
     least_sample [samples $folder {{id_m1_lg = 4.88}}] gain ff_wcs_lv_cold id_m1_ma 1
 } -returnCodes error -result {measure::extreme: sample 1: "failed" is not a number}
 
+# printed, from either log
+set folder [file join [temporaryDirectory] printed]
+file mkdir [file join $folder spec bias tt]
+set channel [open [file join $folder spec bias tt post.log] w]
+puts $channel "settle_error_pct = 3.53e-05\nibias_ua = 765.28\nimix_ua = bad"
+close $channel
+
+test printed-post {a post script's figure} -body {
+    printed $folder bias tt ibias_ua post.log
+} -result 765.28
+
+test printed-other-log {the deck's log holds no such figure} -body {
+    printed $folder bias tt ibias_ua
+} -result failed
+
+test printed-garbled {a figure that is no number} -body {
+    printed $folder bias tt imix_ua post.log
+} -result failed
+
 file delete -force $folder
 
 # judge
