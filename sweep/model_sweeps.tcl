@@ -117,14 +117,16 @@ proc transistors_circuit {source} {
     return ".include $root/ip/amethyst_gate.sp
 .include $root/benches/board.sp
 $source
-xdut rfin out lg vddc vssc amethyst_gate
+xdut rfin out lg en vddc vssc amethyst_gate
 xmix out vmix vssc mixer_gm
 vsup supply 0 {vdd}
 xwire supply vddc supply_wire
 xreturn vssc 0 ground_return
 vmix vmix 0 {vdd_mix}
 vlg drive 0 {mode*vdd}
-rlg drive lg 1k"
+rlg drive lg 1k
+ven drive_en 0 {vdd}
+ren drive_en en 1k"
 }
 
 proc model_circuit {source} {
