@@ -354,6 +354,48 @@ Layout traps
   because those cells have no layout, so the bench deck now includes their
   netlists itself and lna_core is the only cell.
 
+Drawing the bias cell
+---------------------
+
+The bias cell is 150 um by 73 um (layout/lna_bias.tcl). The output mirror
+is one row of 62 single 16 um by 1 um PMOS fingers on a 2.3 um pitch, where
+the nwells of neighbouring fingers abut: a dummy at each end and the 60
+fingers of M3, M4, M5, M9 and M10 placed symmetrically about the centre,
+where M4, the reference, sits. M5 and M9 alternate along the row, so every
+output and the reference share one centroid. The gate bar runs over the top
+gate contacts, the sources drop to a vdd rail over the row's nwell tap, and
+each drain rises on Metal2 to its own Metal3 track above the row, which
+carries ibias, ibias2 and imix to the ports on the right edge.
+
+The beta multiplier is two rows of seven parts between dummies, with M1 (two
+halves of two 6 um fingers) in the middle of both rows and the twelve
+four-finger parts of M2a to M2c mirrored about it (a b c M1 c b a over
+c b a M1 a b c), so M1 and each unit share one centroid. Both rows' strips
+are joined across the channel between them, where every strip lands on the
+track of its net (degen, pbias, nbias or vss), and the gate bars sit on the
+channel side, tied to M1's drain column. R1 is one rppd beside the rows. The
+start-up and power-down devices stand in one row under the mirror with their
+gates on tracks below and their drains and sources on tracks above. C1 is
+two 25.46 um units and C2 one 15 um unit above the mirror's tracks. The
+schematic repeats the layout's units (single mirror fingers, multiplier
+parts, C1 units), and its wire loads were removed, because an ideal
+capacitor fails LVS.
+
+The first DRC run found three rule classes, each mended in the script:
+M1's outer gate contacts and the spare top contacts of the 0.13 um devices
+under the Metal1 minimum area (M1.d), a 0.2 um Metal2 neck between a gate
+via and a track via (M2.b), and the nwell tap running to the nwell's edge
+(NW.e). LVS matched at its first run. The kit-rule script reads 17.2 um for
+the farthest N+ point from a substrate tie.
+
+The gain bench read the mirror output's current from the bias cell's M5 by
+name, which the extracted cell renumbers, so the first run on the drawn cell
+stopped with no such device. It now reads the mirror probe, a copy of M5
+driven by the cell's own nodes (replica_ratio 1.0076 at tt, as before).
+Two records also failed on the drawn design: the finger sweep's stand-in for
+the bias cell still had the three ports of the first cell, and the model
+sweeps' transistor deck still had no enable pin. Both are mended and rerun.
+
 Verilog-A model
 ---------------
 
