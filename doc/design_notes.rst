@@ -144,8 +144,20 @@ With the first start-up branch no single slip of the sense gate (onto degen,
 pbias, vss, ibias or its own drain) changed the start, because the pull-up
 alone started the cell. A 0.34 pF capacitor from vdd to the start node lifts
 it with the supply ramp, and with the sense gate on degen the injector stays
-on after the ramp. signoff's faults check sees that as a settling error of
-3.42 % at tt and 4.18 % at ff_cold with the present cell.
+on after the ramp. signoff's faults check saw that as a settling error of
+3.42 % at tt and 4.18 % at ff_cold with the schematic cell.
+
+With the cell drawn, a circuit fault must be the same slip in the schematic
+and in the layout script, so that LVS still passes and the row moves. A
+double-length R1 no longer fits under the mirror row, so the rppd fault now
+draws R1 at half its width in both views, which doubles its value: M1 reads
+3.01 mA at tt on the patched copy with both blocks extracted, under the
+bias_current row's 4.3 mA. The sense gate cannot reach degen in the layout
+without a wire of its own, so the start-up fault now puts M7's gate on the
+enb gate track, and on the schematic's enb, which holds it off: the injector
+stays on and the startup row reads a settling error of 5.61 % at tt. The
+drawn cell adds a layout fault of its own, the lower multiplier row's gate
+bar left off nbias, which LVS finds.
 
 Mixer load
 ----------

@@ -10,43 +10,9 @@ set r1_length 13.45
 set c1_side 25.46
 set c2_side 15
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
+source [file join [file dirname [info script]] drawing.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-# cut area plus the metal around it on both sides
-proc via {level x1 y1 x2 y2} {
-    set below metal$level
-    set above metal[expr {$level + 1}]
-    switch $level {
-        5 { set low 0.0; set high 0.35 }
-        default { set low 0.05; set high 0.05 }
-    }
-    rect $below [expr {$x1 - $low}] [expr {$y1 - $low}] [expr {$x2 + $low}] [expr {$y2 + $low}]
-    rect $above [expr {$x1 - $high}] [expr {$y1 - $high}] [expr {$x2 + $high}] [expr {$y2 + $high}]
-    rect via$level $x1 $y1 $x2 $y2
-}
-
-# via stack centred on x y from metal "from" up to metal "to"
-proc stack {x y from to {size 0.3}} {
-    for {set level $from} {$level < $to} {incr level} {
-        set half [expr {$size / 2.0}]
-        if {$level == 5} { set half [expr {max($half, 0.5)}] }
-        if {$level == 6} { set half 1.0 }
-        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-# generator cell with the lower left corner of its outline at x y
-proc place {kind name x y args} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sg13g2::$kind $name {*}$args
-}
+set stack_size 0.3
 
 # fingers at a pitch of l + 0.38 um, diffusion strips numbered from the left
 proc halfwidth {nf l kind} {
@@ -60,38 +26,6 @@ proc strip_x {cx nf l strip} {
 proc fet {name cx cy w l nf {kind sg13_lv_nmos}} {
     place $kind $name [expr {$cx - [halfwidth $nf $l $kind]}] [expr {$cy - $w / 2.0 - 0.37}] \
         w $w l $l nf $nf m 1 guard 0 viagate 0
-}
-
-# rppd outlines reach 0.56 um beyond the body sides and 0.99 um beyond its ends
-proc resistor {kind name cx cy w l} {
-    place $kind $name [expr {$cx - $w / 2.0 - 0.56}] [expr {$cy - $l / 2.0 - 0.99}] w $w l $l bar 0
-}
-proc terminal_top {cy l} {
-    return [list [expr {$cy + $l / 2.0 + 0.055}] [expr {$cy + $l / 2.0 + 0.425}]]
-}
-proc terminal_bottom {cy l} {
-    return [list [expr {$cy - $l / 2.0 - 0.425}] [expr {$cy - $l / 2.0 - 0.055}]]
-}
-
-# tap strip with a row of contacts, psd or nsd
-proc tap {diffusion x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    set contact [string map {sd sc} $diffusion]
-    rect $contact [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]
-}
-
-proc tie_ring {x1 y1 x2 y2} {
-    tap psd $x1 $y1 $x2 [expr {$y1 + 0.6}]
-    tap psd $x1 [expr {$y2 - 0.6}] $x2 $y2
-    tap psd $x1 $y1 [expr {$x1 + 0.6}] $y2
-    tap psd [expr {$x2 - 0.6}] $y1 $x2 $y2
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # metal3 track with the ends of the risers that land on it

@@ -21,6 +21,7 @@ The three coils (Lg 4.4 nH, Ls 0.95 nH, Ld 2.5 nH, each a lumped L with the seri
 | lna_core schematic | xschem/lna_core.sch | M1, cascode M2, replica M3 and M3c, Rb, Cdc, Cex, load, tank and decoupling, cascode-gate filter with its power-down switches, gain step with its switch-node hold and gate filter, input attenuator, output coupling |
 | lna_core layout | layout/lna_core.tcl | Magic Tcl script with the kit's device generators; `make layout` writes and mends build/layout/lna_core.gds |
 | lna_bias schematic | xschem/lna_bias.sch | threshold-difference beta multiplier with an rppd, start-up branch, PMOS output mirror with three outputs (ibias, ibias2, imix), power-down switches and the enable inverter |
+| lna_bias layout | layout/lna_bias.tcl | Magic Tcl script in the style of the core's; `make layout` writes and mends build/layout/lna_bias.gds |
 | mixer_gm schematic | xschem/mixer_gm.sch | the mixer's transconductor pair with its own bias, used as the load |
 | coil | ip/coil.sp | lumped coil with Q = 10 at 2.44 GHz, hand-written SPICE |
 | amethyst_gate | ip/amethyst_gate.sp | the assembled amplifier, hand-written SPICE |
@@ -29,7 +30,11 @@ The three coils (Lg 4.4 nH, Ls 0.95 nH, Ld 2.5 nH, each a lumped L with the seri
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The drawn core measures 300 um by 210 um (63000 um2, its bounding box in `signoff run signoff/lna_core.toml` of 2026-12-24). M1's 32 single fingers and the replica's four sit in one common-centroid row (D, 4, R, 8, R, 8, R, 8, R, 4, D), and the MIM units fill a 30 um grid around it.
+The drawn core measures 300 um by 210 um (63000 um2, its bounding box in `signoff run signoff/lna_core.toml --release` of 2026-12-25). M1's 32 single fingers and the replica's four sit in one common-centroid row (D, 4, R, 8, R, 8, R, 8, R, 4, D), and the MIM units fill a 30 um grid around it.
+
+![lna_bias layout](doc/lna_bias_layout.png)
+
+The drawn bias cell measures 150 um by 73 um (10972 um2, in `signoff run signoff/lna_bias.toml --release` of 2026-12-25). The mirror's reference M4 sits at the centre of one row of 60 fingers and two dummies, with every output leg mirrored about it, and the beta multiplier's diode sits between the mirrored parts of its three units in two rows.
 
 ## Results
 
@@ -83,18 +88,18 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
     make                # netlists, the layout, the model, then every bench at the typical corner through signoff sim
     make test           # netlists, the model, the tcltest and kit-rule suites, the layout, the kit-rule measurement, signoff run on each configuration with its wall and processor time, the pending list
     make model          # the Verilog-A model, compiled into build/model
-    make layout         # the core's GDS in build/layout, mended with the resistor marks
-    make kitrules       # the project's own measurement of LU.b and the wide-metal spacing on the core's GDS
+    make layout         # the GDS of lna_core and lna_bias in build/layout, mended with the resistor marks
+    make kitrules       # the project's own measurement of LU.b and the wide-metal spacing on both blocks' GDS
     make sweep          # the finger-count sweep, written to doc/finger_sweep.rst
     make crossings      # the crossings and the PVT grid, written to doc/crossings.rst
     make tolerances     # each coil at plus and minus 5 % at the four corners, written to doc/tolerances.rst
     make strong-grid    # the strong bench over a PVT grid and the coils, written to doc/strong_grid.rst, with its worst points in sweep/strong_worst.toml
     make switchback     # the largest input at which lg may fall, at every corner of the strong configuration, written to doc/switchback.rst
     make strong-check   # the strong bench's binding high-gain hold and mode change against 1.5 us and 1 us runs at CORNER, written to doc/strong_check.rst
-    make extraction     # the schematic against the extracted core, written to doc/extraction.rst
+    make extraction     # the schematics against the extracted blocks, written to doc/extraction.rst
     make model-sweeps   # the model's power and frequency sweeps beside transistor points, written to doc/model_sweeps.rst
     make plots          # the datasheet's curves, doc/sweep_*.png, by doc/plots.py
-    make picture        # the layout picture, doc/lna_core_layout.png
+    make picture        # the layout pictures, doc/lna_core_layout.png and doc/lna_bias_layout.png
     make results-table  # the results tables of the datasheet and this file, from RUN=build/signoff/amethyst_gate
 
 `make crossings` and `make tolerances` run six simulations at a time, or JOBS at a time where it is given (`make tolerances JOBS=2`). `make crossings` ends with 16 mismatch samples of the gain bench at the grid's point of least M1 current, which `SAMPLES=0` leaves out. `make strong-grid` runs two points at a time by default, because each point's strong bench runs several ngspice threads of its own, and POINTS and COILS narrow a trial run (`make strong-grid JOBS=1 POINTS="ff_hv_cold" COILS="ld_low"`). The strong rows run in a configuration of their own, signoff/amethyst_gate_strong.toml, at tt and at the grid's worst points, whose corners are copied by hand from sweep/strong_worst.toml.
@@ -106,5 +111,5 @@ The project needs `signoff`, the project's sign-off command, on the PATH. It als
 - doc/datasheet.rst: the datasheet
 - doc/design_review.rst: the review of the plan, with the test or run covering each finding
 - doc/error_budget.rst: the budgets with measured values, noise and gain terms, and the finger count
-- doc/design_notes.rst: design failures with cause and fix, once-off runs, the recorded attempts at the listed misses, and the release run of the design before the power-down round
+- doc/design_notes.rst: design failures with cause and fix, once-off runs, the recorded attempts at the listed misses, and the release run of the present design
 - doc/finger_sweep.rst, doc/crossings.rst, doc/tolerances.rst, doc/strong_grid.rst, doc/switchback.rst, doc/strong_check.rst, doc/extraction.rst, doc/model_sweeps.rst: records generated by `make sweep`, `make crossings`, `make tolerances`, `make strong-grid`, `make switchback`, `make strong-check`, `make extraction` and `make model-sweeps`
