@@ -718,6 +718,28 @@ is the model_agree row of the results table.
    Gain against incident power at 2.44 GHz in both modes at tt, model curves
    and transistor points with lna_core extracted (`make model-sweeps`).
 
+Bias cell
+---------
+
+The bias cell is judged alone by ``signoff run signoff/lna_bias.toml
+--release`` of 2026-12-25, drawn and extracted, with lna_core's schematic on
+ibias and a diode-connected copy of the replica on ibias2 and a 64/416 copy
+on imix. Its row holds the ibias current 2 us after the end of a 10 us
+supply ramp within 1 % of its final value. The ratio error compares each
+output with 13 (ibias, ibias2) or 2 (imix) times the reference leg, taken as
+half of the cell's supply current beyond its outputs, since M3 and M4 are
+equal and the start-up branch is off once started. It includes the
+difference in drain voltage between the reference and the outputs.
+
+=======  ==========  ========  ==========  ========  =================
+Corner   Settling %  ibias uA  ibias2 uA   imix uA   ratio error, ibias
+=======  ==========  ========  ==========  ========  =================
+tt       0.00003     765.3     767.0       117.9     -1.8 %
+ss_hot   0.00002     743.3     748.9       115.0     -3.9 %
+ss_cold  0.00004     616.4     620.3       95.2      -4.4 %
+ff_cold  0.00003     768.4     769.2       118.3     -0.7 %
+=======  ==========  ========  ==========  ========  =================
+
 Power and area
 --------------
 
@@ -735,6 +757,18 @@ plates.
 
    lna_core as drawn by the layout script (`make picture`).
 
+The drawn bias cell measures 150 um by 73 um (10972 um2, the bounding box of
+lna_bias in ``signoff run signoff/lna_bias.toml --release`` of 2026-12-25).
+Its mirror is one row of 60 single 16 um fingers between two dummies, with
+the reference M4 at the centre and every output mirrored about it, and the
+beta multiplier's diode M1 sits between the mirrored parts of its three
+units in two rows, so that each pair shares one centroid. C1 is two MIM
+units above the mirror's output tracks.
+
+.. figure:: lna_bias_layout.png
+
+   lna_bias as drawn by its layout script (`make picture`).
+
 Not covered
 -----------
 
@@ -742,8 +776,9 @@ Not covered
   coupling and self-resonance are not modelled.
 - Extraction is capacitance only. Wiring resistance in the src rail and g1's
   bus is not extracted.
-- lna_bias and mixer_gm are simulated as schematics. lna_bias's ibias2 and
-  imix outputs serve the differential variant and are left open here.
+- mixer_gm is simulated as a schematic. lna_bias's ibias2 and imix outputs
+  serve the differential variant and are left open in the amplifier; the
+  bias cell's own bench loads them.
 - The model has no power-down state; it covers high and low gain.
 - Pads, ESD protection and the package are not modelled, apart from the
   supply wire and the ground return above.
