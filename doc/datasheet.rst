@@ -299,12 +299,12 @@ extracted.
      - -0.241 V
      - -14.0, 0, 0 dBm
    * - ff_bcs_hv_cold
-     - -10.4 dBm
+     - -10.5 dBm
      - 0.7 dBm
      - 1.36, 1.39, 1.39 V
      - 1.61, 1.33, 1.47 V
      - -0.17, -0.21, -0.14 V
-     - -0.241 V
+     - -0.242 V
      - -14.0, 0, 0 dBm
    * - ff_bcs_hv_hot_lg_low
      - -10.8 dBm
@@ -312,7 +312,7 @@ extracted.
      - 1.36, 1.40, 1.41 V
      - 1.50, 1.32, 1.46 V
      - -0.17, -0.20, -0.13 V
-     - -0.225 V
+     - -0.226 V
      - -11.0, 0, 0 dBm
    * - ff_bcs_lv_cold
      - -12.3 dBm
@@ -328,14 +328,15 @@ extracted.
      - 1.35, 1.39, 1.39 V
      - 1.69, 1.32, 1.44 V
      - -0.15, -0.20, -0.11 V
-     - -0.296 V
+     - -0.297 V
      - -20.0, 0, 0 dBm
 
 The corners other than tt are named by process, passives, supply (hv
 1.32 V, lv 1.08 V), temperature (cold -40 C, hot 85 C) and the coil that is
 5 % off (ld_low is Ld 5 % low). The table comes from the strong bench in
-``signoff run signoff/amethyst_gate_strong.toml`` of 2026-12-25, with
-lna_core extracted; the 1 dB points are input powers. The largest input is
+the release run ``signoff run signoff/amethyst_gate_strong.toml --release``
+of 2026-12-25, with lna_core and lna_bias extracted; the 1 dB points are
+input powers. The largest input is
 the highest power of the bench's staircases (-30, -20, -14, -11, -9, -7,
 -5 and -3 dBm in high gain, up to +5 dBm in low gain, 0 dBm with en low)
 at and below which every device and junction holds, with the high-gain
@@ -426,8 +427,8 @@ bounding box of the drawn core.
      - State
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz
      - at least 15 dB
-     - 22.51
-     - 20.84
+     - 22.52
+     - 20.85
      - 21.44
      - 21.79
      - 21.34
@@ -442,24 +443,24 @@ bounding box of the drawn core.
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode
      - at most -9 dB
-     - -13.70
-     - -12.49
-     - -13.38
+     - -13.71
+     - -12.50
+     - -13.39
      - -12.66
-     - -13.18
+     - -13.19
      - met
    * - Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode
      - at least -1, at most 1 dB
-     - -0.0057
-     - -0.0012
+     - -0.0046
+     - -0.0009
      - 0.0122
-     - -0.0023
-     - 0.0164
+     - -0.0025
+     - 0.0159
      - met
    * - Gain step between modes at 2.44 GHz
      - at least 10, at most 16 dB
      - 13.90
-     - 12.15
+     - 12.16
      - 12.54
      - 13.71
      - 12.64
@@ -490,11 +491,11 @@ bounding box of the drawn core.
      - met (stretch)
    * - Rollett K from 0.5 to 10 GHz, on transistors
      - at least 1
-     - 7.099
-     - 7.960
-     - 7.798
-     - 6.316
-     - 7.793
+     - 7.101
+     - 7.973
+     - 7.800
+     - 6.317
+     - 7.795
      - met (stretch)
    * - Whole circuit from a supply ramp, high-gain transient gain to the mixer gate
      - at least 15 dB
@@ -514,23 +515,23 @@ bounding box of the drawn core.
      - met
    * - Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate
      - at most 1 mV
-     - 0.00409
-     - 0.00239
-     - 0.00193
-     - 0.00391
-     - 0.00192
+     - 0.00451
+     - 0.00232
+     - 0.00317
+     - 0.00564
+     - 0.00179
      - met
    * - Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch
      - at least 15 dB
-     - 22.40 (worst of 16)
-     - 20.77 (worst of 16)
-     - 21.32 (worst of 16)
+     - 22.44 (worst of 16)
+     - 20.80 (worst of 16)
+     - 21.35 (worst of 16)
      -
      -
      - met
    * - Supply power of amplifier and bias, with mismatch
      - at most 9.6 mW
-     - 8.787 (worst of 16)
+     - 8.842 (worst of 16)
      -
      -
      -
@@ -546,11 +547,11 @@ bounding box of the drawn core.
      - met
    * - Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz
      - at most 1 dB
-     - 0.241
-     - 0.0834
-     - 0.0867
-     - 0.391
-     - 0.0639
+     - 0.24
+     - 0.0829
+     - 0.0861
+     - 0.39
+     - 0.0635
      - met
    * - Drawn core area
      - no limit um2
@@ -565,8 +566,8 @@ bounding box of the drawn core.
      - 0.851
      - 0.891
      - 0.906
-     - 0.824
-     - 0.906
+     - 0.829
+     - 0.907
      - met
    * - Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin
      - at least 4.3 mA
@@ -578,11 +579,11 @@ bounding box of the drawn core.
      - met
    * - Input-device drain current from the bias, with mismatch
      - at least 4.3 mA
-     - 5.930 (worst of 16)
-     - 5.799 (worst of 16)
-     - 4.760 (worst of 16)
-     - 5.952 (worst of 16)
-     - 4.406 (worst of 16)
+     - 6.003 (worst of 16)
+     - 5.864 (worst of 16)
+     - 4.813 (worst of 16)
+     - 6.022 (worst of 16)
+     - 4.458 (worst of 16)
      - met
    * - Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner
      - at most 2.2 dB
@@ -602,11 +603,11 @@ bounding box of the drawn core.
      - met
    * - S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget
      - at most -12 dB
-     - -13.70
-     - -12.49
-     - -13.38
+     - -13.71
+     - -12.50
+     - -13.39
      - -12.66
-     - -13.18
+     - -13.19
      - met
    * - S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes
      - at most -9 dB
@@ -628,17 +629,17 @@ bounding box of the drawn core.
      - at most 10 uA
      - 0.135
      - 0.422
-     - 0.00157
-     - 0.0243
-     - 0.0091
+     - 0.00153
+     - 0.0233
+     - 0.00897
      - met
    * - M1's drain current 2 us after en rises against its final value, waking into either mode
      - at most 1 %
-     - 0.0003
+     - 0.0001
      - 0.0005
-     - 0.0069
-     - 0.0003
-     - 0.0062
+     - 0.0071
+     - 0.0002
+     - 0.0063
      - met
    * - M1's drain current 2 us after en rises, with mismatch
      - at most 1 %
@@ -650,18 +651,18 @@ bounding box of the drawn core.
      - met
    * - Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget
      - at most 1 us
-     - 0.382
-     - 0.49
-     - 0.776
-     - 0.275
-     - 0.77
+     - 0.386
+     - 0.497
+     - 0.6
+     - 0.28
+     - 0.741
      - met (stretch)
    * - High-gain gain after the last wake-up against the gain before the first power-down
      - at least -0.1, at most 0.1 dB
-     - 0.0009
-     - 0.0014
+     - 0
+     - 0.0013
      - 0.0021
-     - 0.0002
+     - 0.0004
      - -0.0007
      - met
 

@@ -82,7 +82,9 @@ proc worst {list limit} {
 }
 
 proc shown {value} {
-    if {abs($value) >= 1000} {
+    if {$value == 0} {
+        return 0
+    } elseif {abs($value) >= 1000} {
         return [format %.0f $value]
     } elseif {abs($value) >= 1} {
         return [format %#.4g $value]

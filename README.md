@@ -38,48 +38,48 @@ The drawn bias cell measures 150 um by 73 um (10972 um2, in `signoff run signoff
 
 ## Results
 
-The table below comes from `signoff run signoff/amethyst_gate.toml` of 2026-12-24, with lna_core extracted from its drawn layout (capacitance only) and lna_bias and mixer_gm as schematics, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, and the three planted faults are caught. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. The bias floor now holds over 16 samples at every corner, and the noise and match budgets (2.2 dB at tt, 3.1 dB and -12 dB at every corner) and the low-gain S11 are rows of their own. No release run was made of this design. signoff labels these figures "schematic" because two of the three cells are schematics. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-25 on commit 9af1365, with lna_core and lna_bias extracted from their drawn layouts (capacitance only) and mixer_gm as a schematic, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, the lock matches, and the three planted faults are caught. Later commits change the layout scripts' form and the documents only, and draw the same GDS. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. signoff labels these figures "schematic" because mixer_gm is a schematic. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | fs_wcs_lv_cold | State |
 |---|---|---|---|---|---|---|---|
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.51 | 20.84 | 21.44 | 21.79 | 21.34 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.52 | 20.85 | 21.44 | 21.79 | 21.34 | met |
 | Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.179 | 3.002 | 1.992 | 1.589 | 1.980 | met |
-| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -13.70 | -12.49 | -13.38 | -12.66 | -13.18 | met |
-| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0057 | -0.0012 | 0.0122 | -0.0023 | 0.0164 | met |
-| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 13.90 | 12.15 | 12.54 | 13.71 | 12.64 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -13.71 | -12.50 | -13.39 | -12.66 | -13.19 | met |
+| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0046 | -0.0009 | 0.0122 | -0.0025 | 0.0159 | met |
+| Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 13.90 | 12.16 | 12.54 | 13.71 | 12.64 | met |
 | Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 8.471 |  |  |  |  | met |
 | Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0001 | 0.0001 | 0.0002 | 0.0001 | 0.0002 | met |
 | Low-gain-mode IIP3 from the model | at least 0 dBm | 9.915 | 7.303 | 7.357 | 11.48 | 9.414 | met (stretch) |
-| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.099 | 7.960 | 7.798 | 6.316 | 7.793 | met (stretch) |
+| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.101 | 7.973 | 7.800 | 6.317 | 7.795 | met (stretch) |
 | Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.46 |  |  |  |  | met |
 | Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 13.84 | 12.05 | 12.33 | 13.69 | 12.48 | met |
-| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00409 | 0.00239 | 0.00193 | 0.00391 | 0.00192 | met |
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.40 (worst of 16) | 20.77 (worst of 16) | 21.32 (worst of 16) |  |  | met |
-| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.787 (worst of 16) |  |  |  |  | met |
+| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00451 | 0.00232 | 0.00317 | 0.00564 | 0.00179 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.44 (worst of 16) | 20.80 (worst of 16) | 21.35 (worst of 16) |  |  | met |
+| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.842 (worst of 16) |  |  |  |  | met |
 | Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.0003 (worst of 16) |  |  | met |
-| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.241 | 0.0834 | 0.0867 | 0.391 | 0.0639 | met |
+| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.24 | 0.0829 | 0.0861 | 0.39 | 0.0635 | met |
 | Drawn core area | no limit um2 | 63000 |  |  |  |  | measured (stretch) |
-| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.851 | 0.891 | 0.906 | 0.824 | 0.906 | met |
+| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.851 | 0.891 | 0.906 | 0.829 | 0.907 | met |
 | Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 6.161 | 5.986 | 4.958 | 6.209 | 4.612 | met |
-| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 5.930 (worst of 16) | 5.799 (worst of 16) | 4.760 (worst of 16) | 5.952 (worst of 16) | 4.406 (worst of 16) | met |
+| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 6.003 (worst of 16) | 5.864 (worst of 16) | 4.813 (worst of 16) | 6.022 (worst of 16) | 4.458 (worst of 16) | met |
 | Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner | at most 2.2 dB | 2.179 |  |  |  |  | met |
 | Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner | at most 3.1 dB | 2.179 | 3.002 | 1.992 | 1.589 | 1.980 | met |
-| S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget | at most -12 dB | -13.70 | -12.49 | -13.38 | -12.66 | -13.18 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget | at most -12 dB | -13.71 | -12.50 | -13.39 | -12.66 | -13.19 | met |
 | S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes | at most -9 dB | -11.72 | -11.82 | -11.56 | -11.35 | -11.39 | met |
 | Supply current of amplifier and bias with en low, lg high and low, from a transient after settling | at most 1 uA | 0.135 |  |  |  |  | met |
-| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.135 | 0.422 | 0.00157 | 0.0243 | 0.0091 | met |
-| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0003 | 0.0005 | 0.0069 | 0.0003 | 0.0062 | met |
+| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.135 | 0.422 | 0.00153 | 0.0233 | 0.00897 | met |
+| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0001 | 0.0005 | 0.0071 | 0.0002 | 0.0063 | met |
 | M1's drain current 2 us after en rises, with mismatch | at most 1 % |  |  | 0.0111 (worst of 16) |  |  | met |
-| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.382 | 0.49 | 0.776 | 0.275 | 0.77 | met (stretch) |
-| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | 0.0009 | 0.0014 | 0.0021 | 0.0002 | -0.0007 | met |
+| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.386 | 0.497 | 0.6 | 0.28 | 0.741 | met (stretch) |
+| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | 0 | 0.0013 | 0.0021 | 0.0004 | -0.0007 | met |
 
 <!-- end of results table -->
 
-`signoff run signoff/amethyst_gate_strong.toml` of 2026-12-25 runs the strong bench on the extracted core at tt and at the eight worst points of the strong grid (doc/strong_grid.rst) and ends in SIGNOFF OPEN. Every device but the cascode holds 1.5 V (at most 1.41 V) and every n-diffusion junction -0.3 V (at least -0.23 V) in high gain up to its 1 dB point and in low gain and with en low up to 0 dBm, and the junction holds -0.3 V (at least -0.296 V) through a change to high gain at the switch-back level of -22 dBm (doc/switchback.rst). The cascode M2 reaches 1.75 V in high gain at 1.32 V, and its row stands out of reach with three recorded attempts (doc/attempts). The datasheet's Strong inputs section gives the largest input of each mode at each corner.
+The release run `signoff run signoff/amethyst_gate_strong.toml --release` of 2026-12-25 (same commit) runs the strong bench with both blocks extracted at tt and at the eight worst points of the strong grid (doc/strong_grid.rst) and ends in SIGNOFF OPEN. Every device but the cascode holds 1.5 V (at most 1.41 V) and every n-diffusion junction -0.3 V (at least -0.23 V) in high gain up to its 1 dB point and in low gain and with en low up to 0 dBm, and the junction holds -0.3 V (at least -0.297 V) through a change to high gain at the switch-back level of -22 dBm (doc/switchback.rst). The cascode M2 reaches 1.75 V in high gain at 1.32 V, and its row stands out of reach with three recorded attempts (doc/attempts). The datasheet's Strong inputs section gives the largest input of each mode at each corner.
 
-`signoff run signoff/lna_core.toml` of the same day checks the drawn core alone and ends in SIGNOFF PASS: DRC, LVS, extraction and the core_gain row, and the planted layout fault.
+The release runs `signoff run signoff/lna_core.toml --release` and `signoff run signoff/lna_bias.toml --release` of the same day check each drawn block alone and end in SIGNOFF PASS: DRC, LVS, extraction, the block's row (core_gain at the four corners, bias_startup at the four corners of its lock) and the planted layout fault. The strong configuration's release run ends in SIGNOFF OPEN, its one open item being the cascode row that stands out of reach with its three records.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which `make test` prints.
 
