@@ -10,7 +10,7 @@ low-gain mode switches an rppd and MIM branch across the drain load through
 a stack of two switches, so that a strong nearby transmitter does not
 compress the chain. The amplifier runs from 1.08 to 1.32 V over -40 to 85 C
 and draws 7.06 mA at 1.2 V (8.47 mW at tt in the signoff run named under
-Results, with lna_core extracted). An enable pin powers it down to 0.14 uA at tt.
+Results, with both blocks extracted). An enable pin powers it down to 0.14 uA at tt.
 
 Block diagram
 -------------
@@ -135,16 +135,15 @@ Operating conditions
      - 0 V or vdd
      - through 1 kohm
 
-The ground return was checked on the extracted core at the five corners of
-the results table with 0 and 0.4 nH in place of 0.2 nH (`signoff sim` of the
-gain, noise and s11 benches with ``--at l_return=0,0.2n,0.4n``, 2026-12-24,
-on the design before the stacked gain switch; this run was not repeated on
-the present design). The worst figures were a gain of 20.02 dB
-and a step of 11.57 dB (ss_hot, 0 nH), a noise figure of 3.04 dB (ss_hot,
-0.4 nH), and an S11 of -12.22 dB in high gain (ss_hot, 0.4 nH) and -10.84 dB
-in low gain (fs_wcs_lv_cold, 0.4 nH). The Rollett factor was last run over
-the return range on the design before the input attenuator (4.06 or above
-at ff_cold with 0.4 nH), and not on this one.
+The ground return was checked with both blocks extracted at the five corners
+of the results table with 0 and 0.4 nH in place of 0.2 nH (``signoff sim``
+of the gain, noise, s11 and rollett benches with ``--at
+l_return=0,0.2n,0.4n --samples 0``, 2026-12-25, on the design of the release
+run). The worst figures were a gain of 20.70 dB and a step of 12.02 dB
+(ss_hot, 0 nH), a noise figure of 3.01 dB (ss_hot, 0.4 nH), an S11 of
+-11.81 dB in high gain (ss_hot, 0.4 nH), inside the specification's -9 dB
+but over the project's -12 dB budget, and -10.84 dB in low gain
+(fs_wcs_lv_cold, 0.4 nH), and a Rollett factor of 3.77 (ff_cold, 0.4 nH).
 
 Modes
 -----
@@ -162,9 +161,9 @@ Modes
    * - High gain
      - vdd
      - 0 V
-     - 22.51 dB
+     - 22.52 dB
      - 2.18 dB
-     - -13.70 dB
+     - -13.71 dB
      - 7.06 mA
    * - Low gain
      - vdd
@@ -182,7 +181,7 @@ Modes
      - 0.14 uA
 
 Gain is the voltage at the mixer gate over the voltage incident from the
-50 ohm port, and comes from the transistors with lna_core extracted. The
+50 ohm port, and comes from the transistors with both blocks extracted. The
 supply current comes from the power bench, which runs in high gain alone.
 The noise figure and S11 of both modes come from the noise and s11 benches.
 Over the five corners of the results table the low-gain noise figure reads
@@ -216,20 +215,20 @@ current settles through the mirror, the cascode-gate filter and Rb.
      - 0.422 uA (ss_hot)
      - 1 uA at tt, 10 uA at every corner
    * - M1's current 2 us after en rises, against final
-     - 0.0003 %
-     - 0.0069 % (ss_cold), 0.011 % over 16 samples at ss_cold
+     - 0.0001 %
+     - 0.0071 % (ss_cold), 0.011 % over 16 samples at ss_cold
      - 1 %
    * - Time from en rising to 1 % of final
-     - 0.38 us
-     - 0.78 us (ss_cold)
+     - 0.39 us
+     - 0.74 us (fs_wcs_lv_cold)
      - 1 us
    * - High-gain gain after wake-up against before power-down
-     - 0.0009 dB
+     - 0.0000 dB
      - 0.0021 dB (ss_cold)
      - 0.1 dB
 
-The figures come from the powerdown bench of the signoff run named under
-Results, with lna_core extracted. The standby current is read 3.3 us after
+The figures come from the powerdown bench of the release run named under
+Results, with both blocks extracted. The standby current is read 3.3 us after
 each edge and includes the decoupling, which is MIM and leaks nothing.
 
 Strong inputs
@@ -402,15 +401,15 @@ corners of the sign-off (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V
 -40 C, ff_cold 1.32 V -40 C, with the resistors and capacitors at their worst
 case for ss and best case for ff) and at the crossings grid's point of least
 M1 current (fs_wcs_lv_cold: fast NMOS, slow PMOS, wcs passives, 1.08 V,
--40 C), with lna_core extracted from its drawn layout (capacitance only) and
-lna_bias and mixer_gm as schematics. The table is written by
-sweep/results_table.tcl from the spec folder of ``signoff run
-signoff/amethyst_gate.toml`` of 2026-12-24, which ends in SIGNOFF PASS: every
-row of the specification and of the project in that configuration is met, and
-the three planted faults are caught. The strong-input rows are judged in a
-configuration of their own (see Strong inputs). No release run was made of
-this design. A row with mismatch shows its worst sample at each corner; the area is the
-bounding box of the drawn core.
+-40 C), with lna_core and lna_bias extracted from their drawn layouts
+(capacitance only) and mixer_gm as a schematic. The table is written by
+sweep/results_table.tcl from the spec folder of the release run
+``signoff run signoff/amethyst_gate.toml --release`` of 2026-12-25 on commit
+9af1365, which ends in SIGNOFF PASS: every row of the specification and of
+the project in that configuration is met, the lock matches, and the three
+planted faults are caught. The strong-input rows are judged in a
+configuration of their own (see Strong inputs). A row with mismatch shows its
+worst sample at each corner; the area is the bounding box of the drawn core.
 
 .. results table, written by sweep/results_table.tcl
 
@@ -672,10 +671,10 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is 20.77 dB (ss_hot), the largest supply power
-8.79 mW at tt and the worst start-up error 0.0003 % at ss_cold. M1's current
+row names. The worst gain is 20.80 dB (ss_hot), the largest supply power
+8.84 mW at tt and the worst start-up error 0.0003 % at ss_cold. M1's current
 over the samples stays at 4.3 mA or more at every corner, the least being
-4.406 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
+4.458 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
 bias mirror set M1's current, so mismatch acts on the gain through the bias.
 
 Model
@@ -745,7 +744,7 @@ Power and area
 --------------
 
 The amplifier and its bias draw 8.47 mW from 1.2 V at tt (M1 at 6.16 mA and
-the replica at one eighth of it), and at most 8.79 mW over the mismatch
+the replica at one eighth of it), and at most 8.84 mW over the mismatch
 samples. The mixer pair is fed from its own supply and is not counted. The
 drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
 in the signoff run named under Results). M1's 32 single fingers and the
