@@ -1146,45 +1146,35 @@ is.
 Release run
 -----------
 
-``signoff run signoff/lna_core.toml --release`` and ``signoff run
-signoff/amethyst_gate.toml --release`` were run on 2026-12-24 on the design
-before the enable pin, the input attenuator and the four-finger replica, and
-both ended in SIGNOFF PASS.
+The first release run with both blocks drawn was made on 2026-12-25 on commit
+9af1365, each configuration with ``signoff run CONFIG --release`` from a
+clone of that commit, while the records ran beside it.
 
-- lna_core: DRC, LVS and extraction of the drawn core pass, the core_gain row
-  holds at the four corners, and the replica-source layout fault is caught by
-  LVS. Antenna and density rules are not run, and the core bench is not run
-  with mismatch.
-- amethyst_gate: the lock matches, every row of the specification and the
-  project's own rows (16 items) hold at their corners and mismatch samples
-  with lna_core extracted and lna_bias and mixer_gm as schematics, in 191 s.
-  The three planted faults (double-length rppd, start-up sense on the wrong
-  node, model input Q doubled) are caught in 40 s. The stretch rows read
-  iip3_lg 2.44 dBm at worst (ss_hot) and a Rollett factor of 6.82 at worst
-  (ff_cold). Logic, Liberty, arcs and the Liberty reference do not apply to
-  this RF block.
+- lna_bias: SIGNOFF PASS. The lock matches, DRC, LVS and extraction of the
+  drawn cell pass, bias_startup holds at the four corners of its lock (at
+  most 0.00004 %), and the layout fault on the multiplier's gate bar is
+  caught by LVS. The area row reads 10972 um2.
+- lna_core: SIGNOFF PASS, as before, with its replica-source layout fault
+  caught.
+- amethyst_gate: SIGNOFF PASS in 2,108 s of wall time and 5,786 s of user
+  processor time. The lock matches, the 26 spec items hold at the four
+  corners of the lock and at fs_wcs_lv_cold with both blocks extracted and
+  mixer_gm as a schematic, and the three planted faults (R1 at half width,
+  the start-up sense on enb, the model's input Q doubled) are caught in
+  89 s. The stretch rows read iip3_lg 7.30 dBm at worst (ss_hot), a Rollett
+  factor of 6.32 (ff_cold) and a wake-up time of 0.74 us (fs_wcs_lv_cold).
+- amethyst_gate_strong: SIGNOFF OPEN in 2,131 s of wall time and 10,224 s
+  of user processor time. device_voltage (at most 1.407 V),
+  junction_voltage (at least -0.226 V) and junction_voltage_change (at
+  least -0.297 V) hold at its nine corners, and device_voltage_cascode is
+  open at 1.747 V (ss_bcs_hv_cold_ld_low), out of reach with its three
+  records, the one kind of open item that a release allows.
 
-The pending list holds one listed miss, the once-off copy with the output
-rppd shorted (see Ring-down after a kick), which no bench with the mixer gate as the
-only load can make ring.
+Antenna and density rules are not run, and the Liberty, arcs and logic
+checks do not apply to this RF block. The commits after 9af1365 move the
+layout scripts' shared procedures into layout/drawing.tcl and write the
+fault patches against the new line numbers. ``make layout`` on them writes
+GDS that KLayout's layout comparison finds identical to the release run's,
+so the release run stands for them; CI runs every configuration again on
+the last commit.
 
-Signoff run of the present design
----------------------------------
-
-``signoff run signoff/amethyst_gate.toml`` of 2026-12-24 on the design with
-the stacked gain switch and R12 at 20 kohm, with lna_core extracted and
-lna_bias and mixer_gm as schematics, ends in SIGNOFF PASS: every spec item
-holds at the four corners of the lock and at fs_wcs_lv_cold, the three
-planted faults are caught (64 s), and the lock matches. It took 882 s of
-wall time and 3,838 s of user processor time while the strong grid ran
-beside it. ``signoff run signoff/amethyst_gate_strong.toml`` of 2026-12-25
-ends in SIGNOFF OPEN: device_voltage, junction_voltage and
-junction_voltage_change hold at its nine corners, and device_voltage_cascode
-is open as out of reach (1.747 V) with its three records. It took 1,586 s
-of wall time and 6,525 s of user processor time beside the switch-back
-search and the strong check. A first run of it stopped on the row's
-out_of_reach, which must name record files rather than hold text.
-``signoff run signoff/lna_core.toml`` ends in SIGNOFF PASS in 11 s. No
-release run was made of this design. The bias cell is not drawn yet, and
-its locked limits are copied unchanged with its drawing and configuration
-on the pending list.

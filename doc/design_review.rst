@@ -13,12 +13,14 @@ power-down, tolerances, area, the drawn bias and the differential variant),
 added DR18 to DR29. A fourth round, held on the built circuits, added DR30
 to DR42. The last column names the test or run that covers each finding,
 with its result, or says that it has not been done yet. The runs named in
-DR1 to DR17 are of the design released before the third round, and DR18 to
-DR29 name runs of the design before the fourth round, from ``signoff run
-signoff/amethyst_gate.toml`` of 2026-12-24. DR30 to DR41 name runs of the
-present design, whose signoff run of the same day (lna_core extracted,
-lna_bias and mixer_gm as schematics) is the one under Results in the
-datasheet, unless another run is named.
+DR1 to DR17 are of the design released before the third round. DR18 to
+DR41 name runs of the present design with both drawn blocks extracted and
+mixer_gm as a schematic: the release runs ``signoff run
+signoff/amethyst_gate.toml --release`` and ``signoff run
+signoff/amethyst_gate_strong.toml --release`` of 2026-12-25 (commit 9af1365),
+whose results are in the datasheet, and the records generated from the same
+design, unless a row names another run. DR38 and DR39 name once-off runs of
+their own time, which were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -243,19 +245,26 @@ datasheet, unless another run is named.
        fed through R9 (5 kohm) with C9 (0.5 pF). A switched input attenuator
        (a 120 ohm rppd and two 20 um switches from rf to vss, on in low gain
        and with en low) holds M1's source junction at 0 dBm in low gain.
-     - The strong bench at every corner, extracted core: max_device_v 1.463 V (tt), 1.397 V (ss_hot), 1.458 V (ss_cold), 1.624 V (ff_cold), 1.358 V (fs_wcs_lv_cold); min_junction_v -0.251 V (tt), -0.173 V (ss_hot), -0.198 V (ss_cold), -0.374 V (ff_cold), -0.234 V (fs_wcs_lv_cold). The
-       first cut of the bench on the unrepaired core read -0.587 V at tt and
-       -0.583 V at ss_hot on ls2 and failed the junction row there (*Design
-       notes*, Strong inputs). At ff_cold ls2 spans more than the 1.8 V
-       between the two bounds, a listed miss.
+     - Superseded by the stacked switch of DR30. The strong configuration's
+       release run: every device but the cascode at most 1.407 V and every
+       junction at least -0.226 V at its nine corners, the cascode out of
+       reach (DR31). The first cut of the bench on the unrepaired core read
+       -0.587 V at tt and -0.583 V at ss_hot on ls2 and failed the junction
+       row there (*Design notes*, Strong inputs).
    * - DR19
      - serious
      - The gain step read 11.0 dB at ss_hot, and 9.99 dB with Ld 5 % high,
        because the wcs MIM corner pulled the tank below the band.
      - Tank units of 20.56 um put its resonance in the middle of its MIM
        corners, and Rs (100 ohm with the attenuator) sets the step.
-     - gain at every corner, extracted core: step 13.95 dB (tt), 11.75 dB (ss_hot), 12.06 dB (ss_cold), 14.34 dB (ff_cold), 12.12 dB (fs_wcs_lv_cold). ``make tolerances``
-       (*Tolerances*): every coil case at every corner meets its bar, the least step being 10.75 dB with Ld 5 % high at ss_hot (bar 10.5 dB) and the largest 15.12 dB with Ld 5 % high at ff_cold. ``make crossings``: the step is at least 11.81 dB at the six crossings (ff_wcs_hot) and 11.75 dB over the 60 grid points (ss, wcs, 1.08 V, 85 C).
+     - gain at every corner: step 13.90 dB (tt), 12.16 dB (ss_hot), 12.54 dB
+       (ss_cold), 13.71 dB (ff_cold), 12.64 dB (fs_wcs_lv_cold). ``make
+       tolerances`` (*Coil tolerances*): every coil case at every corner
+       meets its bar, the least step being 11.23 dB with Ld 5 % high at
+       ss_hot (bar 11.0 dB) and the largest 14.78 dB with Ld 5 % high at
+       ff_cold. ``make crossings``: the step is at least 12.27 dB at the six
+       crossings (ff_wcs_hot) and 12.16 dB over the 60 grid points (ss, wcs,
+       1.08 V, 85 C).
    * - DR20
      - serious
      - bias_current failed in 2 of 16 ss_cold samples, and at fast NMOS with
@@ -265,7 +274,10 @@ datasheet, unless another run is named.
        and its worst point for M1's current (fs, wcs, 1.08 V, -40 C) is a
        corner of the project's configuration. bias_current_mismatch judges
        the floor over 16 samples at every corner.
-     - signoff run: bias_current at least 4.57 mA (fs_wcs_lv_cold); over 16 samples the least is 5.82 mA (tt), 5.63 mA (ss_hot), 4.56 mA (ss_cold), 5.95 mA (ff_cold), 4.27 mA (fs_wcs_lv_cold); the last is a listed miss.
+     - Release run: bias_current at least 4.61 mA (fs_wcs_lv_cold); over 16
+       samples the least is 6.00 mA (tt), 5.86 mA (ss_hot), 4.81 mA
+       (ss_cold), 6.02 mA (ff_cold) and 4.46 mA (fs_wcs_lv_cold), all met
+       after DR35.
    * - DR21
      - moderate
      - 42,000 um2 of the core is MIM used for decoupling and filtering.
@@ -279,7 +291,9 @@ datasheet, unless another run is named.
        gain bench prints Vds - Vdsat of M1, M2, M3, M3c and the mirror's
        output at every corner from probe copies driven by the amplifier's
        nodes.
-     - gain at every corner, extracted core: Vds - Vdsat at the worst corner: M1 115 mV, M2 439 mV, M3 100 mV, mirror output 58 mV (ss_hot), M3c -128 mV (ff_cold). M3c runs in triode
+     - gain at every corner: Vds - Vdsat at the worst corner: M1 109 mV, M3
+       94 mV, mirror output 55 mV (ss_hot), M2 441 mV and M3c -127 mV
+       (ff_cold). M3c runs in triode
        at tt and ff_cold by construction, as recorded in *Design notes*,
        Saturation margins.
    * - DR23
@@ -288,7 +302,11 @@ datasheet, unless another run is named.
        end.
      - C1's top plates are on g1 and its bottom plates on rf, and g1 is fed
        from both ends of the finger row.
-     - ``make extraction`` (*Schematic against extraction*): noise figure +0.12 dB at tt and +0.16 dB at ss_cold, within 0.2 dB; S11 +2.22 dB at tt, over the 2 dB of DR1 and listed as a miss in that record, and +1.25 dB at ss_cold, because the bottom plates' 30 fF now sit on rf, where the schematic carries no wire load.
+     - ``make extraction`` (*Schematic against extraction*, both blocks):
+       noise figure +0.08 dB at tt and +0.12 dB at ss_cold, within 0.2 dB;
+       S11 +1.02 dB at tt and +1.59 dB at ss_cold, within 2 dB, because the
+       bottom plates' 30 fF sit on rf, where the schematic carries no wire
+       load.
    * - DR24
      - serious
      - Pulling the mirror's gates to vdd and the gate line to vss fires the
@@ -299,7 +317,9 @@ datasheet, unless another run is named.
        M18 to M20 hold ibias, ibias2 and imix at vss. In lna_core M8 takes
        vcg to vss and M7 opens R3's feed. The switch-node hold comes from
        ibias, which powers down.
-     - standby at every corner and standby_tt: 0.039 uA (tt), 0.123 uA (ss_hot), 0.018 uA (ss_cold), 0.013 uA (ff_cold), 0.019 uA (fs_wcs_lv_cold).
+     - standby at every corner and standby_tt: 0.135 uA (tt), 0.422 uA
+       (ss_hot), 0.0015 uA (ss_cold), 0.023 uA (ff_cold), 0.009 uA
+       (fs_wcs_lv_cold).
    * - DR25
      - serious
      - Thin-oxide NMOS decoupling leaks over the standby budget, and a long
@@ -313,19 +333,23 @@ datasheet, unless another run is named.
        filter (R3 with 5 pF) and the start-up injector's delay set the time,
        not Rb, so R3 is 25 kohm and M6 is 0.6 um wide.
      - wakeup at every corner, wakeup_mismatch at ss_cold, the stretch row
-       wakeup_time: error at most 0.067 %, 0.074 % over 16 samples at ss_cold, time to 1 % at most 0.81 us (ss_cold).
+       wakeup_time: error at most 0.0071 %, 0.011 % over 16 samples at
+       ss_cold, time to 1 % at most 0.74 us (fs_wcs_lv_cold).
    * - DR27
      - serious
      - Four replica fingers and the bias floor at every point cost power.
      - Power budget 8.5 mW at tt.
-     - power at tt: 8.45 mW, at most 8.82 mW over 16 samples.
+     - power at tt: 8.47 mW, at most 8.84 mW over 16 samples.
    * - DR28
      - serious
      - With en low and a strong input M2 conducted, so 0 dBm drew 1.31 mA
        and put 1.42 V from gate to drain.
      - en low takes vcg to vss and opens R3's feed, and turns the input
        attenuator on.
-     - The strong bench with en low at 0 dBm, every corner: largest device voltage 1.345 V (tt), 1.224 V (ss_hot), 1.209 V (ss_cold), 1.467 V (ff_cold), 1.230 V (fs_wcs_lv_cold); lowest junction -0.154 V.
+     - The strong bench with en low at 0 dBm at the nine corners of the
+       strong configuration's release run: largest device voltage 1.352 V
+       at tt and at most 1.472 V (ff_bcs_hv_cold), lowest junction
+       -0.147 V.
    * - DR29
      - minor
      - The 1 to 10 mA bias check would void a standby bench, and the
@@ -356,10 +380,10 @@ datasheet, unless another run is named.
        extracted core (20 points at 1.08 and 1.32 V, -40 and 85 C, bcs
        passives, and the coils at the worst high-gain points): the switch
        at most 1.358 V, every device but the cascode at most 1.407 V, the
-       junction at least -0.215 V in every mode. ``signoff run signoff/amethyst_gate_strong.toml`` of 2026-12-25
-       (tt and the grid's eight worst points): device_voltage at most
-       1.407 V, junction_voltage at least -0.227 V and
-       junction_voltage_change at least -0.296 V, all met.
+       junction at least -0.215 V in every mode. The strong configuration's
+       release run (tt and the grid's eight worst points): device_voltage
+       at most 1.407 V, junction_voltage at least -0.226 V and
+       junction_voltage_change at least -0.297 V, all met.
    * - DR31
      - serious
      - Under a continuous -12 dBm tone at ff_cold, inside its 1 dB point, the
@@ -378,7 +402,7 @@ datasheet, unless another run is named.
        1.32 V, -40 C, and within it at every 1.08 V point (at most 1.447 V)
        and in low gain and with en low (at most 1.473 V). The row
        device_voltage_cascode carries the three attempts as out_of_reach.
-       The strong configuration's run reads M2 at 1.747 V
+       The strong configuration's release run reads M2 at 1.747 V
        (ss_bcs_hv_cold_ld_low), and the row stands open as out of reach.
    * - DR32
      - moderate
@@ -404,8 +428,8 @@ datasheet, unless another run is named.
        configuration, limited by ss, 1.32 V, -40 C with Ld 5 % high
        (-0.296 V, against -0.331 V at -21 dBm, extracted core). The strong
        bench runs the change at that level, and the row
-       junction_voltage_change holds it. The strong configuration's run reads at least
-       -0.296 V through the change.
+       junction_voltage_change holds it. The strong configuration's
+       release run reads at least -0.297 V through the change.
    * - DR34
      - serious
      - The switch drain is held at 0.8 of the replica's gate voltage, not at
@@ -431,7 +455,12 @@ datasheet, unless another run is named.
        as wide, so every W/L is kept, and R1 is 13.45 um (about 1.77 kohm)
        for the same current and power. Start-up and wake-up were judged
        again.
-     - signoff run: bias_current_mismatch least 4.416 mA (fs_wcs_lv_cold) over 16 samples at every corner; power 8.43 mW at tt, at most 8.67 mW over 16 samples; startup and startup_mismatch at most 0.0051 %; wakeup at most 0.055 %, wakeup_mismatch 0.059 %, wakeup_time at most 0.79 us (*Design notes*, Bias floor at the grid's worst point).
+     - Release run: bias_current_mismatch least 4.458 mA (fs_wcs_lv_cold)
+       over 16 samples at every corner; power 8.47 mW at tt, at most
+       8.84 mW over 16 samples; startup at most 0.0002 % and
+       startup_mismatch 0.0003 %; wakeup at most 0.0071 %, wakeup_mismatch
+       0.011 %, wakeup_time at most 0.74 us (*Design notes*, Bias floor at
+       the grid's worst point).
    * - DR36
      - moderate
      - The attenuator's off switches detuned the input: NF 2.246 dB at tt
@@ -439,7 +468,12 @@ datasheet, unless another run is named.
        budget.
      - Lg 4.4 nH and Ls 0.95 nH in place of 4.8 and 0.9 nH. The budgets are
        rows of the project (nf_budget_tt, nf_budget, s11_budget).
-     - signoff run: NF 2.191 dB at tt and 3.025 dB at worst (ss_hot), S11 at most -12.87 dB (ss_hot). ``make tolerances``: every coil case meets its bar, least step 10.67 dB with Ld 5 % high at ss_hot. ``make crossings``: S11 reads -11.43 dB at ss_bcs_hot, a listed miss of the budget at that crossing (signoff/pending, s11_budget_crossings).
+     - Release run: NF 2.179 dB at tt and 3.002 dB at worst (ss_hot), S11
+       at most -12.50 dB (ss_hot). ``make tolerances``: every coil case
+       meets its bar, least step 11.23 dB with Ld 5 % high at ss_hot.
+       ``make crossings``: S11 reads -11.28 dB at ss_bcs_hot and -11.88 dB
+       at ff_hot_lv, listed misses of the budget at those crossings
+       (signoff/pending, s11_budget_crossings).
    * - DR37
      - moderate
      - The low-gain input read S11 -10.0 to -11.4 dB and NF 5.9 to 7.6 dB,
@@ -447,7 +481,10 @@ datasheet, unless another run is named.
      - The project's row s11_lg holds the low-gain S11 at -9 dB at every
        corner, and the noise bench prints the low-gain noise figure, which
        the datasheet gives.
-     - signoff run: s11_lg at most -11.36 dB (ff_cold); low-gain NF 5.70 to 7.30 dB. Ground return at 0 and 0.4 nH, once: low-gain S11 at most -10.84 dB (*Design notes*, Low-gain input).
+     - Release run: s11_lg at most -11.35 dB (ff_cold); low-gain NF 5.66
+       to 7.25 dB. Ground return at 0 and 0.4 nH, once on the release
+       design: low-gain S11 at most -10.84 dB (fs_wcs_lv_cold, 0.4 nH;
+       datasheet, Operating conditions).
    * - DR38
      - serious
      - In one mismatch sample at ss, wcs, 1.08 V, 85 C with Ld 5 % high,
@@ -481,8 +518,9 @@ datasheet, unless another run is named.
        from there and must drift by less than 1 mV on ls2 and mid (at tt
        0.03 and 0.2 mV). The same check with 1 us of recovery after the
        mode change agrees within 0.4 mV (*Strong bench check* record). The
-       strong configuration took 1,586 s of wall time beside other runs;
-       its CI time is in *Design notes*, CI time.
+       strong configuration's release run took 2,131 s of wall time beside
+       the amplifier's and the records' runs; its CI time is in *Design
+       notes*, CI time.
    * - DR41
      - serious
      - A stacked gain switch loads the drain through Cs, Rs and ls2's
@@ -494,7 +532,7 @@ datasheet, unless another run is named.
        at plus or minus 5 %.
      - ls2 carries 39 fF of extracted wiring against 42 fF before, and Rs is
        96 ohm for the stack's 12 ohm. The gain bench prints off_branch_ms,
-       0.15 to 0.17 mS over the five corners of the signoff run, against
+       0.15 to 0.16 mS over the five corners of the release run, against
        about 0.28 mS for the single switch. ``make tolerances``: least step
        11.23 dB (Ld 5 % high at ss_hot), every coil case within its bars.
    * - DR42
