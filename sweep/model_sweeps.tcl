@@ -26,11 +26,12 @@ set step_time 10e-9
 set measure_time 4e-9
 set settle_time 10e-9
 set window_time 100e-9
+# up to +6 dBm, because the low-gain 1 dB point sits near 0 dBm
 set model_powers {}
-for {set power -40} {$power <= 0} {incr power 2} {
+for {set power -40} {$power <= 6} {incr power 2} {
     lappend model_powers $power
 }
-set transistors_powers {-40 -30 -20 -16 -14 -12 -10 -8 -6 -4 0}
+set transistors_powers {-40 -30 -20 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6}
 set model_tone_powers {hg {-44 -38 -32} lg {-34 -28 -22}}
 set transistors_tone_powers {hg {-38 -32} lg {-28 -22}}
 set table_frequencies {0.5e9 1e9 2e9 2.4e9 2.44e9 2.48e9 3e9 5e9 10e9}
