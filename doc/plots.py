@@ -129,7 +129,7 @@ def main():
                   label=f"{TRANSISTORS}, {name}")
     axes.set_xlabel("Incident power at 2.44 GHz (dBm)")
     axes.set_ylabel("Voltage gain (dB)")
-    axes.set_xlim(-41, 1)
+    axes.set_xlim(-41, 7)
     axes.grid(True, color="0.85")
     axes.set_title("Single-tone gain to the mixer gate", fontsize=10)
     axes.legend(fontsize=8, loc="center left")

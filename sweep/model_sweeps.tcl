@@ -1,5 +1,5 @@
 # power and frequency sweeps of the verilog-a model at tt, with transistor
-# points on the extracted core beside them
+# points on the extracted blocks beside them
 # usage: tclsh sweep/model_sweeps.tcl OUTPUT.rst
 
 source [file join [file dirname [info script]] signoff_runs.tcl]
@@ -693,14 +693,14 @@ table $channel {Mode Quantity "Bound dB" "Band GHz" "Largest difference dB" "At 
 puts $channel "Figures\n-------\n"
 paragraph $channel "The figures are drawn by ``make plots`` (doc/plots.py)
 from the curves of this run. Full lines are the model, and dashed lines or
-markers are the transistors with the extracted core, all at tt."
+markers are the transistors with both blocks extracted, all at tt."
 foreach {file caption} {
     sweep_gain_s11.png "Gain and S11 against frequency"
     sweep_nf.png "Noise figure against frequency"
     sweep_power.png "Gain against input power at 2.44 GHz in both modes"
 } {
     puts $channel ".. figure:: $file\n"
-    paragraph $channel "$caption, model and transistors (extracted core, tt), $label." "   "
+    paragraph $channel "$caption, model and transistors (both blocks extracted, tt), $label." "   "
 }
 write_misses $channel $misses "Every check of the run holds. Each staircase starts within 0.1 dB of
 the ac gain, the transistor ac gain is within 0.01 dB of the model bench's
