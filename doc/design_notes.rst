@@ -540,8 +540,11 @@ which keeps the gain at -30 dBm within 0.01 dB of a reltol 1e-4 run (22.840
 against 22.846 dB, tt, before the stacked switch). Gear at reltol 1e-3
 without breakpoints read the same gain 1.4 dB low. The +5 dBm hold stops on
 a too small step at reltol 1e-3 and runs with gear at the corner's reltol.
-At tt on its own the bench took 4 min 5 s of wall time and 9 min 34 s of
-processor time, and its longest thread (the mode change below) 216 s.
+At tt on its own the bench took 6 min 21 s of wall time and 15 min 26 s of
+processor time with both blocks extracted (``signoff sim`` of 2026-12-25),
+against 4 min 5 s and 9 min 34 s, with a longest thread (the mode change
+below) of 216 s, when the bias cell was a schematic and the switch-back
+level -20 dBm.
 
 A first cut of the bench, with 30 to 40 ns holds and no en-low segment, was
 run once on the unrepaired core (ls2 held at vss by an rhigh alone). It read

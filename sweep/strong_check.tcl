@@ -1,6 +1,6 @@
 # tclsh sweep/strong_check.tcl RECORD CORNER CORE
 # CORE is extracted or schematic
-source tcl/setup.tcl
+source sweep/signoff_runs.tcl
 source benches/strong_runs.tcl
 source benches/post/strong_read.tcl
 
@@ -101,7 +101,7 @@ set channel [open $record w]
 puts $channel "Strong bench check"
 puts $channel "=================="
 puts $channel ""
-puts $channel "Written by \`\`make strong-check\`\` (sweep/strong_check.tcl) from \`\`signoff sim\`\` of the strong bench at $corner on $netlist, $date."
+puts $channel "Written by \`\`make strong-check\`\` (sweep/strong_check.tcl) from \`\`signoff sim\`\` of the strong bench at $corner on $netlist, from the design of commit [design_commit], $date."
 puts $channel ""
 puts $channel "The bench's high-gain binding hold at the 1 dB point ([dict get $figures p1db_hg_dbm] dBm) was run"
 puts $channel "again for [format %.1f [expr {$hold_stop * 1e6}]] us from its operating point, and its mode change at the switch-back level"
