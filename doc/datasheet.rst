@@ -690,33 +690,33 @@ gain and compares it with the transistors. The error is at most 0.39 dB
 (ff_cold, row model_agree in the results table). A copy of the model with its input Q
 doubled reads 6.07 to 6.23 dB of error and is caught.
 
-The model holds the gain within 1 dB from 1.71 to 3.58 GHz and S11 within
-2 dB from 0.5 to 10 GHz in high gain, and the noise figure within 0.5 dB
-from 2.08 to 3.22 GHz. Below P1dB its gain is within 0.2 dB of the
-transistors in both modes. Its noise is one drain source set to the noise
+The model holds the gain within 1 dB from 1.32 to 3.39 GHz and S11 within
+2 dB from 0.5 to 2.57 GHz in high gain, and the noise figure within 0.5 dB
+from 2.08 to 3.36 GHz. Up to -16 dBm its gain is within 0.23 dB of the
+transistors in high gain and 0.44 dB in low gain, and it compresses later
+than the transistors (high-gain P1dB -10.2 dBm against -12.8 dBm, low-gain
+0.9 dBm against -0.6 dBm). Its noise is one drain source set to the noise
 figure at 2.44 GHz, so it reads the noise figure far too low away from the
-band (2.25 dB at 0.5 GHz, where the transistors give 9.41 dB). It is
+band (2.37 dB at 0.5 GHz, where the transistors give 9.01 dB). It is
 unilateral, so the feedback from drn to g1 that the transistors show is left
-out. These figures come from the model sweeps record (`make model-sweeps`,
-tt, 2026-12-24). That record and the three curves below are of the design
-released before the enable pin, the input attenuator and the stacked gain
-switch were added, and have not been renewed; the model's error against the present transistors
-is the model_agree row of the results table.
+out. These figures come from the model sweeps record (``make model-sweeps``,
+tt, 2026-12-25) of the present design, with both blocks extracted, and so do
+the three curves below.
 
 .. figure:: sweep_gain_s11.png
 
    Gain to the mixer gate and S11 against frequency at tt, model and
-   transistors with lna_core extracted (`make model-sweeps`).
+   transistors with both blocks extracted (`make model-sweeps`).
 
 .. figure:: sweep_nf.png
 
    Noise figure against frequency at tt, model and transistors with
-   lna_core extracted (`make model-sweeps`).
+   both blocks extracted (`make model-sweeps`).
 
 .. figure:: sweep_power.png
 
    Gain against incident power at 2.44 GHz in both modes at tt, model curves
-   and transistor points with lna_core extracted (`make model-sweeps`).
+   and transistor points with both blocks extracted (`make model-sweeps`).
 
 Bias cell
 ---------
