@@ -1175,8 +1175,9 @@ clone of that commit, while the records ran beside it.
 
 Antenna and density rules are not run, and the Liberty, arcs and logic
 checks do not apply to this RF block. The commits after 9af1365 move the
-layout scripts' shared procedures into layout/drawing.tcl and write the
-fault patches against the new line numbers. ``make layout`` on them writes
+layout scripts' shared procedures into layout/drawing.tcl, write the fault
+patches against the new line numbers, and change the record scripts and the
+documents, not the circuits or the benches. ``make layout`` on them writes
 GDS that KLayout's layout comparison finds identical to the release run's,
 so the release run stands for them; CI runs every configuration again on
 the last commit.

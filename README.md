@@ -38,7 +38,7 @@ The drawn bias cell measures 150 um by 73 um (10972 um2, in `signoff run signoff
 
 ## Results
 
-The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-25 on commit 9af1365, with lna_core and lna_bias extracted from their drawn layouts (capacitance only) and mixer_gm as a schematic, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, the lock matches, and the three planted faults are caught. Later commits change the layout scripts' form and the documents only, and draw the same GDS. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. signoff labels these figures "schematic" because mixer_gm is a schematic. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-25 on commit 9af1365, with lna_core and lna_bias extracted from their drawn layouts (capacitance only) and mixer_gm as a schematic, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, the lock matches, and the three planted faults are caught. Later commits change the layout scripts' form (they draw the same GDS), the fault patches' line numbers, the record scripts and the documents, and leave the circuits and benches as they were. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. signoff labels these figures "schematic" because mixer_gm is a schematic. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
 
