@@ -12,57 +12,57 @@ C {devices/iopin.sym} -380 -350 0 0 {name=p6 lab=en}
 C {devices/iopin.sym} -380 -470 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -380 -440 0 0 {name=p3 lab=vss}
 T {beta multiplier} -60 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3[1:2] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=nbias}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=M4[1:2] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=M4 l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 270 -270 0 1 {name=l7 lab=pbias}
 C {devices/lab_pin.sym} 270 -300 0 1 {name=l8 lab=vdd}
 T {unit pmos, l of 1 um keeps pbias light} -40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1[1:2] l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1[1:2] l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-T {four 6 um fingers, halo raises threshold} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2a[1:4] l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two 12 um fingers, halo raises threshold} -60 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2a[1:4] l=2u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l15 lab=degen}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2b[1:4] l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2b[1:4] l=2u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l19 lab=degen}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2c[1:4] l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=M2c[1:4] l=2u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -30 0 1 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l23 lab=degen}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l24 lab=vss}
-T {three 2 um units in four parts each, lower threshold} 200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R1 w=2e-6 l=13.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {three 2 um units of four 24 um fingers, lower threshold} 200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R1 w=2e-6 l=15.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l29 lab=degen}
 C {devices/lab_pin.sym} 250 330 0 1 {name=l30 lab=vss}
-T {1.8 kohm sets 60 uA per branch} 190 360 0 0 0.2 0.2 {}
+T {2 kohm sets 60 uA per branch with 24 um units} 190 360 0 0 0.2 0.2 {}
 T {output mirror} 460 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5[1:26] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M5[1:13] l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l1001 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l1002 lab=pbias}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l1003 lab=ibias}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l1004 lab=vdd}
 T {13 units of m4, 0.76 mA into the replica} 460 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=M9[1:26] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=M9[1:13] l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -330 0 1 {name=l1005 lab=vdd}
 C {devices/lab_pin.sym} 730 -300 0 0 {name=l1006 lab=pbias}
 C {devices/lab_pin.sym} 770 -270 0 1 {name=l1007 lab=ibias2}
 C {devices/lab_pin.sym} 770 -300 0 1 {name=l1008 lab=vdd}
 T {second core half, open here} 710 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M10[1:4] l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M10[1:2] l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l1009 lab=vdd}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l1010 lab=pbias}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l1011 lab=imix}
