@@ -757,13 +757,13 @@ plates.
 
    lna_core as drawn by the layout script (`make picture`).
 
-The drawn bias cell measures 150 um by 73 um (10972 um2, the bounding box of
+The drawn bias cell measures 136 um by 60 um (8179 um2, the bounding box of
 lna_bias in ``signoff run signoff/lna_bias.toml --release`` of 2026-12-25).
-Its mirror is one row of 60 single 16 um fingers between two dummies, with
-the reference M4 at the centre and every output mirrored about it, and the
-beta multiplier's diode M1 sits between the mirrored parts of its three
-units in two rows, so that each pair shares one centroid. C1 is two MIM
-units above the mirror's output tracks.
+Its mirror is one row of 30 single 32 um fingers between two dummies, with
+the reference M4 beside the centre and the outputs interleaved about it, and
+the beta multiplier's diode M1 sits between the mirrored fingers of its
+three units in two rows, so that each shares M1's centroid. C2 sits under
+the mirror and C1's two MIM units beside it.
 
 .. figure:: lna_bias_layout.png
 

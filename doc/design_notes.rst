@@ -151,11 +151,11 @@ With the cell drawn, a circuit fault must be the same slip in the schematic
 and in the layout script, so that LVS still passes and the row moves. A
 double-length R1 no longer fits under the mirror row, so the rppd fault now
 draws R1 at half its width in both views, which doubles its value: M1 reads
-3.01 mA at tt on the patched copy with both blocks extracted, under the
+3.03 mA at tt on the patched copy with both blocks extracted, under the
 bias_current row's 4.3 mA. The sense gate cannot reach degen in the layout
 without a wire of its own, so the start-up fault now puts M7's gate on the
 enb gate track, and on the schematic's enb, which holds it off: the injector
-stays on and the startup row reads a settling error of 5.61 % at tt. The
+stays on and the startup row reads a settling error of 5.74 % at tt. The
 drawn cell adds a layout fault of its own, the lower multiplier row's gate
 bar left off nbias, which LVS finds.
 
@@ -369,44 +369,59 @@ Layout traps
 Drawing the bias cell
 ---------------------
 
-The bias cell is 150 um by 73 um (layout/lna_bias.tcl). The output mirror
-is one row of 62 single 16 um by 1 um PMOS fingers on a 2.3 um pitch, where
-the nwells of neighbouring fingers abut: a dummy at each end and the 60
-fingers of M3, M4, M5, M9 and M10 placed symmetrically about the centre,
-where M4, the reference, sits. M5 and M9 alternate along the row, so every
-output and the reference share one centroid. The gate bar runs over the top
-gate contacts, the sources drop to a vdd rail over the row's nwell tap, and
-each drain rises on Metal2 to its own Metal3 track above the row, which
-carries ibias, ibias2 and imix to the ports on the right edge.
+The bias cell is 136 um by 60 um (layout/lna_bias.tcl). The output mirror
+is one row of 32 single 32 um by 1 um PMOS fingers on a 2.3 um pitch, where
+the nwells of neighbouring fingers abut: a dummy at each end, M4 (the
+reference) and M3 either side of the centre, M10's two fingers mirrored
+about it, and M5 and M9 alternating along the row. M5 and M9 have thirteen
+fingers each, so one pair of slots next to the centre is split between
+them; their centroids sit 0.12 of a pitch either side of the centre and
+M4's half a pitch from it. The gate bar runs over the top gate contacts,
+the sources drop to a vdd rail over the row's nwell tap, and each drain
+rises on Metal2 to its own Metal3 track above the row, which carries ibias,
+ibias2 and imix to the ports on the right edge. A second nwell tap above the
+gate bar, joined to the dummies, keeps the far ends of the 32 um fingers
+within LU.a's 20 um of a tie.
 
-The beta multiplier is two rows of seven parts between dummies, with M1 (two
-halves of two 6 um fingers) in the middle of both rows and the twelve
-four-finger parts of M2a to M2c mirrored about it (a b c M1 c b a over
-c b a M1 a b c), so M1 and each unit share one centroid. Both rows' strips
-are joined across the channel between them, where every strip lands on the
-track of its net (degen, pbias, nbias or vss), and the gate bars sit on the
-channel side, tied to M1's drain column. R1 is one rppd beside the rows. The
-start-up and power-down devices stand in one row under the mirror with their
-gates on tracks below and their drains and sources on tracks above. C1 is
-two 25.46 um units and C2 one 15 um unit above the mirror's tracks. The
-schematic repeats the layout's units (single mirror fingers, multiplier
-parts, C1 units), and its wire loads were removed, because an ideal
+The beta multiplier is two rows of seven fingers, with M1 (two 12 um
+fingers) in the middle of both rows and the twelve 24 um fingers of M2a to
+M2c mirrored about it (a b c M1 c b a over c b a M1 a b c), so M1 and each
+unit share one centroid. Both rows' strips are joined across the channel
+between them, where every strip lands on the track of its net (degen,
+pbias, nbias or vss), and the gate bars sit on the channel side, tied to
+M1's drain column. R1 is one rppd between the multiplier and the mirror.
+The start-up and power-down devices stand in one row under the mirror with
+their gates on tracks below and their drains and sources on tracks above.
+C2 (15 um) sits under the mirror and C1's two 25.46 um units to its right.
+The schematic repeats the layout's units (mirror fingers, multiplier
+fingers, C1 units), and its wire loads were removed, because an ideal
 capacitor fails LVS.
 
-The first DRC run found three rule classes, each mended in the script:
-M1's outer gate contacts and the spare top contacts of the 0.13 um devices
-under the Metal1 minimum area (M1.d), a 0.2 um Metal2 neck between a gate
-via and a track via (M2.b), and the nwell tap running to the nwell's edge
-(NW.e). LVS matched at its first run. The kit-rule script reads 17.2 um for
-the farthest N+ point from a substrate tie.
+The first drawing used 16 um mirror fingers (60 of them, every leg mirrored
+exactly) and 6 um multiplier fingers, and passed DRC after three mends
+(M1.d contacts, an M2.b neck, NW.e at the tap ends) and LVS at its first
+run. Extraction keeps every finger as a device, so the bias cell alone
+carried 131 transistors against about 30 in its schematic, and the
+clean-clone CI run took 38 min 27 s (strong configuration 2,271 s wall and
+10,447 s user processor time, amethyst_gate 2,237 s and 6,408 s), over its
+30 minutes. The startup bench at tt took 10.4 s of processor time against
+6.4 s with the schematic bias, in proportion to the device count. The cell
+was redrawn with the fingers above, 59 transistors. The wider multiplier
+fingers lower the narrow-width rise of the threshold, which M1's halo makes
+larger than M2's, so the cell's current rose by 12 % (M1 at 6.92 mA at tt).
+R1 went from 13.45 to 15.05 um to bring M1 back to 6.16 mA at tt, and the
+floor at the grid's worst point rose to 4.70 mA (4.51 mA over 16 samples)
+from 4.61 and 4.46 mA.
 
 The gain bench read the mirror output's current from the bias cell's M5 by
 name, which the extracted cell renumbers, so the first run on the drawn cell
 stopped with no such device. It now reads the mirror probe, a copy of M5
-driven by the cell's own nodes (replica_ratio 1.0076 at tt, as before).
-Two records also failed on the drawn design: the finger sweep's stand-in for
-the bias cell still had the three ports of the first cell, and the model
-sweeps' transistor deck still had no enable pin. Both are mended and rerun.
+driven by the cell's own nodes. Two records also failed on the drawn
+design: the finger sweep's stand-in for the bias cell still had the three
+ports of the first cell, and the model sweeps' transistor deck still had no
+enable pin. Both are mended and rerun. The model sweeps then stopped again,
+because the model's low-gain gain does not fall 1 dB by 0 dBm, so the
+power staircase now runs to +6 dBm.
 
 Verilog-A model
 ---------------

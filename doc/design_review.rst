@@ -454,7 +454,9 @@ their own time, which were not repeated.
      - The multiplier's diode is four 6 um fingers and each unit four times
        as wide, so every W/L is kept, and R1 is 13.45 um (about 1.77 kohm)
        for the same current and power. Start-up and wake-up were judged
-       again.
+       again. The drawn cell uses 12 um diode and 24 um unit fingers, and
+       R1 is 15.05 um for the same current (*Design notes*, Drawing the
+       bias cell).
      - Release run: bias_current_mismatch least 4.458 mA (fs_wcs_lv_cold)
        over 16 samples at every corner; power 8.47 mW at tt, at most
        8.84 mW over 16 samples; startup at most 0.0002 % and

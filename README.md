@@ -34,7 +34,7 @@ The drawn core measures 300 um by 210 um (63000 um2, its bounding box in `signof
 
 ![lna_bias layout](doc/lna_bias_layout.png)
 
-The drawn bias cell measures 150 um by 73 um (10972 um2, in `signoff run signoff/lna_bias.toml --release` of 2026-12-25). The mirror's reference M4 sits at the centre of one row of 60 fingers and two dummies, with every output leg mirrored about it, and the beta multiplier's diode sits between the mirrored parts of its three units in two rows.
+The drawn bias cell measures 136 um by 60 um (8179 um2, in `signoff run signoff/lna_bias.toml --release` of 2026-12-25). The mirror's reference M4 sits beside the centre of one row of 30 fingers and two dummies, with the output legs interleaved about it, and the beta multiplier's diode sits between the mirrored fingers of its three units in two rows.
 
 ## Results
 
