@@ -473,7 +473,7 @@ their own time, which were not repeated.
      - Release run: NF 2.179 dB at tt and 3.002 dB at worst (ss_hot), S11
        at most -12.50 dB (ss_hot). ``make tolerances``: every coil case
        meets its bar, least step 11.23 dB with Ld 5 % high at ss_hot.
-       ``make crossings``: S11 reads -11.28 dB at ss_bcs_hot and -11.88 dB
+       ``make crossings``: S11 reads -11.28 dB at ss_bcs_hot and -11.87 dB
        at ff_hot_lv, listed misses of the budget at those crossings
        (signoff/pending, s11_budget_crossings).
    * - DR37
