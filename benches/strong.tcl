@@ -14,7 +14,10 @@ set switchback_dbm -22
 set hold_stop 60e-9
 set hold_lead 30e-9
 set staircase_lead 10e-9
-set recovery 500e-9
+# the lowest junction through the mode change comes 7 to 12 ns after lg
+# falls at every corner of the strong configuration, and ls2 stays above
+# +0.15 V from 160 ns on, so 200 ns of recovery holds it
+set recovery 200e-9
 set drift_limit 1e-3
 
 # each run is one ngspice thread. reltol 1e-3 with a breakpoint every

@@ -9,7 +9,7 @@ source sweep/switchback_search.tcl
 if {[catch {switchback_level [array get env]} level]} {
     fail $level
 }
-set recovery 500e-9
+set recovery 200e-9
 
 strong::setup $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) 1
 strong::write_change change $level $recovery
