@@ -3,9 +3,9 @@ vport port 0 dc 0 ac 2
 rport port rfin 50
 .include fixture.sp
 
-* probes: copies of one finger of m1 and m3, of m2, m3c and the mirror's ibias
-* output, driven from the amplifier's nodes, because the extracted core
-* renumbers its devices
+* probes: copies of one finger of m1, m3 and the mirror's ibias output, and of
+* m2 and m3c, driven from the amplifier's nodes, because the extracted blocks
+* renumber their devices
 .subckt probe_nmos d g s b w=1u l=0.13u ng=1
 ed dd 0 d 0 1
 eg gg 0 g 0 1
@@ -24,7 +24,7 @@ es ss 0 s 0 1
 eb bb 0 b 0 1
 xm dd gg ss bb sg13_lv_pmos w={w} l={l} ng={ng}
 .ends probe_pmos
-xprobe_mirror xdut.ibias xdut.xbias.pbias vddc vddc probe_pmos w=416u l=1u ng=26
+xprobe_mirror xdut.ibias xdut.xbias.pbias vddc vddc probe_pmos w=32u l=1u
 
 * a copy of rs, read at dc, gives its value at the corner
 irs 0 rs_probe dc 1m
@@ -43,9 +43,9 @@ set rs_value = $&rs_ohm
 let mixer_gate = v(out) - v(vssc)
 print mixer_gate
 
-* m1 against 8 times the replica, which the mirror's ibias output feeds, read
-* on the mirror probe because the extracted bias cell renumbers its devices
-let id_rep = @n.xprobe_mirror.xm.nsg13_lv_pmos[ids]
+* m1 against 8 times the replica, which the mirror's ibias output (13 fingers
+* of the probe's size) feeds
+let id_rep = 13 * @n.xprobe_mirror.xm.nsg13_lv_pmos[ids]
 let replica_ratio = id_m1 / (8 * abs(id_rep))
 print replica_ratio
 

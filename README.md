@@ -44,36 +44,36 @@ The table below comes from the release run `signoff run signoff/amethyst_gate.to
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | fs_wcs_lv_cold | State |
 |---|---|---|---|---|---|---|---|
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.52 | 20.85 | 21.44 | 21.79 | 21.34 | met |
-| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.179 | 3.002 | 1.992 | 1.589 | 1.980 | met |
-| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -13.71 | -12.50 | -13.39 | -12.66 | -13.19 | met |
-| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0046 | -0.0009 | 0.0122 | -0.0025 | 0.0159 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz | at least 15 dB | 22.51 | 20.83 | 21.48 | 21.81 | 21.41 | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz | at most 4 dB | 2.179 | 3.006 | 1.984 | 1.585 | 1.967 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode | at most -9 dB | -13.71 | -12.47 | -13.48 | -12.68 | -13.32 | met |
+| Gain at -22 dBm input against its small-signal value, single-tone transient, high-gain mode | at least -1, at most 1 dB | -0.0047 | 0.0004 | 0.0125 | -0.0035 | 0.015 | met |
 | Gain step between modes at 2.44 GHz | at least 10, at most 16 dB | 13.90 | 12.16 | 12.54 | 13.71 | 12.64 | met |
-| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 8.471 |  |  |  |  | met |
+| Supply power of amplifier and bias, excluding the mixer pair | at most 9.6 mW | 8.469 |  |  |  |  | met |
 | Input-device drain current against its final value, from 2 us after the end of a 10 us supply ramp | at most 1 % | 0.0001 | 0.0001 | 0.0002 | 0.0001 | 0.0002 | met |
-| Low-gain-mode IIP3 from the model | at least 0 dBm | 9.915 | 7.303 | 7.357 | 11.48 | 9.414 | met (stretch) |
-| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.101 | 7.973 | 7.800 | 6.317 | 7.795 | met (stretch) |
+| Low-gain-mode IIP3 from the model | at least 0 dBm | 9.916 | 7.319 | 7.310 | 11.48 | 9.337 | met (stretch) |
+| Rollett K from 0.5 to 10 GHz, on transistors | at least 1 | 7.101 | 7.993 | 7.777 | 6.310 | 7.768 | met (stretch) |
 | Whole circuit from a supply ramp, high-gain transient gain to the mixer gate | at least 15 dB | 22.46 |  |  |  |  | met |
 | Whole circuit from a supply ramp, transient gain step after the mode pin changes | at least 10, at most 16 dB | 13.84 | 12.05 | 12.33 | 13.69 | 12.48 | met |
-| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00451 | 0.00232 | 0.00317 | 0.00564 | 0.00179 | met |
-| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.44 (worst of 16) | 20.80 (worst of 16) | 21.35 (worst of 16) |  |  | met |
-| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.842 (worst of 16) |  |  |  |  | met |
+| Whole circuit with no input after start-up, peak-to-peak ripple at the mixer gate | at most 1 mV | 0.00432 | 0.00175 | 0.00182 | 0.00564 | 0.00181 | met |
+| Voltage gain to the mixer gate, high-gain mode, 2.44 GHz, with mismatch | at least 15 dB | 22.43 (worst of 16) | 20.78 (worst of 16) | 21.40 (worst of 16) |  |  | met |
+| Supply power of amplifier and bias, with mismatch | at most 9.6 mW | 8.802 (worst of 16) |  |  |  |  | met |
 | Input-device drain current after the supply ramp, with mismatch | at most 1 % |  |  | 0.0003 (worst of 16) |  |  | met |
-| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.24 | 0.0829 | 0.0861 | 0.39 | 0.0635 | met |
+| Verilog-A model against transistors, high-gain voltage gain at 2.44 GHz | at most 1 dB | 0.24 | 0.0813 | 0.0879 | 0.39 | 0.0651 | met |
 | Drawn core area | no limit um2 | 63000 |  |  |  |  | measured (stretch) |
-| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.851 | 0.891 | 0.906 | 0.829 | 0.907 | met |
-| Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 6.161 | 5.986 | 4.958 | 6.209 | 4.612 | met |
-| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 6.003 (worst of 16) | 5.864 (worst of 16) | 4.813 (worst of 16) | 6.022 (worst of 16) | 4.458 (worst of 16) | met |
+| Whole circuit, slowest decay time constant at the mixer gate after a supply step pair, a kick into rfin and a kick into the drain | at most 1.5 ns | 0.851 | 0.891 | 0.905 | 0.83 | 0.906 | met |
+| Input-device drain current from the bias, at least 0.75 of the first design's 5.72 mA at tt, so that the input match keeps its margin | at least 4.3 mA | 6.159 | 5.929 | 5.044 | 6.251 | 4.701 | met |
+| Input-device drain current from the bias, with mismatch | at least 4.3 mA | 5.966 (worst of 16) | 5.780 (worst of 16) | 4.870 (worst of 16) | 6.025 (worst of 16) | 4.515 (worst of 16) | met |
 | Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at the typical corner | at most 2.2 dB | 2.179 |  |  |  |  | met |
-| Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner | at most 3.1 dB | 2.179 | 3.002 | 1.992 | 1.589 | 1.980 | met |
-| S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget | at most -12 dB | -13.71 | -12.50 | -13.39 | -12.66 | -13.19 | met |
-| S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes | at most -9 dB | -11.72 | -11.82 | -11.56 | -11.35 | -11.39 | met |
-| Supply current of amplifier and bias with en low, lg high and low, from a transient after settling | at most 1 uA | 0.135 |  |  |  |  | met |
-| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.135 | 0.422 | 0.00153 | 0.0233 | 0.00897 | met |
-| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0001 | 0.0005 | 0.0071 | 0.0002 | 0.0063 | met |
+| Noise figure from .noise, high-gain mode, 2.44 GHz, against its budget at every corner | at most 3.1 dB | 2.179 | 3.006 | 1.984 | 1.585 | 1.967 | met |
+| S11 across 2.40 to 2.48 GHz, high-gain mode, against its budget | at most -12 dB | -13.71 | -12.47 | -13.48 | -12.68 | -13.32 | met |
+| S11 across 2.40 to 2.48 GHz, low-gain mode, so that one port match serves both modes | at most -9 dB | -11.72 | -11.82 | -11.56 | -11.34 | -11.39 | met |
+| Supply current of amplifier and bias with en low, lg high and low, from a transient after settling | at most 1 uA | 0.341 |  |  |  |  | met |
+| Supply current of amplifier and bias with en low, at every corner | at most 10 uA | 0.341 | 0.954 | 0.00297 | 0.0546 | 0.0233 | met |
+| M1's drain current 2 us after en rises against its final value, waking into either mode | at most 1 % | 0.0001 | 0.0005 | 0.0067 | 0.0002 | 0.0062 | met |
 | M1's drain current 2 us after en rises, with mismatch | at most 1 % |  |  | 0.0111 (worst of 16) |  |  | met |
-| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.386 | 0.497 | 0.6 | 0.28 | 0.741 | met (stretch) |
-| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | 0 | 0.0013 | 0.0021 | 0.0004 | -0.0007 | met |
+| Time from en rising until M1's current stays within 1 % of its final value, against the 1 us budget | at most 1 us | 0.41 | 0.529 | 0.627 | 0.309 | 0.584 | met (stretch) |
+| High-gain gain after the last wake-up against the gain before the first power-down | at least -0.1, at most 0.1 dB | -0.001 | 0.002 | 0.0023 | 0 | -0.0019 | met |
 
 <!-- end of results table -->
 
