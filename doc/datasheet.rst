@@ -10,7 +10,7 @@ low-gain mode switches an rppd and MIM branch across the drain load through
 a stack of two switches, so that a strong nearby transmitter does not
 compress the chain. The amplifier runs from 1.08 to 1.32 V over -40 to 85 C
 and draws 7.06 mA at 1.2 V (8.47 mW at tt in the signoff run named under
-Results, with both blocks extracted). An enable pin powers it down to 0.14 uA at tt.
+Results, with both blocks extracted). An enable pin powers it down to 0.34 uA at tt.
 
 Block diagram
 -------------
@@ -139,11 +139,11 @@ The ground return was checked with both blocks extracted at the five corners
 of the results table with 0 and 0.4 nH in place of 0.2 nH (``signoff sim``
 of the gain, noise, s11 and rollett benches with ``--at
 l_return=0,0.2n,0.4n --samples 0``, 2026-12-25, on the design of the release
-run). The worst figures were a gain of 20.70 dB and a step of 12.02 dB
-(ss_hot, 0 nH), a noise figure of 3.01 dB (ss_hot, 0.4 nH), an S11 of
--11.81 dB in high gain (ss_hot, 0.4 nH), inside the specification's -9 dB
+run). The worst figures were a gain of 20.69 dB and a step of 12.02 dB
+(ss_hot, 0 nH), a noise figure of 3.02 dB (ss_hot, 0.4 nH), an S11 of
+-11.78 dB in high gain (ss_hot, 0.4 nH), inside the specification's -9 dB
 but over the project's -12 dB budget, and -10.84 dB in low gain
-(fs_wcs_lv_cold, 0.4 nH), and a Rollett factor of 3.77 (ff_cold, 0.4 nH).
+(fs_wcs_lv_cold, 0.4 nH), and a Rollett factor of 3.76 (ff_cold, 0.4 nH).
 
 Modes
 -----
@@ -161,7 +161,7 @@ Modes
    * - High gain
      - vdd
      - 0 V
-     - 22.52 dB
+     - 22.51 dB
      - 2.18 dB
      - -13.71 dB
      - 7.06 mA
@@ -178,14 +178,14 @@ Modes
      - -26.1 dB at 0 dBm, the highest over the strong configuration
      - none
      - not run
-     - 0.14 uA
+     - 0.34 uA
 
 Gain is the voltage at the mixer gate over the voltage incident from the
 50 ohm port, and comes from the transistors with both blocks extracted. The
 supply current comes from the power bench, which runs in high gain alone.
 The noise figure and S11 of both modes come from the noise and s11 benches.
 Over the five corners of the results table the low-gain noise figure reads
-5.66 dB (ss_cold) to 7.25 dB (ss_hot), and the low-gain S11 -11.35 dB at
+5.65 dB (ss_cold) to 7.26 dB (ss_hot), and the low-gain S11 -11.34 dB at
 worst (ff_cold), which the project's row s11_lg holds at -9 dB so that one
 port match serves both modes. In low
 gain the input attenuator (120 ohm to vss through two 20 um switches) and
@@ -211,20 +211,20 @@ current settles through the mirror, the cascode-gate filter and Rb.
      - Worst corner
      - Limit or budget
    * - Supply current with en low
-     - 0.135 uA
-     - 0.422 uA (ss_hot)
+     - 0.341 uA
+     - 0.954 uA (ss_hot)
      - 1 uA at tt, 10 uA at every corner
    * - M1's current 2 us after en rises, against final
      - 0.0001 %
-     - 0.0071 % (ss_cold), 0.011 % over 16 samples at ss_cold
+     - 0.0067 % (ss_cold), 0.011 % over 16 samples at ss_cold
      - 1 %
    * - Time from en rising to 1 % of final
-     - 0.39 us
-     - 0.74 us (fs_wcs_lv_cold)
+     - 0.41 us
+     - 0.63 us (ss_cold)
      - 1 us
    * - High-gain gain after wake-up against before power-down
-     - 0.0000 dB
-     - 0.0021 dB (ss_cold)
+     - -0.001 dB
+     - 0.0023 dB (ss_cold)
      - 0.1 dB
 
 The figures come from the powerdown bench of the release run named under
@@ -405,7 +405,7 @@ M1 current (fs_wcs_lv_cold: fast NMOS, slow PMOS, wcs passives, 1.08 V,
 (capacitance only) and mixer_gm as a schematic. The table is written by
 sweep/results_table.tcl from the spec folder of the release run
 ``signoff run signoff/amethyst_gate.toml --release`` of 2026-12-25 on commit
-9af1365, which ends in SIGNOFF PASS: every row of the specification and of
+8a4ca32, which ends in SIGNOFF PASS: every row of the specification and of
 the project in that configuration is met, the lock matches, and the three
 planted faults are caught. The strong-input rows are judged in a
 configuration of their own (see Strong inputs). A row with mismatch shows its
@@ -671,10 +671,10 @@ Mismatch
 --------
 
 Sixteen fixed-seed mismatch samples are run at each corner that a mismatch
-row names. The worst gain is 20.80 dB (ss_hot), the largest supply power
-8.84 mW at tt and the worst start-up error 0.0003 % at ss_cold. M1's current
+row names. The worst gain is 20.78 dB (ss_hot), the largest supply power
+8.80 mW at tt and the worst start-up error 0.0003 % at ss_cold. M1's current
 over the samples stays at 4.3 mA or more at every corner, the least being
-4.458 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
+4.515 mA at the grid's worst point (fs_wcs_lv_cold). The replica and the
 bias mirror set M1's current, so mismatch acts on the gain through the bias.
 
 Model
@@ -734,17 +734,17 @@ difference in drain voltage between the reference and the outputs.
 =======  ==========  ========  ==========  ========  =================
 Corner   Settling %  ibias uA  ibias2 uA   imix uA   ratio error, ibias
 =======  ==========  ========  ==========  ========  =================
-tt       0.00003     765.3     767.0       117.9     -1.8 %
-ss_hot   0.00002     743.3     748.9       115.0     -3.9 %
-ss_cold  0.00004     616.4     620.3       95.2      -4.4 %
-ff_cold  0.00003     768.4     769.2       118.3     -0.7 %
+tt       0.00003     765.0     766.7       117.8     -2.2 %
+ss_hot   0.00003     736.2     742.0       113.9     -4.3 %
+ss_cold  0.00006     627.1     631.2       96.9      -4.8 %
+ff_cold  0.00003     773.5     774.3       119.0     -1.2 %
 =======  ==========  ========  ==========  ========  =================
 
 Power and area
 --------------
 
 The amplifier and its bias draw 8.47 mW from 1.2 V at tt (M1 at 6.16 mA and
-the replica at one eighth of it), and at most 8.84 mW over the mismatch
+the replica at one eighth of it), and at most 8.80 mW over the mismatch
 samples. The mixer pair is fed from its own supply and is not counted. The
 drawn core measures 300 um by 210 um (63000 um2, the bounding box of lna_core
 in the signoff run named under Results). M1's 32 single fingers and the

@@ -16,10 +16,11 @@ with its result, or says that it has not been done yet. The runs named in
 DR1 to DR17 are of the design released before the third round. DR18 to
 DR41 name runs of the present design with both drawn blocks extracted and
 mixer_gm as a schematic: the release runs ``signoff run
-signoff/amethyst_gate.toml --release`` and ``signoff run
-signoff/amethyst_gate_strong.toml --release`` of 2026-12-25 (commit 9af1365),
-whose results are in the datasheet, and the records generated from the same
-design, unless a row names another run. DR38 and DR39 name once-off runs of
+signoff/amethyst_gate.toml --release`` of 2026-12-25 (commit 8a4ca32) and
+``signoff run signoff/amethyst_gate_strong.toml --release`` of the same day
+(commit bd9996c, the same circuits with the strong bench's shorter mode
+change), whose results are in the datasheet, and the records generated from
+the same design, unless a row names another run. DR38 and DR39 name once-off runs of
 their own time, which were not repeated.
 
 .. list-table::
@@ -274,9 +275,9 @@ their own time, which were not repeated.
        and its worst point for M1's current (fs, wcs, 1.08 V, -40 C) is a
        corner of the project's configuration. bias_current_mismatch judges
        the floor over 16 samples at every corner.
-     - Release run: bias_current at least 4.61 mA (fs_wcs_lv_cold); over 16
-       samples the least is 6.00 mA (tt), 5.86 mA (ss_hot), 4.81 mA
-       (ss_cold), 6.02 mA (ff_cold) and 4.46 mA (fs_wcs_lv_cold), all met
+     - Release run: bias_current at least 4.70 mA (fs_wcs_lv_cold); over 16
+       samples the least is 5.97 mA (tt), 5.78 mA (ss_hot), 4.87 mA
+       (ss_cold), 6.03 mA (ff_cold) and 4.52 mA (fs_wcs_lv_cold), all met
        after DR35.
    * - DR21
      - moderate
@@ -291,9 +292,10 @@ their own time, which were not repeated.
        gain bench prints Vds - Vdsat of M1, M2, M3, M3c and the mirror's
        output at every corner from probe copies driven by the amplifier's
        nodes.
-     - gain at every corner: Vds - Vdsat at the worst corner: M1 109 mV, M3
-       94 mV, mirror output 55 mV (ss_hot), M2 441 mV and M3c -127 mV
-       (ff_cold). M3c runs in triode
+     - gain at every corner (``signoff sim`` of 2026-12-25, after the mirror
+       probe was resized to the drawn mirror): Vds - Vdsat at the worst
+       corner: M1 111 mV, M3 96 mV, mirror output 50 mV (ss_hot), M2 441 mV
+       and M3c -126 mV (ff_cold). M3c runs in triode
        at tt and ff_cold by construction, as recorded in *Design notes*,
        Saturation margins.
    * - DR23
@@ -317,8 +319,8 @@ their own time, which were not repeated.
        M18 to M20 hold ibias, ibias2 and imix at vss. In lna_core M8 takes
        vcg to vss and M7 opens R3's feed. The switch-node hold comes from
        ibias, which powers down.
-     - standby at every corner and standby_tt: 0.135 uA (tt), 0.422 uA
-       (ss_hot), 0.0015 uA (ss_cold), 0.023 uA (ff_cold), 0.009 uA
+     - standby at every corner and standby_tt: 0.341 uA (tt), 0.954 uA
+       (ss_hot), 0.003 uA (ss_cold), 0.055 uA (ff_cold), 0.023 uA
        (fs_wcs_lv_cold).
    * - DR25
      - serious
@@ -333,13 +335,13 @@ their own time, which were not repeated.
        filter (R3 with 5 pF) and the start-up injector's delay set the time,
        not Rb, so R3 is 25 kohm and M6 is 0.6 um wide.
      - wakeup at every corner, wakeup_mismatch at ss_cold, the stretch row
-       wakeup_time: error at most 0.0071 %, 0.011 % over 16 samples at
-       ss_cold, time to 1 % at most 0.74 us (fs_wcs_lv_cold).
+       wakeup_time: error at most 0.0067 %, 0.011 % over 16 samples at
+       ss_cold, time to 1 % at most 0.63 us (ss_cold).
    * - DR27
      - serious
      - Four replica fingers and the bias floor at every point cost power.
      - Power budget 8.5 mW at tt.
-     - power at tt: 8.47 mW, at most 8.84 mW over 16 samples.
+     - power at tt: 8.47 mW, at most 8.80 mW over 16 samples.
    * - DR28
      - serious
      - With en low and a strong input M2 conducted, so 0 dBm drew 1.31 mA
@@ -457,11 +459,11 @@ their own time, which were not repeated.
        again. The drawn cell uses 12 um diode and 24 um unit fingers, and
        R1 is 15.05 um for the same current (*Design notes*, Drawing the
        bias cell).
-     - Release run: bias_current_mismatch least 4.458 mA (fs_wcs_lv_cold)
+     - Release run: bias_current_mismatch least 4.515 mA (fs_wcs_lv_cold)
        over 16 samples at every corner; power 8.47 mW at tt, at most
-       8.84 mW over 16 samples; startup at most 0.0002 % and
-       startup_mismatch 0.0003 %; wakeup at most 0.0071 %, wakeup_mismatch
-       0.011 %, wakeup_time at most 0.74 us (*Design notes*, Bias floor at
+       8.80 mW over 16 samples; startup at most 0.0002 % and
+       startup_mismatch 0.0003 %; wakeup at most 0.0067 %, wakeup_mismatch
+       0.011 %, wakeup_time at most 0.63 us (*Design notes*, Bias floor at
        the grid's worst point).
    * - DR36
      - moderate
@@ -470,8 +472,8 @@ their own time, which were not repeated.
        budget.
      - Lg 4.4 nH and Ls 0.95 nH in place of 4.8 and 0.9 nH. The budgets are
        rows of the project (nf_budget_tt, nf_budget, s11_budget).
-     - Release run: NF 2.179 dB at tt and 3.002 dB at worst (ss_hot), S11
-       at most -12.50 dB (ss_hot). ``make tolerances``: every coil case
+     - Release run: NF 2.179 dB at tt and 3.006 dB at worst (ss_hot), S11
+       at most -12.47 dB (ss_hot). ``make tolerances``: every coil case
        meets its bar, least step 11.23 dB with Ld 5 % high at ss_hot.
        ``make crossings``: S11 reads -11.28 dB at ss_bcs_hot and -11.87 dB
        at ff_hot_lv, listed misses of the budget at those crossings
@@ -483,8 +485,8 @@ their own time, which were not repeated.
      - The project's row s11_lg holds the low-gain S11 at -9 dB at every
        corner, and the noise bench prints the low-gain noise figure, which
        the datasheet gives.
-     - Release run: s11_lg at most -11.35 dB (ff_cold); low-gain NF 5.66
-       to 7.25 dB. Ground return at 0 and 0.4 nH, once on the release
+     - Release run: s11_lg at most -11.34 dB (ff_cold); low-gain NF 5.65
+       to 7.26 dB. Ground return at 0 and 0.4 nH, once on the release
        design: low-gain S11 at most -10.84 dB (fs_wcs_lv_cold, 0.4 nH;
        datasheet, Operating conditions).
    * - DR38
@@ -534,7 +536,7 @@ their own time, which were not repeated.
        at plus or minus 5 %.
      - ls2 carries 39 fF of extracted wiring against 42 fF before, and Rs is
        96 ohm for the stack's 12 ohm. The gain bench prints off_branch_ms,
-       0.15 to 0.16 mS over the five corners of the release run, against
+       0.15 to 0.17 mS over the five corners of the release run, against
        about 0.28 mS for the single switch. ``make tolerances``: least step
        11.23 dB (Ld 5 % high at ss_hot), every coil case within its bars.
    * - DR42

@@ -6,9 +6,11 @@ bias current, the series loss of the input loop and the drain tank, and its
 supply power by M1's current. The plan gave each of these a first-cut budget,
 held at the typical corner unless a corner is named. The measured values come
 from the release run ``signoff run signoff/amethyst_gate.toml --release`` of
-2026-12-25 (commit 9af1365), in which lna_core and lna_bias are extracted from
+2026-12-25 (commit 8a4ca32), in which lna_core and lna_bias are extracted from
 their drawn layouts and mixer_gm is a schematic, except where a row names
-another run.
+another run. The replica ratio comes from ``signoff sim`` of the gain bench
+after its mirror probe was resized to the drawn mirror's fingers
+(2026-12-25).
 
 Budgets
 -------
@@ -22,7 +24,7 @@ Budgets
      - Limit in the specification
    * - M1 drain current
      - 5.0 mA, at least 0.75 of it at the slow cold corners
-     - 6.16 mA at tt, 4.96 mA at ss_cold (0.80)
+     - 6.16 mA at tt, 5.04 mA at ss_cold (0.82)
      -
    * - Replica current (M3 = M1 / 8)
      - 0.62 mA (the plan's 0.31 mA for M1 / 16, doubled)
@@ -38,11 +40,11 @@ Budgets
      -
    * - Supply power, amplifier and bias
      - 8.5 mW
-     - 8.47 mW, 8.84 mW worst of 16 mismatch samples
+     - 8.47 mW, 8.80 mW worst of 16 mismatch samples
      - at most 9.6 mW
    * - HG voltage gain to the mixer gate
      - 20.5 dB, at least 16.5 dB at every corner
-     - 22.52 dB at tt, 20.85 dB at ss_hot
+     - 22.51 dB at tt, 20.83 dB at ss_hot
      - at least 15 dB
    * - Gain step
      - 13 dB, 11.5 to 14.5 dB at every corner
@@ -50,15 +52,15 @@ Budgets
      - 10 to 16 dB
    * - Noise figure, HG
      - 2.2 dB, at most 3.1 dB at every corner
-     - 2.18 dB at tt, 3.00 dB at ss_hot
+     - 2.18 dB at tt, 3.01 dB at ss_hot
      - at most 4.0 dB
    * - S11, 2.40 to 2.48 GHz
      - at most -14 dB at every corner (the plan), -12 dB (the project's row)
-     - -13.71 dB at tt, -12.50 dB at ss_hot
+     - -13.71 dB at tt, -12.47 dB at ss_hot
      - at most -9 dB
    * - Gain change at -22 dBm
      - at most 0.5 dB
-     - 0.016 dB at worst (fs_wcs_lv_cold)
+     - 0.015 dB at worst (fs_wcs_lv_cold)
      - within 1 dB
    * - Drain current after the supply ramp
      - within 1 % by 1.5 us after the ramp at ss_cold
@@ -82,7 +84,7 @@ being 1. The groups are found by instance name, which the extracted blocks
 renumber, so this table comes from ``signoff sim signoff/amethyst_gate.toml
 noise --corner CORNER --samples 0 --schematic`` (every block as a schematic
 without wire loads, 2026-12-25). With both blocks extracted the total reads
-0.08 dB higher at tt (2.18 dB) and 0.18 dB higher at ss_hot (3.00 dB).
+0.08 dB higher at tt (2.18 dB) and 0.18 dB higher at ss_hot (3.01 dB).
 
 ============================  ========  ========  ========
 term                          budget    tt        ss_hot
@@ -100,8 +102,8 @@ input attenuator, off                   0.003     0.004
 mixer load                              0.003     0.004
 supply and mode drive                   0.002     0.002
 other                                   0.002     0.003
-total                         0.86      0.620     0.916
-noise figure                  2.7 dB    2.10 dB   2.82 dB
+total                         0.86      0.620     0.918
+noise figure                  2.7 dB    2.10 dB   2.83 dB
 ============================  ========  ========  ========
 
 The budget's 0.08 for Ls loss also held the gate resistance and Cdc loss,
@@ -120,10 +122,10 @@ with both blocks extracted and with their schematics:
 term                   plan         tt,        tt,        ss_cold,   ss_cold,
                                     extracted  schematic  extracted  schematic
 =====================  ===========  =========  =========  =========  =========
-gate over incident     2.4 dB       3.16 dB    3.31 dB    2.85 dB    3.16 dB
-drain over incident    21.4 dB      23.04 dB   21.07 dB   21.91 dB   22.32 dB
+gate over incident     2.4 dB       3.16 dB    3.31 dB    2.83 dB    3.13 dB
+drain over incident    21.4 dB      23.03 dB   21.07 dB   21.96 dB   22.36 dB
 mixer gate over drain  -0.4 dB      -0.52 dB   -0.34 dB   -0.47 dB   -0.31 dB
-gain                   20.5 dB      22.52 dB   20.73 dB   21.44 dB   22.01 dB
+gain                   20.5 dB      22.51 dB   20.73 dB   21.48 dB   22.05 dB
 =====================  ===========  =========  =========  =========  =========
 
 The plan's drain term is 59 mS per volt incident into about 200 ohm. The
