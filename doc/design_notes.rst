@@ -423,6 +423,20 @@ enable pin. Both are mended and rerun. The model sweeps then stopped again,
 because the model's low-gain gain does not fall 1 dB by 0 dBm, so the
 power staircase now runs to +6 dBm.
 
+After the redraw the gain bench's mirror probe was still a 416 um copy in
+16 um fingers, and the release run of the amplifier printed a replica ratio
+of 0.43 and a mirror margin of -22 mV at ss_hot: at the 32 um mirror's gate
+voltage a 16 um finger carries 2.3 times the current per width. No row
+holds these figures. The probe is now one 32 um finger with its current
+taken thirteen times, and ``signoff sim`` of the gain bench reads a ratio of
+1.0076 at tt and a margin of 50 mV at ss_hot.
+
+The standby current rose with the redraw, from 0.135 to 0.341 uA at tt and
+from 0.422 to 0.954 uA at ss_hot (release runs of the two drawings), inside
+the 1 uA and 10 uA budgets. The mirror and multiplier keep their total
+widths, and the rise was not traced to a device; it leaves less margin for
+the MOS decoupling that the core's next redraw brings.
+
 Verilog-A model
 ---------------
 
