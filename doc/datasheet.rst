@@ -266,20 +266,20 @@ extracted.
      - -0.266 V
      - -12.9, 0, 0 dBm
    * - ss_bcs_hv_cold_ld_low
-     - -8.6 dBm
+     - -8.7 dBm
      - 0.3 dBm
      - 1.37, 1.39, 1.39 V
      - 1.75, 1.32, 1.44 V
-     - -0.22, -0.20, -0.11 V
-     - -0.216 V
+     - -0.21, -0.20, -0.11 V
+     - -0.217 V
      - -14.0, 0, 0 dBm
    * - ff_bcs_hv_hot_ld_low
      - -8.9 dBm
-     - 0.3 dBm
-     - 1.37, 1.40, 1.41 V
+     - 0.4 dBm
+     - 1.38, 1.40, 1.41 V
      - 1.53, 1.32, 1.46 V
      - -0.21, -0.20, -0.13 V
-     - -0.188 V
+     - -0.187 V
      - -11.0, 0, 0 dBm
    * - ss_bcs_hv_hot_ld_low
      - -8.6 dBm
@@ -287,7 +287,7 @@ extracted.
      - 1.37, 1.40, 1.40 V
      - 1.64, 1.32, 1.46 V
      - -0.23, -0.18, -0.13 V
-     - -0.198 V
+     - -0.197 V
      - -11.0, 0, 0 dBm
    * - ss_bcs_hv_hot_ls_low
      - -10.5 dBm
@@ -295,31 +295,31 @@ extracted.
      - 1.36, 1.41, 1.40 V
      - 1.63, 1.32, 1.46 V
      - -0.19, -0.18, -0.13 V
-     - -0.241 V
+     - -0.240 V
      - -14.0, 0, 0 dBm
    * - ff_bcs_hv_cold
      - -10.5 dBm
-     - 0.7 dBm
+     - 0.6 dBm
      - 1.36, 1.39, 1.39 V
      - 1.61, 1.33, 1.47 V
      - -0.17, -0.21, -0.14 V
      - -0.242 V
      - -14.0, 0, 0 dBm
    * - ff_bcs_hv_hot_lg_low
-     - -10.8 dBm
+     - -10.7 dBm
      - 0.2 dBm
      - 1.36, 1.40, 1.41 V
      - 1.50, 1.32, 1.46 V
      - -0.17, -0.20, -0.13 V
-     - -0.226 V
-     - -11.0, 0, 0 dBm
+     - -0.224 V
+     - -10.7, 0, 0 dBm
    * - ff_bcs_lv_cold
-     - -12.3 dBm
+     - -12.4 dBm
      - -1.6 dBm
      - 1.12, 1.16, 1.16 V
      - 1.36, 1.10, 1.24 V
-     - -0.15, -0.21, -0.15 V
-     - -0.238 V
+     - -0.14, -0.21, -0.15 V
+     - -0.239 V
      - -9.0, 0, 0 dBm
    * - ss_bcs_hv_cold_ld_high
      - -12.1 dBm
@@ -327,7 +327,7 @@ extracted.
      - 1.35, 1.39, 1.39 V
      - 1.69, 1.32, 1.44 V
      - -0.15, -0.20, -0.11 V
-     - -0.297 V
+     - -0.298 V
      - -20.0, 0, 0 dBm
 
 The corners other than tt are named by process, passives, supply (hv
@@ -346,8 +346,9 @@ mode at every corner. The cascode M2 exceeds 1.5 V from drain to x in high
 gain at the 1.32 V corners, up to 1.75 V at ss with Ld 5 % low, because the
 drain swings about 1.1 V above vdd before the amplifier compresses while x
 stays one threshold below vcg. At 1.32 V in high gain the largest input
-within both bounds is therefore set by M2, at -20 to -11 dBm on the
-staircase against 1 dB points of -12.1 to -8.6 dBm. At tt it is the 1 dB
+within both bounds is therefore set by M2 at most points, at -20 to
+-11 dBm on the staircase against 1 dB points of -12.1 to -8.6 dBm; at ff,
+bcs, 85 C with Lg 5 % low it is the 1 dB point (-10.7 dBm). At tt it is the 1 dB
 point, and at 1.08 V (ff, -40 C) -9 dBm, above the 1 dB point. In low gain
 and with en low every corner holds both bounds up to 0 dBm, and none at the
 +5 dBm low-gain hold, where a junction falls below -0.3 V.

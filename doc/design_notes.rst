@@ -570,7 +570,9 @@ against 22.846 dB, tt, before the stacked switch). Gear at reltol 1e-3
 without breakpoints read the same gain 1.4 dB low. The +5 dBm hold stops on
 a too small step at reltol 1e-3 and runs with gear at the corner's reltol.
 At tt on its own the bench took 6 min 21 s of wall time and 15 min 26 s of
-processor time with both blocks extracted (``signoff sim`` of 2026-12-25),
+processor time with both blocks extracted in the bias cell's first drawing
+(``signoff sim`` of 2026-12-25), 638 s of processor time in the release run
+of the redrawn cell with the mode change followed for 200 ns,
 against 4 min 5 s and 9 min 34 s, with a longest thread (the mode change
 below) of 216 s, when the bias cell was a schematic and the switch-back
 level -20 dBm.
@@ -1178,36 +1180,35 @@ is.
 Release run
 -----------
 
-The first release run with both blocks drawn was made on 2026-12-25 on commit
-9af1365, each configuration with ``signoff run CONFIG --release`` from a
-clone of that commit, while the records ran beside it.
+The release runs of the design with both blocks drawn were made on
+2026-12-25, each with ``signoff run CONFIG --release`` from a clean clone.
 
-- lna_bias: SIGNOFF PASS. The lock matches, DRC, LVS and extraction of the
-  drawn cell pass, bias_startup holds at the four corners of its lock (at
-  most 0.00004 %), and the layout fault on the multiplier's gate bar is
-  caught by LVS. The area row reads 10972 um2.
-- lna_core: SIGNOFF PASS, as before, with its replica-source layout fault
-  caught.
-- amethyst_gate: SIGNOFF PASS in 2,108 s of wall time and 5,786 s of user
-  processor time. The lock matches, the 26 spec items hold at the four
-  corners of the lock and at fs_wcs_lv_cold with both blocks extracted and
-  mixer_gm as a schematic, and the three planted faults (R1 at half width,
-  the start-up sense on enb, the model's input Q doubled) are caught in
-  89 s. The stretch rows read iip3_lg 7.30 dBm at worst (ss_hot), a Rollett
-  factor of 6.32 (ff_cold) and a wake-up time of 0.74 us (fs_wcs_lv_cold).
-- amethyst_gate_strong: SIGNOFF OPEN in 2,131 s of wall time and 10,224 s
-  of user processor time. device_voltage (at most 1.407 V),
-  junction_voltage (at least -0.226 V) and junction_voltage_change (at
-  least -0.297 V) hold at its nine corners, and device_voltage_cascode is
-  open at 1.747 V (ss_bcs_hv_cold_ld_low), out of reach with its three
-  records, the one kind of open item that a release allows.
+- lna_bias and lna_core (commit 8a4ca32): SIGNOFF PASS. The lock matches,
+  DRC, LVS and extraction of each drawn block pass, bias_startup holds at
+  the four corners of its lock (at most 0.00006 %) and core_gain at the
+  four corners, and each block's layout fault is caught by LVS. The bias
+  cell's area row reads 8179 um2.
+- amethyst_gate (commit 8a4ca32): SIGNOFF PASS in 1,928 s of wall time and
+  4,860 s of user processor time, beside the strong configuration and the
+  records. The lock matches, the 26 spec items hold at the four corners of
+  the lock and at fs_wcs_lv_cold with both blocks extracted and mixer_gm as
+  a schematic, and the three planted faults (R1 at half width, the start-up
+  sense on enb, the model's input Q doubled) are caught. The stretch rows
+  read iip3_lg 7.31 dBm at worst (ss_cold), a Rollett factor of 6.31
+  (ff_cold) and a wake-up time of 0.63 us (ss_cold). Its gain bench still
+  had the mirror probe of the first drawing and printed a replica ratio of
+  0.43, which no row holds (see Drawing the bias cell).
+- amethyst_gate_strong (commit bd9996c, the same circuits with the mode
+  change followed for 200 ns): SIGNOFF OPEN in 974 s of wall time and
+  6,115 s of user processor time on its own. device_voltage (at most
+  1.407 V), junction_voltage (at least -0.227 V) and
+  junction_voltage_change (at least -0.298 V) hold at its nine corners,
+  and device_voltage_cascode is open at 1.748 V (ss_bcs_hv_cold_ld_low),
+  out of reach with its three records, the one kind of open item that a
+  release allows.
 
 Antenna and density rules are not run, and the Liberty, arcs and logic
-checks do not apply to this RF block. The commits after 9af1365 move the
-layout scripts' shared procedures into layout/drawing.tcl, write the fault
-patches against the new line numbers, and change the record scripts and the
-documents, not the circuits or the benches. ``make layout`` on them writes
-GDS that KLayout's layout comparison finds identical to the release run's,
-so the release run stands for them; CI runs every configuration again on
-the last commit.
-
+checks do not apply to this RF block. The first drawing of the bias cell
+had its own release runs on commit 9af1365 (lna_bias, lna_core and
+amethyst_gate SIGNOFF PASS, the strong configuration SIGNOFF OPEN with the
+same one row), which the redraw replaced.

@@ -248,7 +248,7 @@ their own time, which were not repeated.
        and with en low) holds M1's source junction at 0 dBm in low gain.
      - Superseded by the stacked switch of DR30. The strong configuration's
        release run: every device but the cascode at most 1.407 V and every
-       junction at least -0.226 V at its nine corners, the cascode out of
+       junction at least -0.227 V at its nine corners, the cascode out of
        reach (DR31). The first cut of the bench on the unrepaired core read
        -0.587 V at tt and -0.583 V at ss_hot on ls2 and failed the junction
        row there (*Design notes*, Strong inputs).
@@ -384,8 +384,8 @@ their own time, which were not repeated.
        at most 1.358 V, every device but the cascode at most 1.407 V, the
        junction at least -0.215 V in every mode. The strong configuration's
        release run (tt and the grid's eight worst points): device_voltage
-       at most 1.407 V, junction_voltage at least -0.226 V and
-       junction_voltage_change at least -0.297 V, all met.
+       at most 1.407 V, junction_voltage at least -0.227 V and
+       junction_voltage_change at least -0.298 V, all met.
    * - DR31
      - serious
      - Under a continuous -12 dBm tone at ff_cold, inside its 1 dB point, the
@@ -404,7 +404,7 @@ their own time, which were not repeated.
        1.32 V, -40 C, and within it at every 1.08 V point (at most 1.447 V)
        and in low gain and with en low (at most 1.473 V). The row
        device_voltage_cascode carries the three attempts as out_of_reach.
-       The strong configuration's release run reads M2 at 1.747 V
+       The strong configuration's release run reads M2 at 1.748 V
        (ss_bcs_hv_cold_ld_low), and the row stands open as out of reach.
    * - DR32
      - moderate
@@ -431,7 +431,9 @@ their own time, which were not repeated.
        (-0.296 V, against -0.331 V at -21 dBm, extracted core). The strong
        bench runs the change at that level, and the row
        junction_voltage_change holds it. The strong configuration's
-       release run reads at least -0.297 V through the change.
+       release run reads at least -0.298 V through the change, which it
+       follows for 200 ns, the lowest point coming 7 to 12 ns after lg
+       falls at every corner.
    * - DR34
      - serious
      - The switch drain is held at 0.8 of the replica's gate voltage, not at
@@ -522,9 +524,9 @@ their own time, which were not repeated.
        from there and must drift by less than 1 mV on ls2 and mid (at tt
        0.03 and 0.2 mV). The same check with 1 us of recovery after the
        mode change agrees within 0.4 mV (*Strong bench check* record). The
-       strong configuration's release run took 2,131 s of wall time beside
-       the amplifier's and the records' runs; its CI time is in *Design
-       notes*, CI time.
+       strong configuration's release run took 974 s of wall time and
+       6,115 s of user processor time on its own, with the mode change
+       followed for 200 ns; its CI time is in *Design notes*, CI time.
    * - DR41
      - serious
      - A stacked gain switch loads the drain through Cs, Rs and ls2's

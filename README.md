@@ -38,7 +38,7 @@ The drawn bias cell measures 136 um by 60 um (8179 um2, in `signoff run signoff/
 
 ## Results
 
-The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-25 on commit 9af1365, with lna_core and lna_bias extracted from their drawn layouts (capacitance only) and mixer_gm as a schematic, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, the lock matches, and the three planted faults are caught. Later commits change the layout scripts' form (they draw the same GDS), the fault patches' line numbers, the record scripts and the documents, and leave the circuits and benches as they were. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. signoff labels these figures "schematic" because mixer_gm is a schematic. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
+The table below comes from the release run `signoff run signoff/amethyst_gate.toml --release` of 2026-12-25 on commit 8a4ca32, with lna_core and lna_bias extracted from their drawn layouts (capacitance only) and mixer_gm as a schematic, at the four corners of the sign-off and at the crossings grid's point of least M1 current (fs_wcs_lv_cold). The run ends in SIGNOFF PASS: every row of the specification and of the project in that configuration is met, the lock matches, and the three planted faults are caught. Later commits resize the gain bench's mirror probe (a printed figure that no row holds), shorten the strong bench's mode change, and change records and documents; the circuits are those of that commit. The strong-input rows run in signoff/amethyst_gate_strong.toml, whose figures follow the table. signoff labels these figures "schematic" because mixer_gm is a schematic. A mismatch row shows its worst sample at each corner. The table is written by `make results-table` from that run.
 
 <!-- results table, written by sweep/results_table.tcl -->
 
@@ -77,7 +77,7 @@ The table below comes from the release run `signoff run signoff/amethyst_gate.to
 
 <!-- end of results table -->
 
-The release run `signoff run signoff/amethyst_gate_strong.toml --release` of 2026-12-25 (same commit) runs the strong bench with both blocks extracted at tt and at the eight worst points of the strong grid (doc/strong_grid.rst) and ends in SIGNOFF OPEN. Every device but the cascode holds 1.5 V (at most 1.41 V) and every n-diffusion junction -0.3 V (at least -0.23 V) in high gain up to its 1 dB point and in low gain and with en low up to 0 dBm, and the junction holds -0.3 V (at least -0.297 V) through a change to high gain at the switch-back level of -22 dBm (doc/switchback.rst). The cascode M2 reaches 1.75 V in high gain at 1.32 V, and its row stands out of reach with three recorded attempts (doc/attempts). The datasheet's Strong inputs section gives the largest input of each mode at each corner.
+The release run `signoff run signoff/amethyst_gate_strong.toml --release` of 2026-12-25 (commit bd9996c) runs the strong bench with both blocks extracted at tt and at the eight worst points of the strong grid (doc/strong_grid.rst) and ends in SIGNOFF OPEN. Every device but the cascode holds 1.5 V (at most 1.41 V) and every n-diffusion junction -0.3 V (at least -0.23 V) in high gain up to its 1 dB point and in low gain and with en low up to 0 dBm, and the junction holds -0.3 V (at least -0.298 V) through a change to high gain at the switch-back level of -22 dBm (doc/switchback.rst). The cascode M2 reaches 1.75 V in high gain at 1.32 V, and its row stands out of reach with three recorded attempts (doc/attempts). The datasheet's Strong inputs section gives the largest input of each mode at each corner.
 
 The release runs `signoff run signoff/lna_core.toml --release` and `signoff run signoff/lna_bias.toml --release` of the same day check each drawn block alone and end in SIGNOFF PASS: DRC, LVS, extraction, the block's row (core_gain at the four corners, bias_startup at the four corners of its lock) and the planted layout fault. The strong configuration's release run ends in SIGNOFF OPEN, its one open item being the cascode row that stands out of reach with its three records.
 
