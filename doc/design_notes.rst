@@ -741,6 +741,14 @@ takes the least step with a coil 5 % off under 11 dB. The level is left at
 -22 dBm, 9 dB below the high-gain 1 dB point at tt, which a receiver's gain
 control can keep by switching back to high gain only below it.
 
+The bench first followed the change for 500 ns. In the strong
+configuration's release run of the first bias drawing the lowest junction
+came 7 to 12 ns after lg fell at every corner, and from 160 ns on ls2 stayed
+above +0.15 V and kept rising, so the bench now follows the change for
+200 ns, which took the mode-change thread at tt from 319 s to 136 s of
+processor time and helped keep CI under its 30 minutes once the bias cell
+was drawn. The switch-back search uses the same 200 ns.
+
 Strong grid and the strong configuration (DR30, DR40)
 -----------------------------------------------------
 
