@@ -745,9 +745,10 @@ The bench first followed the change for 500 ns. In the strong
 configuration's release run of the first bias drawing the lowest junction
 came 7 to 12 ns after lg fell at every corner, and from 160 ns on ls2 stayed
 above +0.15 V and kept rising, so the bench now follows the change for
-200 ns, which took the mode-change thread at tt from 319 s to 136 s of
-processor time and helped keep CI under its 30 minutes once the bias cell
-was drawn. The switch-back search uses the same 200 ns.
+200 ns. The mode-change thread at tt took 136 s of processor time in the
+release run, against 319 s for 500 ns in the first one, which ran beside
+other runs; the shorter window helps keep CI under its 30 minutes with the
+bias cell drawn. The switch-back search uses the same 200 ns.
 
 Strong grid and the strong configuration (DR30, DR40)
 -----------------------------------------------------
