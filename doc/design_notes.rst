@@ -226,15 +226,16 @@ CI time
 -------
 
 ``bash .ci/run`` on a clean clone, with an empty HOME and ../shared beside
-it, took 25 min 13 s on 8 cores on 2026-12-25, with the stacked gain switch
-drawn and the strong rows in their own configuration. make signoff runs the
-configurations side by side, because a strong corner's mode-change thread
-runs for minutes after its other threads have ended. amethyst_gate took
-1,453 s of wall time and 4,027 s of user processor time, the strong
-configuration (nine corners) 1,484 s and 7,145 s, and lna_core 69 s. The
-previous round's run, with the strong bench in amethyst_gate at five
-corners, took 18 min 27 s; the strong configuration's nine corners of about
-13 processor minutes each make up the difference.
+it, took 23 min 47 s on 8 cores on 2026-12-25 (commit 60c8759),
+with both blocks drawn and extracted. make signoff runs the four
+configurations side by side: amethyst_gate took 1,393 s of wall time and
+4,356 s of user processor time, the strong configuration (nine corners)
+1,358 s and 5,966 s, lna_bias 94 s and lna_core 86 s. With the bias cell's
+first drawing (131 extracted transistors) and the mode change followed for
+500 ns the same run took 38 min 27 s (amethyst_gate 6,408 s and the strong
+configuration 10,447 s of user processor time); the redraw to 59
+transistors and the 200 ns window brought it back under 30 minutes. The
+round before, with the bias cell as a schematic, took 25 min 13 s.
 
 Noise figure at 290 K (DR14)
 ----------------------------
