@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 270 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 270 -270 0 1 {name=l7 lab=pbias}
 C {devices/lab_pin.sym} 270 -300 0 1 {name=l8 lab=vdd}
-T {unit pmos, l of 1 um keeps pbias light} -40 -400 0 0 0.2 0.2 {}
+T {32 um unit pmos, l of 1 um keeps pbias light; wide units keep the extracted finger count low} -40 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1[1:2] l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=nbias}
