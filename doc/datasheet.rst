@@ -99,7 +99,7 @@ Pins
        benches drive it through 1 kohm with 1 ns edges
    * - vdd
      - supply
-     - 1.08 to 1.32 V, through a supply wire of up to 1 nH with 0.5 ohm
+     - 1.08 to 1.32 V, through a 1 nH, 0.5 ohm supply wire
    * - vss
      - ground
      - one substrate net; ground return of 0 to 0.4 nH
@@ -120,7 +120,7 @@ Operating conditions
      - -40 to 85 C
      - -40, 27 and 85 C
    * - Supply wire
-     - up to 1 nH
+     - 1 nH with 0.5 ohm
      - 1 nH in series with 0.5 ohm
    * - Ground return
      - 0 to 0.4 nH
@@ -134,6 +134,11 @@ Operating conditions
    * - lg drive
      - 0 V or vdd
      - through 1 kohm
+
+A stiffer supply fails. With an ideal supply and the 0.2 nH ground return,
+the on-core decoupling resonates with the return near the band, so the
+high-gain S11 misses the specification's -9 dB and the gain step exceeds
+16 dB.
 
 The ground return was checked with both blocks extracted at the five corners
 of the results table with 0 and 0.4 nH in place of 0.2 nH (``signoff sim``

@@ -548,3 +548,9 @@ their own time, which were not repeated.
      - The balun's windings serve as the halves' gate inductance, and its k
        and Q are stated.
      - Not done yet.
+   * - DR43
+     - moderate
+     - From a stiff supply, the core's decoupling resonates with the ground
+       return near the band, so high-gain S11 and the step miss.
+     - The datasheet requires the 1 nH supply wire.
+     - Not run by any bench.
