@@ -549,7 +549,7 @@ their own time, which were not repeated.
        and Q are stated.
      - Not done yet.
    * - DR43
-     - moderate
+     - serious
      - From a stiff supply, the core's decoupling resonates with the ground
        return near the band, so high-gain S11 and the step miss.
      - The datasheet requires the 1 nH supply wire.
