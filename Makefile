@@ -45,20 +45,27 @@ test: netlists model tcltest kitrules-test kitrules signoff
 tcltest:
 	tclsh tests/all.tcl
 
-# the configurations run side by side, each into its own log, because the
-# strong configuration's long threads would otherwise leave cores idle
+# the strong configuration runs after the others, alone, with one thread to
+# each of its corners. All four at once put some fifty ngspice runs on eight
+# cores, and a six-minute compression run passed signoff's 30-minute time-out
+STRONG_CORNERS := $(shell grep -c '^\[\[corner\]\]' $(STRONG_CONFIG))
+
 signoff: netlists layout model
-	@pids=""; names=""; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  name=$$(basename $$config .toml); names="$$names $$name"; \
-	  echo "signoff run $$config, logged in build/signoff_$$name.log"; \
+	@run() { \
+	  config=$$1; shift; name=$$(basename $$config .toml); \
+	  echo "signoff run $$config$${*:+ $$*}, logged in build/signoff_$$name.log"; \
 	  ( TIMEFORMAT="$$config took %R s wall, %U s user and %S s system processor time"; \
-	    time signoff run $$config ) > build/signoff_$$name.log 2>&1 & \
-	  pids="$$pids $$!"; \
+	    time signoff run "$$@" $$config ) > build/signoff_$$name.log 2>&1; \
+	}; \
+	pids=""; names=""; status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(STRONG_CONFIG)) continue ;; esac; \
+	  names="$$names $$(basename $$config .toml)"; \
+	  run $$config & pids="$$pids $$!"; \
 	done; \
-	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	names="$$names $$(basename $(STRONG_CONFIG) .toml)"; \
+	( export STRONG_THREADS=1; run $(STRONG_CONFIG) -j $(STRONG_CORNERS) ) || status=1; \
 	for name in $$names; do echo; cat build/signoff_$$name.log; done; \
 	exit $$status
 

@@ -225,17 +225,40 @@ A vss return of 0 to 0.4 nH therefore kept every row on that schematic, with
 CI time
 -------
 
-``bash .ci/run`` on a clean clone, with an empty HOME and ../shared beside
-it, took 23 min 47 s on 8 cores on 2026-12-25 (commit 60c8759),
-with both blocks drawn and extracted. make signoff runs the four
-configurations side by side: amethyst_gate took 1,393 s of wall time and
-4,356 s of user processor time, the strong configuration (nine corners)
-1,358 s and 5,966 s, lna_bias 94 s and lna_core 86 s. With the bias cell's
-first drawing (131 extracted transistors) and the mode change followed for
-500 ns the same run took 38 min 27 s (amethyst_gate 6,408 s and the strong
-configuration 10,447 s of user processor time); the redraw to 59
-transistors and the 200 ns window brought it back under 30 minutes. The
-round before, with the bias cell as a schematic, took 25 min 13 s.
+``make signoff`` runs lna_core, lna_bias and amethyst_gate side by side, with
+a thread a core, and then the strong configuration on its own with ``-j 9``
+and one thread to each of its nine corners (``STRONG_THREADS=1``), so that
+every ngspice run has close to a core of its own.
+
+Before that order, with the four configurations started at once,
+``bash .ci/run`` on a clean clone (empty HOME, ../shared beside it, 8 cores)
+took 23 min 47 s on 2026-12-25 (commit 60c8759), with both blocks drawn and
+extracted: amethyst_gate 1,393 s of wall time and 4,356 s of user processor
+time, the strong configuration 1,358 s and 5,966 s, lna_bias 94 s and
+lna_core 86 s. With the bias cell's first drawing (131 extracted transistors)
+and the mode change followed for 500 ns the same run took 38 min 27 s
+(amethyst_gate 6,408 s and the strong configuration 10,447 s of user
+processor time); the redraw to 59 transistors and the 200 ns window brought
+it back under 30 minutes. The round before, with the bias cell as a
+schematic, took 25 min 13 s.
+
+Signoff time-outs with every configuration at once
+--------------------------------------------------
+
+Later the same day, on a machine of 8 cores that took 2.1 to 2.5 times that
+processor time for the same benches, the clean-clone run on commit e449783
+passed in 55 min 22 s (amethyst_gate 11,028 s of user processor time, the
+strong configuration 12,809 s), with compression runs of 1,689 to 1,775 s
+of wall time. The next run, on d721ef7 with the same circuits, failed.
+Compression at all five corners and the whole bench at tt passed signoff's
+30-minute time-out, and the strong bench at seven of its nine corners passed
+its 40-minute one. Started at once, the nine strong corners with up to five
+ngspice threads each and amethyst_gate's eight runs held about fifty
+processes on eight cores (load average 48), so each run had about a sixth of
+a core. On its own, compression at tt took 347 s of wall time and 347 s of
+processor time (``signoff sim signoff/amethyst_gate.toml compression
+--corner tt``). The fix is the order above, which gives each run close to a
+core, and no time-out was changed.
 
 Noise figure at 290 K (DR14)
 ----------------------------
@@ -536,7 +559,8 @@ Strong inputs (DR18)
 --------------------
 
 The strong bench steps a 2.44 GHz tone through the 50 ohm port in four
-staircases that run side by side, one ngspice thread each: high gain from
+staircases, one ngspice run each, side by side where the bench has threads
+to spare (in CI it has one a corner, and they run in turn): high gain from
 -30 to -3 dBm, low gain from -30 to 0 dBm, low gain at +5 dBm, and en low at
 0 dBm. Each power is held 25 ns. Gate, drain and source are judged against
 each other and the gate against the body; drain and source against the
