@@ -228,37 +228,41 @@ CI time
 ``make signoff`` runs lna_core, lna_bias and amethyst_gate side by side, with
 a thread a core, and then the strong configuration on its own with ``-j 9``
 and one thread to each of its nine corners (``STRONG_THREADS=1``), so that
-every ngspice run has close to a core of its own.
+every ngspice run has close to a core of its own. ``bash .ci/run`` on a
+clean clone (empty HOME, ../shared beside it, 8 cores) took 34 min 1 s in
+this order on 2026-12-25 (commit 424148d): amethyst_gate 1,019 s of wall
+time and 6,938 s of user processor time, then the strong configuration
+958 s and 7,351 s, with lna_bias 42 s and lna_core 41 s.
 
-Before that order, with the four configurations started at once,
-``bash .ci/run`` on a clean clone (empty HOME, ../shared beside it, 8 cores)
-took 23 min 47 s on 2026-12-25 (commit 60c8759), with both blocks drawn and
-extracted: amethyst_gate 1,393 s of wall time and 4,356 s of user processor
-time, the strong configuration 1,358 s and 5,966 s, lna_bias 94 s and
-lna_core 86 s. With the bias cell's first drawing (131 extracted transistors)
-and the mode change followed for 500 ns the same run took 38 min 27 s
-(amethyst_gate 6,408 s and the strong configuration 10,447 s of user
-processor time); the redraw to 59 transistors and the 200 ns window brought
-it back under 30 minutes. The round before, with the bias cell as a
-schematic, took 25 min 13 s.
+Before that order, with the four configurations started at once, the
+clean-clone run took 23 min 47 s on 2026-12-25 (commit 60c8759), with both
+blocks drawn and extracted: amethyst_gate 1,393 s of wall time and 4,356 s
+of user processor time, the strong configuration 1,358 s and 5,966 s,
+lna_bias 94 s and lna_core 86 s. With the bias cell's first drawing (131
+extracted transistors) and the mode change followed for 500 ns the same run
+took 38 min 27 s (amethyst_gate 6,408 s and the strong configuration 10,447
+s of user processor time); the redraw to 59 transistors and the 200 ns
+window brought it back under 30 minutes. The round before, with the bias
+cell as a schematic, took 25 min 13 s.
 
 Signoff time-outs with every configuration at once
 --------------------------------------------------
 
-Later the same day, on a machine of 8 cores that took 2.1 to 2.5 times that
-processor time for the same benches, the clean-clone run on commit e449783
-passed in 55 min 22 s (amethyst_gate 11,028 s of user processor time, the
-strong configuration 12,809 s), with compression runs of 1,689 to 1,775 s
-of wall time. The next run, on d721ef7 with the same circuits, failed.
-Compression at all five corners and the whole bench at tt passed signoff's
-30-minute time-out, and the strong bench at seven of its nine corners passed
-its 40-minute one. Started at once, the nine strong corners with up to five
-ngspice threads each and amethyst_gate's eight runs held about fifty
-processes on eight cores (load average 48), so each run had about a sixth of
-a core. On its own, compression at tt took 347 s of wall time and 347 s of
-processor time (``signoff sim signoff/amethyst_gate.toml compression
---corner tt``). The fix is the order above, which gives each run close to a
-core, and no time-out was changed.
+Later the same day the clean-clone run on commit e449783 passed in
+55 min 22 s, with 2.1 to 2.5 times the processor time of the run on 60c8759
+(amethyst_gate 11,028 s of user time, the strong configuration 12,809 s) and
+compression runs of 1,689 to 1,775 s of wall time. The next run, on d721ef7
+with the same circuits, failed. Compression at all five corners and the
+whole bench at tt passed signoff's 30-minute time-out, and the strong bench
+at seven of its nine corners passed its 40-minute one. Started at once, the
+nine strong corners with up to five ngspice threads each and amethyst_gate's
+eight runs held about fifty processes on eight cores (load average 48), so
+each run had about a sixth of a core. On its own, compression at tt took
+347 s of wall time and 347 s of processor time (``signoff sim
+signoff/amethyst_gate.toml compression --corner tt``). The fix is the order
+above, and no time-out was changed. In that order the processor time fell
+to 1.2 to 1.6 times that of 60c8759, so the crowding itself cost most of
+the rise; the rest was not traced.
 
 Noise figure at 290 K (DR14)
 ----------------------------
